@@ -1,0 +1,42 @@
+# NAVPF build and runs. `make` builds what the benches simulate; `make tt` runs the whole circuit at the
+# typical corner; `make test` runs the project's tests (what .ci/run calls) and the sign-off.
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_PORTS := clk16 en gclk bias_en cmfb_en phase_en assist ready vddd vss
+export TMPDIR := /tmp
+
+.PHONY: all seq tt test pytest signoff clean
+
+all: seq
+
+# The sequencer: SystemVerilog -> Yosys -> kit cells -> one SPICE subcircuit (generated, not committed).
+seq: build/seq/navpf_seq.spice
+
+build/seq/navpf_seq.v: rtl/navpf_seq.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/seq/synth.log -p "read_liberty -lib $(LIB); read_slang $< --top navpf_seq; \
+	  synth -top navpf_seq -flatten; dfflibmap -liberty $(LIB); abc -liberty $(LIB); opt_clean -purge; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; setundef -zero; \
+	  insbuf -buf sky130_fd_sc_hd__buf_1 A X; opt_clean -purge; tee -q -o build/seq/stat.txt stat -liberty $(LIB); \
+	  write_verilog -noattr -noexpr $@"
+
+build/seq/navpf_seq.spice: build/seq/navpf_seq.v tools/v2spice.py
+	$(PYTHON) tools/v2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --ports "$(SEQ_PORTS)"
+
+# The main job: the whole circuit at the typical corner (gain bench), printing its figures.
+tt: all
+	signoff sim signoff/navpf.toml gain --corner tt --out build/work/tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# What .ci/run calls: the project's tests, then the whole sign-off.
+test: all pytest
+	signoff run signoff/navpf.toml
+	@echo "--- signoff/pending ---"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+* NAVPF whole-circuit fixture, included by the whole-circuit benches.
+* The bench around the macro: supplies at the corner (params vdd, vddd), the 16 MHz clock with 1 ns edges through
+* 50 ohm, en through 50 ohm, the 10 uA bench reference from its own supply (so that the macro's supply currents
+* exclude it), the differential input through 100 ohm per side at 0.5 V common mode, the trim pins, and 2 pF on
+* each output. Parameters (a bench sets its own after this include; the last .param wins):
+*   t_en   time at which en rises          bwt, wtc, wto  trim codes (mid: 15, 32, 32)
+*   Tones: a1..a5 differential peak amplitudes (V) at f1..f5 (Hz); a tone with amplitude 0 is off.
+.include ../../spice/navpf.spice
+.param t_en=0.2u bwt=15 wtc=32 wto=32
+.param f1=2e6 a1=0.1 f2=1e6 a2=0 f3=1e6 a3=0 f4=1e6 a4=0 f5=1e6 a5=0
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vclk clk_s 0 pulse(0 {vddd} 20n 1n 1n 30.25n 62.5n)
+rclk clk_s clk16 50
+ven en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd})
+ren en_s en 50
+vrefsup refsup 0 {vdd}
+iref refsup iref 10u
+
+* Differential input: half of each tone on each side, opposite in sign, about 0.5 V, through 100 ohm.
+* One source a tone, in series (a source has one transient function).
+vinp1 sp1 0 dc 0.5 sin(0 {a1/2} {f1})
+vinp2 sp2 sp1 sin(0 {a2/2} {f2})
+vinp3 sp3 sp2 sin(0 {a3/2} {f3})
+vinp4 sp4 sp3 sin(0 {a4/2} {f4})
+vinp5 sp sp4 sin(0 {a5/2} {f5})
+vinn1 sn1 0 dc 0.5 sin(0 {-a1/2} {f1})
+vinn2 sn2 sn1 sin(0 {-a2/2} {f2})
+vinn3 sn3 sn2 sin(0 {-a3/2} {f3})
+vinn4 sn4 sn3 sin(0 {-a4/2} {f4})
+vinn5 sn sn4 sin(0 {-a5/2} {f5})
+rinp sp inp 100
+rinn sn inn 100
+
+* Trim pins, static: bit k of a code is floor(code/2^k) - 2 floor(code/2^(k+1)).
+vbwt0 bwt0 0 {vdd*(floor(bwt/1)-2*floor(bwt/2))}
+vbwt1 bwt1 0 {vdd*(floor(bwt/2)-2*floor(bwt/4))}
+vbwt2 bwt2 0 {vdd*(floor(bwt/4)-2*floor(bwt/8))}
+vbwt3 bwt3 0 {vdd*(floor(bwt/8)-2*floor(bwt/16))}
+vbwt4 bwt4 0 {vdd*(floor(bwt/16)-2*floor(bwt/32))}
+vwtc0 wtc0 0 {vdd*(floor(wtc/1)-2*floor(wtc/2))}
+vwtc1 wtc1 0 {vdd*(floor(wtc/2)-2*floor(wtc/4))}
+vwtc2 wtc2 0 {vdd*(floor(wtc/4)-2*floor(wtc/8))}
+vwtc3 wtc3 0 {vdd*(floor(wtc/8)-2*floor(wtc/16))}
+vwtc4 wtc4 0 {vdd*(floor(wtc/16)-2*floor(wtc/32))}
+vwtc5 wtc5 0 {vdd*(floor(wtc/32)-2*floor(wtc/64))}
+vwto0 wto0 0 {vdd*(floor(wto/1)-2*floor(wto/2))}
+vwto1 wto1 0 {vdd*(floor(wto/2)-2*floor(wto/4))}
+vwto2 wto2 0 {vdd*(floor(wto/4)-2*floor(wto/8))}
+vwto3 wto3 0 {vdd*(floor(wto/8)-2*floor(wto/16))}
+vwto4 wto4 0 {vdd*(floor(wto/16)-2*floor(wto/32))}
+vwto5 wto5 0 {vdd*(floor(wto/32)-2*floor(wto/64))}
+
+xdut vdda vddd 0 inp inn outp outn clk16 en iref wtc0 wtc1 wtc2 wtc3 wtc4 wtc5
++ wto0 wto1 wto2 wto3 wto4 wto5 bwt0 bwt1 bwt2 bwt3 bwt4 ready navpf
+* The next stage: 2 pF on each output (NAVPF specification, gain row); ready drives one gate.
+cloadp outp 0 2p
+cloadn outn 0 2p
+crdy ready 0 5f
