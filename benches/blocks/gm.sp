@@ -1,0 +1,243 @@
+navpf_gm block deck: gm of each tap per trim code, trim step, tap-node input capacitance
+* R6 (trim step <= 0.25% of the tap) and R8 (absolute gm of each tap for the model).
+* Taps at 0.5 V common mode from 100 Ohm sources, summing nodes held at 0.6 V by bench sources
+* (the TIA's virtual grounds); gm from a 1 kHz AC run: current pushed into iop per volt of V(gpN)-V(gnN).
+.include ../../spice/navpf_gm_unit.spice
+.include ../../spice/navpf_gm_trim.spice
+.include ../../spice/navpf_gm.spice
+
+vdda vdda 0 {vdd}
+* Bias stand-in until navpf_bias is wired: one reference diode of each contract device fed by a
+* bench current source (2.5 uA), as navpf_bias presents them.
+ibp vbp 0 2.5u
+xdp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibn vdda vbn 2.5u
+xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tap inputs: 0.5 V, 100 Ohm each; AC magnitudes set per run (differential, +-0.5)
+vp0 sp0 0 dc 0.5 ac 0
+vn0 sn0 0 dc 0.5 ac 0
+vp1 sp1 0 dc 0.5 ac 0
+vn1 sn1 0 dc 0.5 ac 0
+vp2 sp2 0 dc 0.5 ac 0
+vn2 sn2 0 dc 0.5 ac 0
+rp0 sp0 gp0 100
+rn0 sn0 gn0 100
+rp1 sp1 gp1 100
+rn1 sn1 gn1 100
+rp2 sp2 gp2 100
+rn2 sn2 gn2 100
+
+* summing nodes held at 0.6 V
+vop iop 0 0.6
+von ion 0 0.6
+
+* trim code pins, 0/vddd through 100 Ohm; mid code 32 (bit 5 high) to start
+vtc0 wc0 0 0
+vtc1 wc1 0 0
+vtc2 wc2 0 0
+vtc3 wc3 0 0
+vtc4 wc4 0 0
+vtc5 wc5 0 {vddd}
+vto0 wo0 0 0
+vto1 wo1 0 0
+vto2 wo2 0 0
+vto3 wo3 0 0
+vto4 wo4 0 0
+vto5 wo5 0 {vddd}
+rtc0 wc0 wtc0 100
+rtc1 wc1 wtc1 100
+rtc2 wc2 wtc2 100
+rtc3 wc3 wtc3 100
+rtc4 wc4 wtc4 100
+rtc5 wc5 wtc5 100
+rto0 wo0 wto0 100
+rto1 wo1 wto1 100
+rto2 wo2 wto2 100
+rto3 wo3 wto3 100
+rto4 wo4 wto4 100
+rto5 wo5 wto5 100
+
+xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion wtc0 wtc1 wtc2 wtc3 wtc4 wtc5 wto0 wto1 wto2 wto3 wto4 wto5 vbp vbn vdda 0 navpf_gm
+
+.control
+* result vectors live in the const plot (made before any analysis), scalars in shell variables
+let gz = vector(64)
+let gp = vector(64)
+save i(vop) i(von) i(vdda) i(vp0) i(vp1) i(vp2) v(wc5)
+* supply current of the transconductors (bias stand-in excluded) at mid codes
+op
+let idd_ua = -i(vdda)*1e6 - 5
+echo "idd_ua = $&idd_ua"
+* DC current that the Gm block leaves in the summing nodes (tails minus sinks), the TIA absorbs it
+let idc_sum_ua = (i(vop)+i(von))*1e6
+echo "idc_sum_ua = $&idc_sum_ua"
+let vdx = v(wc5)
+set vd = $&vdx
+* gm of each tap at mid codes (1 kHz); the current pushed into iop flows on into vop, so gm = i(vop)
+alter vp0 ac = 0.5
+alter vn0 ac = -0.5
+ac lin 1 1k 1k
+let gm_plus_us = real(i(vop))*1e6
+echo "gm_plus_us = $&gm_plus_us"
+alter vp0 ac = 0
+alter vn0 ac = 0
+alter vp2 ac = 0.5
+alter vn2 ac = -0.5
+ac lin 1 1k 1k
+let gm_minus_us = real(i(vop))*1e6
+echo "gm_minus_us = $&gm_minus_us"
+set gmm = $&gm_minus_us
+let gm_unit_us = gm_minus_us/12
+echo "gm_unit_us = $&gm_unit_us"
+alter vp2 ac = 0
+alter vn2 ac = 0
+alter vp1 ac = 0.5
+alter vn1 ac = -0.5
+ac lin 1 1k 1k
+let gm_zero_us = real(i(vop))*1e6
+echo "gm_zero_us = $&gm_zero_us"
+set gmz = $&gm_zero_us
+ac lin 1 2meg 2meg
+* tap 1 input capacitance per node, differential drive (gates, junctions of the Gm side only)
+let cin_tap1_ff = -imag(i(vp1))/(2*pi*2e6*0.5)*1e15
+echo "cin_tap1_ff = $&cin_tap1_ff"
+let ratio_zero_minus = $gmz/$gmm
+echo "ratio_zero_minus = $&ratio_zero_minus"
+
+* Gm0 over every wtc code (tap 1 driven); loop arithmetic in the const plot
+alter vp1 ac = 0.5
+alter vn1 ac = -0.5
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  setplot const
+  let b = $c
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vtc0 dc = $l
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vtc1 dc = $l
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vtc2 dc = $l
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vtc3 dc = $l
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vtc4 dc = $l
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vtc5 dc = $l
+  ac lin 1 1k 1k
+  let g = real(i(vop))*1e6
+  set gv = $&g
+  setplot const
+  let gz[$c] = $gv
+  destroy all
+end
+* restore wtc mid code, then Gm+ over every wto code (tap 0 driven)
+alter vtc0 dc = 0
+alter vtc1 dc = 0
+alter vtc2 dc = 0
+alter vtc3 dc = 0
+alter vtc4 dc = 0
+alter vtc5 dc = $vd
+alter vp1 ac = 0
+alter vn1 ac = 0
+alter vp0 ac = 0.5
+alter vn0 ac = -0.5
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  setplot const
+  let b = $c
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vto0 dc = $l
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vto1 dc = $l
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vto2 dc = $l
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vto3 dc = $l
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vto4 dc = $l
+  let lvl = (b - 2*floor(b/2))*$vd
+  let b = floor(b/2)
+  set l = $&lvl
+  alter vto5 dc = $l
+  ac lin 1 1k 1k
+  let g = real(i(vop))*1e6
+  set gv = $&g
+  setplot const
+  let gp[$c] = $gv
+  destroy all
+end
+setplot const
+let gm_zero_code0_us = gz[0]
+let gm_zero_code32_us = gz[32]
+let gm_zero_code40_us = gz[40]
+let gm_zero_code63_us = gz[63]
+let gm_plus_code0_us = gp[0]
+let gm_plus_code32_us = gp[32]
+let gm_plus_code63_us = gp[63]
+echo "gm_zero_code0_us = $&gm_zero_code0_us"
+echo "gm_zero_code32_us = $&gm_zero_code32_us"
+echo "gm_zero_code40_us = $&gm_zero_code40_us"
+echo "gm_zero_code63_us = $&gm_zero_code63_us"
+echo "gm_plus_code0_us = $&gm_plus_code0_us"
+echo "gm_plus_code32_us = $&gm_plus_code32_us"
+echo "gm_plus_code63_us = $&gm_plus_code63_us"
+* steps in percent of the tap's gm at code 32
+let dz = (gz[1,63] - gz[0,62])/gz[32]*100
+let dp = (gp[1,63] - gp[0,62])/gp[32]*100
+let step_max_zero_pct = vecmax(dz)
+let step_min_zero_pct = vecmin(dz)
+let step_max_plus_pct = vecmax(dp)
+let step_min_plus_pct = vecmin(dp)
+echo "step_max_zero_pct = $&step_max_zero_pct"
+echo "step_min_zero_pct = $&step_min_zero_pct"
+echo "step_max_plus_pct = $&step_max_plus_pct"
+echo "step_min_plus_pct = $&step_min_plus_pct"
+* every code's gm, for the trim procedure (benches/trim.py reads gm_zero_codeN_us and gm_plus_codeN_us)
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let vz = gz[$c]
+  let vp = gp[$c]
+  echo "gm_zero_code{$c}_us = $&vz"
+  echo "gm_plus_code{$c}_us = $&vp"
+end
+* input capacitance per node of taps 0 and 2 (mid codes), as for tap 1
+alter vto0 dc = 0
+alter vto1 dc = 0
+alter vto2 dc = 0
+alter vto3 dc = 0
+alter vto4 dc = 0
+alter vto5 dc = $vd
+alter vp0 ac = 0.5
+alter vn0 ac = -0.5
+ac lin 1 2meg 2meg
+let cin_tap0_ff = -imag(i(vp0))/(2*pi*2e6*0.5)*1e15
+echo "cin_tap0_ff = $&cin_tap0_ff"
+alter vp0 ac = 0
+alter vn0 ac = 0
+alter vp2 ac = 0.5
+alter vn2 ac = -0.5
+ac lin 1 2meg 2meg
+let cin_tap2_ff = -imag(i(vp2))/(2*pi*2e6*0.5)*1e15
+echo "cin_tap2_ff = $&cin_tap2_ff"
+.endc
+.end

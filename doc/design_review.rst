@@ -1,0 +1,113 @@
+NAVPF design review
+===================
+
+The plan (NAVPF architecture plan) was reviewed before design work by readers who had no part in it and were
+given only the specification and the plan (NAVPF specification, section 10). Their findings R0 to R11 and the
+fixes are carried by the plan; a second review of the plan added cases C1 and C2. This table keeps, for each
+finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
+its result so far. "Result so far" names the run that gave it; a finding whose run has not been made says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - result so far
+   * - R0
+     - A live centre tap reads the capacitor that the input is charging: the charging ripple enters the sum
+       (ideal HR3 37.4 dB, HR5 35.7 dB).
+     - blocks hr3, hr5
+     - Held taps: during phase k the transconductors read paths k-1, k-2, k-3 (navpf_bank read switches on
+       phase lines j+1, j+2, j+3).
+     - bank block deck (benches/blocks/bank.sp: tap I, phase K, path read); trim bench hr3, hr5
+     - see RESULTS_R0
+   * - R1
+     - Rf from a single-ended gain formula: the differential gain is 2 G gm_u Rf, so +6 dB.
+     - blocks gain_tt, gain
+     - Rf about 2.9 kOhm; the TIA's transimpedance from its block deck.
+     - tia block deck (zt_ohm); gain bench (gain_tt, gain)
+     - see RESULTS_R1
+   * - R2
+     - Tap nodes keep the previous path's voltage and dump it at each read; ratio-only trim leaves HR3 47 to
+       50 dB.
+     - blocks hr3, hr3_mc
+     - Tap reset (gp_i to gn_i) in every non-overlap gap; trim sets 1/(1-a) : sqrt2/(1-a)^2 : 1/(1-a)^3;
+       Ct/C <= 0.5%.
+     - bank block deck (c_path_pf, ct_bank_pf, a_pct); trim bench (a_tap*_pct, hr3, hr5)
+     - see RESULTS_R2
+   * - R3
+     - With en low clk16 still toggles into latch clock gates: 1.2 to 1.5 uA of power-down current.
+     - blocks ipd
+     - One static NAND2 at the clk16 pin with en as its controlling input (rtl/navpf_seq.sv).
+     - pd bench at ff_hot with clk16 running at 1 ns edges
+     - see RESULTS_R3
+   * - R4
+     - A short power-down freezes the carrier pattern in the bank; waking at another carrier phase takes longer
+       than from empty.
+     - bench measures the wrong case; margin
+     - Equalise each path's P and N capacitors while phase_en is low (navpf_bank, eq from navpf_phasegen).
+     - wake bench: carrier on, power-down of 2 us, en high
+     - see RESULTS_R4
+   * - R5
+     - Bandwidth trim range and step: the code saturates at ff, and the step at ss exceeds 4%.
+     - margin on bw, rej500; step above limit
+     - 5 bits, Rin = Rmid (0.70 + 0.02 code) (drawn 0.66 fixed part, see doc/notes/rin-range-top.md).
+     - rin block deck (r_codeN_ohm, step_max_pct) at each corner; trim bench bw
+     - see RESULTS_R5
+   * - R6
+     - Weight trim as a fraction of one unit steps 0.26% on the 12-unit Gm+.
+     - step above limit
+     - 0.75-unit trim cell with a 6-bit offset-binary splitter.
+     - gm block deck (gm per code, step_max_*_pct)
+     - see RESULTS_R6
+   * - R7
+     - Bandwidth trim aimed at R x C alone misses tap loading and gaps (ff_hot near 112 of 115 kHz).
+     - margin on bw
+     - The trim bench predicts the bandwidth from R, C, a and the phase width, and picks bwt nearest 100 kHz.
+     - trim bench (bw_pred_khz beside bw_khz) at every corner
+     - see RESULTS_R7
+   * - R8
+     - The model's passband gain had no block-simulated absolute gm or TIA gain.
+     - agree measures nothing
+     - The gm and tia block decks print absolute gm per tap and the transimpedance and pole.
+     - gm and tia block decks; the agree bench (not built yet: pending)
+     - the model is not built yet (signoff/pending)
+   * - R9
+     - Trim as one serial job per corner does not fit CI.
+     - CI does not fit
+     - One deck per tone in parallel inside the trim command; settle assist; bench minutes from timed runs; the
+       README keeps the measured times.
+     - CI wall time; bench times in the README
+     - see RESULTS_R9
+   * - R10
+     - Noise budget over 30 nV/rtHz; frozen-phase .noise cannot see Rin.
+     - stretch row; method blind
+     - R 11.5 kOhm, C 34.5 pF; Rin term as 4kTR x 1.053; .noise for Gm, Rf and TIA referred by the gain.
+     - noise bench, which prints that it is an estimate
+     - see RESULTS_R10
+   * - R11
+     - At ss_cold with mid codes the bandwidth is -21%: wake-up about 21.3 of 25 us.
+     - margin on wake
+     - Settle assist in the sequencer (assist bypasses about 60% of Rin); ready from the measured settling.
+     - wake bench at ss_cold
+     - see RESULTS_R11
+   * - C1
+     - The ready flag can rise before the output has settled: the assisted amplitude overshoots the final one
+       and the slowest corner to settle need not be ss_cold; no row checked it.
+     - wrong ready; no row
+     - Ready count set above the longest settling over the corners; the wake bench prints ready_margin_us, and the
+       project's own row ready_after_settle requires it to be at least 0.
+     - wake bench, row ready_after_settle, at every corner
+     - see RESULTS_C1
+   * - C2
+     - A first-order fit overstates the 500 kHz rejection and can hide a miss.
+     - rej500 could pass falsely
+     - rej500_db is taken directly from the measured 2 MHz, 1.5 MHz and 2.5 MHz gains, the worse side; the
+       bandwidth fit uses only the tones at +-50 kHz, near the 3 dB points (meas/navpf_meas.py, whose tests refuse
+       a fit far from the 3 dB point).
+     - trim bench (rej500_low_db, rej500_high_db, rej500_db); tests/test_meas.py
+     - see RESULTS_C2
