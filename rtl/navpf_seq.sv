@@ -8,8 +8,8 @@
 //   phase_en  and assist PHASE_AT cycles after the synchroniser (phases run, input resistors bypassed),
 //   assist    ends ASSIST_LEN cycles after it began (settle assist, R11),
 //   ready     READY_AT cycles after the synchroniser.
-// phase_en is registered on the falling edge of gclk, half a period away from the rising edges that clock
-// the phase generator's ring, so that the ring's reset is never released near one of its clock edges.
+// phase_en moves on a rising edge of gclk like every other output; the phase generator releases its ring's
+// clear through a flop on the falling edge, half a period away from the ring's own edges (navpf_phasegen).
 // Every output comes straight from a flop, so none glitches.
 module navpf_seq #(
     parameter int unsigned CMFB_AT    = 32,   // 2 us of bias settling (NAVPF architecture plan, section 5)
@@ -53,25 +53,19 @@ module navpf_seq #(
         else if (run && count != W'(READY_AT)) count <= count + 1'b1;
     end
 
-    logic phase_next;
     always_ff @(posedge gclk or negedge en) begin
         if (!en) begin
             bias_en    <= 1'b0;
             cmfb_en    <= 1'b0;
-            phase_next <= 1'b0;
+            phase_en   <= 1'b0;
             assist     <= 1'b0;
             ready      <= 1'b0;
         end else begin
             bias_en    <= run;
             cmfb_en    <= run && count >= W'(CMFB_AT);
-            phase_next <= run && count >= W'(PHASE_AT);
+            phase_en   <= run && count >= W'(PHASE_AT);
             assist     <= run && count >= W'(PHASE_AT) && count < W'(ASSIST_END);
             ready      <= run && count >= W'(READY_AT);
         end
-    end
-
-    always_ff @(negedge gclk or negedge en) begin
-        if (!en) phase_en <= 1'b0;
-        else phase_en <= phase_next;
     end
 endmodule
