@@ -14,9 +14,9 @@ and the leaf blocks in $SIGNOFF_NETLIST). It follows the NAVPF architecture plan
    nearest 100 kHz (R7), with R = Rin(code) + 100 ohm source + input switch, w the phase width, T = 500 ns: the
    first term is the N-path pole, the second the charge that the three reads take each period.
 3. The codes are held, and four whole-circuit decks run at the corner's supply and temperature: 2 MHz, 6 MHz and
-   10 MHz one tone each (100 mV peak differential), and one with 1.5, 1.95, 2.0, 2.05 and 2.5 MHz at 20 mV each.
-4. Figures (DFT over whole periods after the assist and 3 time constants): hr3_db and hr5_db (gain at 2 MHz over
-   the gain at 6 and 10 MHz, each from its own run), bw_khz (first-order fit per side from the tones at +-50 kHz,
+   10 MHz one tone each (100 mV peak differential), and one with 1.5, 1.9375, 2.0, 2.0625 and 2.5 MHz at 20 mV each.
+4. Figures (DFT over whole periods, from one time constant after the assist): hr3_db and hr5_db (gain at 2 MHz over
+   the gain at 6 and 10 MHz, each from its own run), bw_khz (first-order fit per side from the tones at +-62.5 kHz,
    the ones near the 3 dB points), rej500_db (the measured 2 MHz gain over the measured 1.5 and 2.5 MHz gains, the
    worse side, with no fit: NAVPF design review, second round, case 2).
 
@@ -38,7 +38,9 @@ import navpf_meas as m  # noqa: E402
 CELLS = ["navpf_rin", "navpf_bank", "navpf_gm_unit", "navpf_gm_trim", "navpf_tia", "navpf_bias", "navpf_phasegen"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PERIOD = 500e-9          # carrier period, 2 MHz
-T_MEAS = 17.5e-6         # en at 0.2 us, assist ends near 7.9 us, then 3 x 3.2 us
+T_MEAS = 10e-6           # en at 0.2 us, the assist ends near 6.4 us, then one 3.2 us time constant (doc/notes/bench-length.md)
+T_MEAS_BAND = 12e-6      # the five-tone run: two microseconds more, as its 16 us window sees the tones near the band edges
+BAND_OFFSET = 62.5e3     # the tones near the 3 dB points (+-50 kHz for 100 kHz): 62.5 kHz keeps the window at 16 us
 TARGET_BW = 100e3
 SOURCE_OHM = 100.0
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open", re.M)
@@ -141,11 +143,12 @@ def choose(block):
 
 TONES = {
     # name: ([(frequency, differential peak amplitude)], window length)
-    "f2": ([(2e6, 0.1)], 2e-6),
-    "f6": ([(6e6, 0.1)], 2e-6),
-    "f10": ([(10e6, 0.1)], 2e-6),
-    "band": ([(1.5e6, 0.02), (1.95e6, 0.02), (2.0e6, 0.02), (2.05e6, 0.02), (2.5e6, 0.02)], 20e-6),
+    "f2": ([(2e6, 0.1)], 1e-6),
+    "f6": ([(6e6, 0.1)], 1e-6),
+    "f10": ([(10e6, 0.1)], 1e-6),
+    "band": ([(1.5e6, 0.02), (2e6 - BAND_OFFSET, 0.02), (2.0e6, 0.02), (2e6 + BAND_OFFSET, 0.02), (2.5e6, 0.02)], 16e-6),
 }
+START = {"f2": T_MEAS, "f6": T_MEAS, "f10": T_MEAS, "band": T_MEAS_BAND}
 
 
 def whole_circuit(folder, codes):
@@ -158,7 +161,7 @@ def whole_circuit(folder, codes):
         for k in range(5):
             f, amp = tones[k] if k < len(tones) else (1e6, 0.0)
             params.append(f".param f{k + 1}={f:g} a{k + 1}={amp:g}")
-        stop = T_MEAS + window
+        stop = START[name] + window
         return [*fixture, *params, ".save v(inp) v(inn) v(outp) v(outn)", f".tran 5n {stop:g}", ".control", "run",
                 f"wrdata {name}.txt v(inp)-v(inn) v(outp)-v(outn)", ".endc"]
 
@@ -199,7 +202,7 @@ def main():
         print(f"hr3_db = {m.rejection_db(g2, g6):.3f}")
         print(f"hr5_db = {m.rejection_db(g2, g10):.3f}")
         centre = band[2.0e6]
-        print(f"bw_khz = {m.bandwidth(centre, band[1.95e6], band[2.05e6], 50e3) / 1e3:.3f}")
+        print(f"bw_khz = {m.bandwidth(centre, band[2e6 - BAND_OFFSET], band[2e6 + BAND_OFFSET], BAND_OFFSET) / 1e3:.3f}")
         print(f"rej500_low_db = {m.rejection_db(centre, band[1.5e6]):.3f}")
         print(f"rej500_high_db = {m.rejection_db(centre, band[2.5e6]):.3f}")
         print(f"rej500_db = {m.rej500_db(centre, band[1.5e6], band[2.5e6]):.3f}")

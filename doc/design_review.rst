@@ -107,7 +107,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - A first-order fit overstates the 500 kHz rejection and can hide a miss.
      - rej500 could pass falsely
      - rej500_db is taken directly from the measured 2 MHz, 1.5 MHz and 2.5 MHz gains, the worse side; the
-       bandwidth fit uses only the tones at +-50 kHz, near the 3 dB points (meas/navpf_meas.py, whose tests refuse
+       bandwidth fit uses only the tones at +-62.5 kHz, near the 3 dB points (meas/navpf_meas.py, whose tests refuse
        a fit far from the 3 dB point).
      - trim bench (rej500_low_db, rej500_high_db, rej500_db); tests/test_meas.py
      - see RESULTS_C2

@@ -125,8 +125,9 @@ def bandwidth(g_center_db, g_low_db, g_high_db, offset_hz):
 def settle_time(time, envelope, final, tolerance, start):
     """The first time from which `envelope` stays within tolerance * final of `final` to the end of the record.
 
-    `envelope` holds one amplitude per time (e.g. per carrier period). If it never leaves the band after
-    `start`, the answer is `start`; if it is outside the band at the last point, there is no answer."""
+    `envelope` holds one amplitude per time (e.g. per carrier period, at the period's centre). The time is
+    interpolated linearly between the last point outside the band and the next one. If it never leaves the band
+    after `start`, the answer is `start`; if it is outside the band at the last point, there is no answer."""
     if final <= 0:
         raise MeasureError("a settling time needs a positive final value")
     time, envelope = np.asarray(time), np.asarray(envelope)
@@ -140,11 +141,14 @@ def settle_time(time, envelope, final, tolerance, start):
     if not outside.any():
         return float(time[0])
     last = int(np.nonzero(outside)[0][-1])
-    return float(time[last + 1])
+    e0, e1 = abs(envelope[last] - final), abs(envelope[last + 1] - final)
+    edge = tolerance * final
+    share = (e0 - edge) / (e0 - e1) if e0 != e1 else 1.0
+    return float(time[last] + share * (time[last + 1] - time[last]))
 
 
 def envelope(time, value, freq, t0, t1):
-    """Amplitude of the tone at `freq` over each whole period from t0 to t1: (period end times, amplitudes)."""
+    """Amplitude of the tone at `freq` over each whole period from t0 to t1: (period centre times, amplitudes)."""
     period = 1.0 / freq
     count = int(math.floor((t1 - t0) / period + 1e-9))
     if count < 1:
@@ -152,6 +156,6 @@ def envelope(time, value, freq, t0, t1):
     ends, amps = [], []
     for k in range(count):
         a, b = t0 + k * period, t0 + (k + 1) * period
-        ends.append(b)
+        ends.append(0.5 * (a + b))
         amps.append(amplitude(time, value, freq, a, b))
     return np.array(ends), np.array(amps)

@@ -12,8 +12,8 @@
 // clear through a flop on the falling edge, half a period away from the ring's own edges (navpf_phasegen).
 // Every output comes straight from a flop, so none glitches.
 module navpf_seq #(
-    parameter int unsigned CMFB_AT    = 32,   // 2 us of bias settling (NAVPF architecture plan, section 5)
-    parameter int unsigned PHASE_AT   = 48,   // 1 us more for the common-mode loop
+    parameter int unsigned CMFB_AT    = 16,   // 1 us of bias settling: the bias lines settle in 0.56 us (bias block deck)
+    parameter int unsigned PHASE_AT   = 24,   // 0.5 us more for the common-mode loop (unity gain near 19 MHz)
     parameter int unsigned ASSIST_LEN = 72,   // 4.5 us of assist: the bank charges through about 40% of Rin
     parameter int unsigned READY_AT   = 320   // 20 us: above the longest settling over the corners, below 25 us
 ) (

@@ -7,9 +7,10 @@
 *   bwt, wtc, wto  trim codes (mid: 15, 32, 32)
 *   Tones: a1..a5 differential peak amplitudes (V) at f1..f5 (Hz); a tone with amplitude 0 is off.
 .include ../../spice/navpf.spice
-* Solver: KLU and device bypass keep a whole-circuit run to minutes; Gear integration takes fewer iterations at the
-* logic's edges (doc/notes/sim-cost.md).
-.option klu bypass=1 method=gear
+* Solver: KLU and device bypass keep a whole-circuit run to minutes; Gear integration and a looser truncation-error
+* factor (trtol 20 against 7) take fewer time points and iterations at the logic's edges, where the steps are set by the
+* transitions, not by the 2 MHz signal (doc/notes/sim-cost.md).
+.option klu bypass=1 method=gear trtol=20
 .param t_en=0.2u t_off=10 t_on=20 bwt=15 wtc=32 wto=32
 .param f1=2e6 a1=0.1 f2=1e6 a2=0 f3=1e6 a3=0 f4=1e6 a4=0 f5=1e6 a5=0
 
@@ -23,13 +24,14 @@ vrefsup refsup 0 {vdd}
 iref refsup iref 10u
 
 * Differential input: half of each tone on each side, opposite in sign, about 0.5 V, through 100 ohm.
-* One source a tone, in series (a source has one transient function).
-vinp1 sp1 0 dc 0.5 sin(0 {a1/2} {f1})
+* One source a tone, in series (a source has one transient function). The 0.5 V common mode is the first source's
+* sine offset: a transient takes a SIN source's offset, not its dc value (doc/notes/bench-input-common-mode.md).
+vinp1 sp1 0 dc 0.5 sin(0.5 {a1/2} {f1})
 vinp2 sp2 sp1 sin(0 {a2/2} {f2})
 vinp3 sp3 sp2 sin(0 {a3/2} {f3})
 vinp4 sp4 sp3 sin(0 {a4/2} {f4})
 vinp5 sp sp4 sin(0 {a5/2} {f5})
-vinn1 sn1 0 dc 0.5 sin(0 {-a1/2} {f1})
+vinn1 sn1 0 dc 0.5 sin(0.5 {-a1/2} {f1})
 vinn2 sn2 sn1 sin(0 {-a2/2} {f2})
 vinn3 sn3 sn2 sin(0 {-a3/2} {f3})
 vinn4 sn4 sn3 sin(0 {-a4/2} {f4})

@@ -1,0 +1,20 @@
+# Whole-circuit benches: where the measurement may start
+
+**What failed.** The first gain run measured over 17.5 to 19.5 us (the plan's "assist plus three time constants")
+and was stopped by signoff's 30-minute limit at tt before it printed a figure: at about 75 to 85 s of CPU a
+simulated microsecond (doc/notes/sim-cost.md), three time constants of settling cost more than all the rest.
+
+**Cause.** Three time constants after the assist are more than the figures need. When the assist ends (about
+6.4 us after en, with the sequencer's counts below), the bank is within the assisted state, which differs from the final one only by the tap-loading
+share: the three reads take a = 0.18 to 0.22% a read (trim bench, a_tap*_pct at tt), against the charge that the
+input brings in a phase, w/(R C) = 60 ns / 397 ns; so the assisted amplitude lies about 2% above the final one
+(3.8% of tap loss at the normal R against 1.5% at 0.4 R). That residue decays with the bandwidth's time constant
+(3.2 us): after one time constant it is below 0.8% (0.07 dB), after two below 0.3%.
+
+**Fix.** The sequencer waits 1 us for the bias (its lines settle in 0.56 us, bias block deck) and 0.5 us for the
+common-mode loop, so the assist now ends about 6.4 us after en. The gain bench and the 2, 6 and 10 MHz runs of the
+trim bench measure from 10 us (one time constant: a gain error under 0.07 dB against the +-0.5 dB row) over two
+carrier periods; the five-tone bandwidth run measures from 12 us over 16 us, with the tones near the 3 dB points
+at +-62.5 kHz (whose common period is 16 us, against 20 us for +-50 kHz); and the wake bench starts in power-down
+from the bank state that a carrier leaves (only the bank's capacitors hold state across a power-down) instead of
+simulating the first wake. Each bench's `minutes` in signoff/navpf.toml is set from its timed run.
