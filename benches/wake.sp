@@ -5,7 +5,7 @@ NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review
 * (Starting from the bank's state stands in for simulating the first stretch of filtering: in power-down nothing
 * but the bank's capacitors holds any state, as every flop is reset and every bias line clamped.)
 * The figures (benches/post.py wake) are the time from that rise of en to the output's 2 MHz amplitude staying
-* within 1% of its final value (the last 2 us, when the residue is below 0.02%), and the time of ready:
+* within 1% of its final value (the last 2 us, when the residue is about 0.1%), and the time of ready:
 * ready_margin_us is positive only when ready rises after the output has settled.
 .include include/fixture.sp
 .param t_en=2u
@@ -18,7 +18,7 @@ NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review
 .ic v(xdut.xbank.cp6)=0.5 v(xdut.xbank.cn6)=0.5
 .ic v(xdut.xbank.cp7)=0.535355 v(xdut.xbank.cn7)=0.464645
 .save v(inp) v(inn) v(outp) v(outn) v(ready)
-.tran 5n 24u
+.tran 5n 18u
 .control
 run
 wrdata wake.txt v(inp)-v(inn) v(outp)-v(outn) v(ready)

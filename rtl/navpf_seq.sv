@@ -15,7 +15,7 @@ module navpf_seq #(
     parameter int unsigned CMFB_AT    = 16,   // 1 us of bias settling: the bias lines settle in 0.56 us (bias block deck)
     parameter int unsigned PHASE_AT   = 24,   // 0.5 us more for the common-mode loop (unity gain near 19 MHz)
     parameter int unsigned ASSIST_LEN = 72,   // 4.5 us of assist: the bank charges through about 40% of Rin
-    parameter int unsigned READY_AT   = 320   // 20 us: above the longest settling over the corners, below 25 us
+    parameter int unsigned READY_AT   = 224   // 14 us: above the settling (about 10 us at tt), below 25 us
 ) (
     input  logic clk16,     // bench clock, 16 MHz
     input  logic en,        // enable, asynchronous, active high

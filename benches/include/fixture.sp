@@ -7,10 +7,10 @@
 *   bwt, wtc, wto  trim codes (mid: 15, 32, 32)
 *   Tones: a1..a5 differential peak amplitudes (V) at f1..f5 (Hz); a tone with amplitude 0 is off.
 .include ../../spice/navpf.spice
-* Solver: KLU and device bypass keep a whole-circuit run to minutes; Gear integration and a looser truncation-error
-* factor (trtol 20 against 7) take fewer time points and iterations at the logic's edges, where the steps are set by the
-* transitions, not by the 2 MHz signal (doc/notes/sim-cost.md).
-.option klu bypass=1 method=gear trtol=20
+* Solver: KLU and Gear integration (fewer iterations at the logic's edges). No device bypass and the default
+* truncation-error factor: bypass moved the output by 0.24 dB, and trtol = 20 let the phase generator's ring lose
+* its one-hot state (doc/notes/sim-cost.md).
+.option klu method=gear
 .param t_en=0.2u t_off=10 t_on=20 bwt=15 wtc=32 wto=32
 .param f1=2e6 a1=0.1 f2=1e6 a2=0 f3=1e6 a3=0 f4=1e6 a4=0 f5=1e6 a5=0
 
