@@ -24,13 +24,13 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - Held taps: during phase k the transconductors read paths k-1, k-2, k-3 (navpf_bank read switches on
        phase lines j+1, j+2, j+3).
      - bank block deck (benches/blocks/bank.sp: tap I, phase K, path read); trim bench hr3, hr5
-     - see RESULTS_R0
+     - bank block deck at tt, ss_cold, ff_hot (helper runs, schematic): in phase k tap i reads path k-1-i, 24 of 24, no error; row tap_routing in CI
    * - R1
      - Rf from a single-ended gain formula: the differential gain is 2 G gm_u Rf, so +6 dB.
      - blocks gain_tt, gain
      - Rf about 2.9 kOhm; the TIA's transimpedance from its block deck.
      - tia block deck (zt_ohm); gain bench (gain_tt, gain)
-     - see RESULTS_R1
+     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; the gain bench: see the README
    * - R2
      - Tap nodes keep the previous path's voltage and dump it at each read; ratio-only trim leaves HR3 47 to
        50 dB.
@@ -38,38 +38,38 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - Tap reset (gp_i to gn_i) in every non-overlap gap; trim sets 1/(1-a) : sqrt2/(1-a)^2 : 1/(1-a)^3;
        Ct/C <= 0.5%.
      - bank block deck (c_path_pf, ct_bank_pf, a_pct); trim bench (a_tap*_pct, hr3, hr5)
-     - see RESULTS_R2
+     - bank deck: the bank's share of Ct 0.015 pF; trim bench block stage in CI: a = 0.16 to 0.25% a tap over the three corners (at most 0.5%)
    * - R3
      - With en low clk16 still toggles into latch clock gates: 1.2 to 1.5 uA of power-down current.
      - blocks ipd
      - One static NAND2 at the clk16 pin with en as its controlling input (rtl/navpf_seq.sv).
      - pd bench at ff_hot with clk16 running at 1 ns edges
-     - see RESULTS_R3
+     - pd bench at ff_hot (schematic): 0.30 uA with clk16 running (at most 1 uA); see the README for the CI run
    * - R4
      - A short power-down freezes the carrier pattern in the bank; waking at another carrier phase takes longer
        than from empty.
      - bench measures the wrong case; margin
      - Equalise each path's P and N capacitors while phase_en is low (navpf_bank, eq from navpf_phasegen).
      - wake bench: carrier on, power-down of 2 us, en high
-     - see RESULTS_R4
+     - wake bench written (preloaded carrier pattern, 2 us power-down, en high); it needs about 50 CPU-minutes a corner and stops at its CI limit: not measured in CI (signoff/pending)
    * - R5
      - Bandwidth trim range and step: the code saturates at ff, and the step at ss exceeds 4%.
      - margin on bw, rej500; step above limit
      - 5 bits, Rin = Rmid (0.70 + 0.02 code) (drawn 0.66 fixed part, see doc/notes/rin-range-top.md).
      - rin block deck (r_codeN_ohm, step_max_pct) at each corner; trim bench bw
-     - see RESULTS_R5
+     - rin block deck: step at most 2.81% (tt), 2.79% (ss_cold), 2.80% (ff_hot); trim bench in CI chose bwt 3 (ss_cold), 15 (tt), 31 (ff_hot): the fast corner at the top of the range
    * - R6
      - Weight trim as a fraction of one unit steps 0.26% on the 12-unit Gm+.
      - step above limit
      - 0.75-unit trim cell with a 6-bit offset-binary splitter.
      - gm block deck (gm per code, step_max_*_pct)
-     - see RESULTS_R6
+     - gm block deck: largest step 0.136% (Gm0) and 0.192% (Gm+) at tt, 0.142% and 0.2015% at ss_cold, 0.131% and 0.186% at ff_hot; rows wtc_step and wto_step in CI
    * - R7
      - Bandwidth trim aimed at R x C alone misses tap loading and gaps (ff_hot near 112 of 115 kHz).
      - margin on bw
      - The trim bench predicts the bandwidth from R, C, a and the phase width, and picks bwt nearest 100 kHz.
      - trim bench (bw_pred_khz beside bw_khz) at every corner
-     - see RESULTS_R7
+     - trim bench in CI: predicted bandwidth 99.3 (tt), 101.1 (ss_cold), 100.3 kHz (ff_hot) at the chosen codes; the measured bandwidth is not in CI yet (signoff/pending)
    * - R8
      - The model's passband gain had no block-simulated absolute gm or TIA gain.
      - agree measures nothing
@@ -82,19 +82,19 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - One deck per tone in parallel inside the trim command; settle assist; bench minutes from timed runs; the
        README keeps the measured times.
      - CI wall time; bench times in the README
-     - see RESULTS_R9
+     - missed so far: whole-circuit runs take about 170 s of CPU a simulated microsecond (doc/notes/sim-cost.md); the trim and wake benches stop at their CI limits; bench times are in the README
    * - R10
      - Noise budget over 30 nV/rtHz; frozen-phase .noise cannot see Rin.
      - stretch row; method blind
      - R 11.5 kOhm, C 34.5 pF; Rin term as 4kTR x 1.053; .noise for Gm, Rf and TIA referred by the gain.
      - noise bench, which prints that it is an estimate
-     - see RESULTS_R10
+     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; the gain bench: see the README0
    * - R11
      - At ss_cold with mid codes the bandwidth is -21%: wake-up about 21.3 of 25 us.
      - margin on wake
      - Settle assist in the sequencer (assist bypasses about 60% of Rin); ready from the measured settling.
      - wake bench at ss_cold
-     - see RESULTS_R11
+     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; the gain bench: see the README1
    * - C1
      - The ready flag can rise before the output has settled: the assisted amplitude overshoots the final one
        and the slowest corner to settle need not be ss_cold; no row checked it.
@@ -102,7 +102,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - Ready count set above the longest settling over the corners; the wake bench prints ready_margin_us, and the
        project's own row ready_after_settle requires it to be at least 0.
      - wake bench, row ready_after_settle, at every corner
-     - see RESULTS_C1
+     - row ready_after_settle added; not measured in CI (the wake bench, see R4); ready now at 14 us, 4 us or more after the expected settling
    * - C2
      - A first-order fit overstates the 500 kHz rejection and can hide a miss.
      - rej500 could pass falsely
@@ -110,4 +110,4 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
        bandwidth fit uses only the tones at +-62.5 kHz, near the 3 dB points (meas/navpf_meas.py, whose tests refuse
        a fit far from the 3 dB point).
      - trim bench (rej500_low_db, rej500_high_db, rej500_db); tests/test_meas.py
-     - see RESULTS_C2
+     - measurement code and its tests in place (tests/test_meas.py, tests/test_post.py); the figure is not measured in CI yet (trim bench)
