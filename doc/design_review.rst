@@ -30,7 +30,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - blocks gain_tt, gain
      - Rf about 2.9 kOhm; the TIA's transimpedance from its block deck.
      - tia block deck (zt_ohm); gain bench (gain_tt, gain)
-     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; the gain bench: see the README
+     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; gain bench in CI run 1: -0.364 dB at tt (gain_tt met), +0.089 dB at ss_cold, -1.771 dB at ff_hot (row gain missed there, signoff/pending)
    * - R2
      - Tap nodes keep the previous path's voltage and dump it at each read; ratio-only trim leaves HR3 47 to
        50 dB.
@@ -44,7 +44,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - blocks ipd
      - One static NAND2 at the clk16 pin with en as its controlling input (rtl/navpf_seq.sv).
      - pd bench at ff_hot with clk16 running at 1 ns edges
-     - pd bench at ff_hot (schematic): 0.30 uA with clk16 running (at most 1 uA); see the README for the CI run
+     - pd bench at ff_hot in CI run 1 (schematic): 0.296 uA with clk16 running at 1 ns edges (at most 1 uA): met
    * - R4
      - A short power-down freezes the carrier pattern in the bank; waking at another carrier phase takes longer
        than from empty.
@@ -88,13 +88,13 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - stretch row; method blind
      - R 11.5 kOhm, C 34.5 pF; Rin term as 4kTR x 1.053; .noise for Gm, Rf and TIA referred by the gain.
      - noise bench, which prints that it is an estimate
-     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; the gain bench: see the README0
+     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; gain bench in CI run 1: -0.364 dB at tt (gain_tt met), +0.089 dB at ss_cold, -1.771 dB at ff_hot (row gain missed there, signoff/pending)0
    * - R11
      - At ss_cold with mid codes the bandwidth is -21%: wake-up about 21.3 of 25 us.
      - margin on wake
      - Settle assist in the sequencer (assist bypasses about 60% of Rin); ready from the measured settling.
      - wake bench at ss_cold
-     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; the gain bench: see the README1
+     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; gain bench in CI run 1: -0.364 dB at tt (gain_tt met), +0.089 dB at ss_cold, -1.771 dB at ff_hot (row gain missed there, signoff/pending)1
    * - C1
      - The ready flag can rise before the output has settled: the assisted amplitude overshoots the final one
        and the slowest corner to settle need not be ss_cold; no row checked it.

@@ -29,7 +29,34 @@ a SPICE subcircuit under build/, which every whole-circuit bench simulates as tr
 
 ## Results
 
-RESULTS_TABLE
+Figures of the schematic (every block as transistors, the sequencer as kit-cell transistors; no block is drawn
+yet, so nothing is extracted, and the model is not built). "CI run 1" is the first whole `.ci/run` on a clean
+clone, 2026-12-20 22:13 to 23:14 (`signoff run signoff/navpf.toml`, report in build/signoff/navpf/report.json of
+that clone); "block decks" are the helpers' `signoff sim` runs of benches/blocks/*.sp on the same sources.
+
+| row (NAVPF specification) | limit | figure | corner | run | view |
+|---|---|---|---|---|---|
+| gain_tt: 2 MHz passband gain, mid codes | -0.5 .. +0.5 dB | **-0.364 dB, met** | tt | CI run 1, gain bench | schematic |
+| gain: passband gain at every corner | -1 .. +1 dB | +0.089 (ss_cold), -0.364 (tt), **-1.771 dB (ff_hot), missed** | all | CI run 1, gain bench | schematic |
+| iact: active current | <= 800 uA | 410.5 uA, met | tt | CI run 1, gain bench | schematic |
+| ipd: power-down current, clk16 running | <= 1 uA | 0.296 uA, met | ff_hot | CI run 1, pd bench | schematic |
+| pm_dm: summing amplifier, differential loop | >= 60 deg | 61.9 (ff_hot) to 67.5 deg, met | all | CI run 1, stab bench | schematic |
+| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 64.1 (ff_hot) to 69.9 deg, met | all | CI run 1, stab bench | schematic |
+| hr3, hr5: harmonic rejection after trim | >= 50 dB | not measured in CI (the trim bench stops at its 15-minute CI limit); at tt see below | all | trim bench | schematic |
+| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | not measured in CI; predicted at the chosen codes 99.3 (tt), 101.1 (ss_cold), 100.3 kHz (ff_hot) | all | CI run 1, trim bench, block stage | schematic |
+| rej500: 500 kHz rejection, extracted bank | >= 15 dB | not measured (trim bench; the bank is not drawn yet) | all | - | - |
+| wake: enable to 1% of final amplitude | <= 25 us | not measured in CI (the wake bench stops at its 15-minute CI limit) | all | wake bench | schematic |
+| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 46.4 to 64.5 nV/rtHz (ff_hot worst), missed | all | CI run 1, noise bench | schematic estimate |
+| agree, hr3_mc, hr5_mc and the stretch raw rows | | the model is not built yet | | | |
+| seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet | | | |
+| own: bwt_step, bandwidth trim step | <= 4 % | 2.81 % (tt), 2.79 to 2.81 over corners, met | all | CI run 1, blk_rin | schematic |
+| own: wtc_step / wto_step, weight trim steps | <= 0.25 % | 0.142 % / 0.2015 % (ss_cold worst), met | all | CI run 1, blk_gm | schematic |
+| own: tap_routing, held taps (R0) | 0 errors | 0 at tt, ss_cold and ff_hot | all | block decks (bank) | schematic |
+| own: ready_after_settle (second review, case 1) | >= 0 us | not measured in CI (wake bench) | all | wake bench | schematic |
+
+Trim codes chosen by the production procedure (trim bench, block stage, CI run 1): wtc/wto/bwt = 29/30/15 (tt),
+30/30/3 (ss_cold), 29/29/31 (ff_hot: the bandwidth code at the top of its range); tap loading a = 0.16 to 0.25%.
+Every row not met and every part not built is in signoff/pending, which CI prints.
 
 ## Set-up and the two commands
 
@@ -55,7 +82,27 @@ corner: `signoff sim signoff/navpf.toml BENCH --corner tt --out build/work/NAME`
 | noise | estimate from .noise (Rin term x 1.053, Gm/TIA referred by the passband gain): vn_nv | AC |
 | blk_* | block decks: what the design review's fixes rest on (R0, R1, R2, R5, R6) | small |
 
-CPU_TABLE
+### CPU time (design review R9)
+
+Whole-circuit transients are the cost: about 1,650 MOSFET instances (sequencer 692, phase generator 418,
+transconductors 382) and 1,100 to 2,300 time points a simulated microsecond at the logic's edges, so a
+whole-circuit run takes roughly 200 to 250 s of CPU a simulated microsecond on one thread (doc/notes/sim-cost.md).
+Measured on this machine (8 cores, shared):
+
+| bench | simulated | CPU on one thread | run |
+|---|---|---|---|
+| gain (whole circuit, 11 us) | 11 us | about 45 min a corner | CI run 1 |
+| trim: block decks (rin, bank, gm, phase generator) | - | about 4 min a corner | CI run 1 |
+| trim: 2, 6, 10 MHz runs (11 us each) and five-tone run (28 us) | 61 us | about 3 x 45 min + 100 min a corner (estimate from the gain run) | not finished in CI |
+| wake (18 us) | 18 us | about 75 min a corner (estimate) | not finished in CI |
+| pd (3 us, en low) | 3 us | about 1 to 2 min | CI run 1 |
+| stab, noise (AC) | - | under 1 min each | CI run 1 |
+| whole CI (`.ci/run`) | | 59 min wall, 184 CPU-min | CI run 1 |
+
+Each bench's `minutes` in signoff/navpf.toml follows from these: the gain bench has 100 minutes; the trim and
+wake benches are held to 15 minutes in CI, where they cannot finish over three corners, and their rows stand in
+signoff/pending. On a machine with fewer cores CI takes longer: the three gain runs alone need about 45 minutes
+each.
 
 ## Where things are
 
