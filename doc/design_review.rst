@@ -82,7 +82,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - One deck per tone in parallel inside the trim command; settle assist; bench minutes from timed runs; the
        README keeps the measured times.
      - CI wall time; bench times in the README
-     - missed so far: whole-circuit runs take about 170 s of CPU a simulated microsecond (doc/notes/sim-cost.md); the trim and wake benches stop at their CI limits; bench times are in the README
+     - missed so far: whole-circuit runs take about 250 s of CPU a simulated microsecond (doc/notes/sim-cost.md); the trim and wake benches stop at their CI limits; bench times are in the README
    * - R10
      - Noise budget over 30 nV/rtHz; frozen-phase .noise cannot see Rin.
      - stretch row; method blind

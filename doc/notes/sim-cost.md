@@ -16,14 +16,18 @@ With the phases running it is worse: the analog blocks and the phase generator a
 2,500 time points and 20,000 iterations for 1.1 us, since every clock edge runs down the phase generator's
 delay line, its gating and the eight drivers, one transition after another.
 
-**Fix.** (a) ngspice options in the whole-circuit fixture: KLU, device bypass, Gear integration
-(benches/include/fixture.sp), which cut the sequencer-alone run from 22.5 s to 13 s a microsecond, and a
-truncation-error factor trtol = 20 (against 7), which halved the time points and cut the iterations by 40% on the
-phase-generator-and-analog profile (1.1 us: 2,491 points and 19,656 iterations at 7, 1,281 and 11,831 at 20). The
-steps at the edges are set by the logic's transitions; the 2 MHz signal and the 400 ns time constant are followed
-with the 5 ns largest step either way. A looser reltol (2e-3) would have cut more, and was not taken: the
-harmonic rejection is a 0.3% residue of large tap currents. (b) Parallel
-copies merged into one instance with fingers (w = k W_unit, nf = k), so that each finger keeps the unit's
-geometry (doc/notes/sim-cost-fingers.md). (c) Bench lengths kept to what the measurement needs: the DFT windows
-are whole periods after the assist and three time constants; the wake bench's first wake is cut short once the
-bank is full. Measured CPU times of each bench are in the README.
+**Fix, and what was tried and dropped.** (a) KLU and Gear integration in the whole-circuit fixture
+(benches/include/fixture.sp): Gear cut the sequencer-alone iterations by about 20%. (b) Parallel copies merged into
+one instance with m and mult (doc/notes/sim-cost-fingers.md): 600 fewer instances, same figures. (c) Bench lengths
+cut to what the measurement needs (doc/notes/bench-length.md), and the sequencer's bias and common-mode waits cut
+from 3 us to 1.5 us.
+Tried and dropped, because they made the answer wrong: device bypass (bypass=1) halved the sequencer-alone time but
+moved the whole circuit's output by 0.24 dB against a run without it (2.5 us diagnostic runs of the analog blocks
+and the phase generator, build/work); a looser truncation-error factor (trtol = 20 against 7) halved the time
+points, but the phase generator's ring lost its one-hot order in two runs (the first phase pulse came on p1, and
+two phases went missing at 2.3 us), and the gain runs with it read -7.6 to -60 dB. With neither, a whole-circuit
+run costs about 250 s of CPU a simulated microsecond on one thread: the gain bench (11 us) about 45 minutes a
+corner, which CI can hold, but not the trim bench (61 us a corner) and the wake bench (18 us a corner) over three
+corners. What is left to do: fewer devices that switch at every clock edge (the sequencer is 692 transistors for
+a few counts; the phase generator's delay line sets off a cascade at both clock edges), which is the next step's
+work.
