@@ -24,7 +24,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - Held taps: during phase k the transconductors read paths k-1, k-2, k-3 (navpf_bank read switches on
        phase lines j+1, j+2, j+3).
      - bank block deck (benches/blocks/bank.sp: tap I, phase K, path read); trim bench hr3, hr5
-     - bank block deck at tt, ss_cold, ff_hot (helper runs, schematic): in phase k tap i reads path k-1-i, 24 of 24, no error; row tap_routing in CI
+     - bank block deck at tt, ss_cold, ff_hot (schematic): in phase k tap i reads path k-1-i, 24 of 24, no error; row tap_routing in CI; trim bench's one-tone runs at tt outside CI: hr3 81.4 dB, hr5 71.6 dB after trim
    * - R1
      - Rf from a single-ended gain formula: the differential gain is 2 G gm_u Rf, so +6 dB.
      - blocks gain_tt, gain

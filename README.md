@@ -42,7 +42,7 @@ that clone); "block decks" are the helpers' `signoff sim` runs of benches/blocks
 | ipd: power-down current, clk16 running | <= 1 uA | 0.296 uA, met | ff_hot | CI run 1, pd bench | schematic |
 | pm_dm: summing amplifier, differential loop | >= 60 deg | 61.9 (ff_hot) to 67.5 deg, met | all | CI run 1, stab bench | schematic |
 | pm_cm: summing amplifier, common-mode loop | >= 45 deg | 64.1 (ff_hot) to 69.9 deg, met | all | CI run 1, stab bench | schematic |
-| hr3, hr5: harmonic rejection after trim | >= 50 dB | not measured in CI (the trim bench stops at its 15-minute CI limit); at tt see below | all | trim bench | schematic |
+| hr3, hr5: harmonic rejection after trim | >= 50 dB | not measured in CI (the trim bench stops at its 15-minute CI limit); at tt: **hr3 81.4 dB, hr5 71.6 dB** (2 MHz gain -0.39 dB at codes 29/30/15) | tt | trim run outside CI (below) | schematic |
 | bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | not measured in CI; predicted at the chosen codes 99.3 (tt), 101.1 (ss_cold), 100.3 kHz (ff_hot) | all | CI run 1, trim bench, block stage | schematic |
 | rej500: 500 kHz rejection, extracted bank | >= 15 dB | not measured (trim bench; the bank is not drawn yet) | all | - | - |
 | wake: enable to 1% of final amplitude | <= 25 us | not measured in CI (the wake bench stops at its 15-minute CI limit) | all | wake bench | schematic |
@@ -56,6 +56,12 @@ that clone); "block decks" are the helpers' `signoff sim` runs of benches/blocks
 
 Trim codes chosen by the production procedure (trim bench, block stage, CI run 1): wtc/wto/bwt = 29/30/15 (tt),
 30/30/3 (ss_cold), 29/29/31 (ff_hot: the bandwidth code at the top of its range); tap loading a = 0.16 to 0.25%.
+The tt harmonic rejection comes from the trim bench run at tt outside CI (`signoff sim` with a 150-minute limit,
+2026-12-20 22:30 to 23:20): its block stage chose the codes above, and its three one-tone whole-circuit runs (2, 6
+and 10 MHz, 11 us each) finished. Its five-tone bandwidth run was stopped unfinished, so the bench printed no
+figure. hr3 and hr5 were then computed from the three runs' records with the bench's own code (benches/trim.py,
+`gains`). They are the schematic's figures without mismatch: the mismatch run is the second step.
+
 Every row not met and every part not built is in signoff/pending, which CI prints.
 
 ## Set-up and the two commands
