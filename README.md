@@ -32,7 +32,7 @@ a SPICE subcircuit under build/, which every whole-circuit bench simulates as tr
 Figures of the schematic (every block as transistors, the sequencer as kit-cell transistors; no block is drawn
 yet, so nothing is extracted, and the model is not built). "CI run 1" is the first whole `.ci/run` on a clean
 clone, 2026-12-20 22:13 to 23:14 (`signoff run signoff/navpf.toml`, report in build/signoff/navpf/report.json of
-that clone); "block decks" are the helpers' `signoff sim` runs of benches/blocks/*.sp on the same sources.
+that clone); "block decks" are `signoff sim` runs of benches/blocks/*.sp made during the design, on the same sources.
 
 | row (NAVPF specification) | limit | figure | corner | run | view |
 |---|---|---|---|---|---|
