@@ -51,7 +51,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - bench measures the wrong case; margin
      - Equalise each path's P and N capacitors while phase_en is low (navpf_bank, eq from navpf_phasegen).
      - wake bench: carrier on, power-down of 2 us, en high
-     - wake bench written (preloaded carrier pattern, 2 us power-down, en high); it needs about 50 CPU-minutes a corner and stops at its CI limit: not measured in CI (signoff/pending)
+     - wake bench (carrier pattern in the bank, 2 us power-down, en high) at tt outside CI: 1% of the final amplitude 6.21 us after en; it needs about 62 CPU-minutes a corner and stops at its CI limit, so it is not measured in CI (signoff/pending)
    * - R5
      - Bandwidth trim range and step: the code saturates at ff, and the step at ss exceeds 4%.
      - margin on bw, rej500; step above limit
@@ -102,7 +102,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - Ready count set above the longest settling over the corners; the wake bench prints ready_margin_us, and the
        project's own row ready_after_settle requires it to be at least 0.
      - wake bench, row ready_after_settle, at every corner
-     - row ready_after_settle added; not measured in CI (the wake bench, see R4); ready now at 14 us, 4 us or more after the expected settling
+     - row ready_after_settle added; wake bench at tt outside CI: 6.21 us (mid codes); ss_cold not measured yet (the wake bench does not finish in CI, see R4); ready now at 14 us, 4 us or more after the expected settling
    * - C2
      - A first-order fit overstates the 500 kHz rejection and can hide a miss.
      - rej500 could pass falsely

@@ -45,14 +45,14 @@ that clone); "block decks" are `signoff sim` runs of benches/blocks/*.sp made du
 | hr3, hr5: harmonic rejection after trim | >= 50 dB | not measured in CI (the trim bench stops at its 15-minute CI limit); at tt: **hr3 81.4 dB, hr5 71.6 dB** (2 MHz gain -0.39 dB at codes 29/30/15) | tt | trim run outside CI (below) | schematic |
 | bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | not measured in CI; predicted at the chosen codes 99.3 (tt), 101.1 (ss_cold), 100.3 kHz (ff_hot) | all | CI run 1, trim bench, block stage | schematic |
 | rej500: 500 kHz rejection, extracted bank | >= 15 dB | not measured (trim bench; the bank is not drawn yet) | all | - | - |
-| wake: enable to 1% of final amplitude | <= 25 us | not measured in CI (the wake bench stops at its 15-minute CI limit) | all | wake bench | schematic |
+| wake: enable to 1% of final amplitude | <= 25 us | not measured in CI (the wake bench stops at its 15-minute CI limit); at tt: **6.21 us, met** | tt | wake run outside CI (below) | schematic |
 | noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 46.4 to 64.5 nV/rtHz (ff_hot worst), missed | all | CI run 1, noise bench | schematic estimate |
 | agree, hr3_mc, hr5_mc and the stretch raw rows | | the model is not built yet | | | |
 | seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet | | | |
 | own: bwt_step, bandwidth trim step | <= 4 % | 2.81 % (tt), 2.79 to 2.81 over corners, met | all | CI run 1, blk_rin | schematic |
 | own: wtc_step / wto_step, weight trim steps | <= 0.25 % | 0.142 % / 0.2015 % (ss_cold worst), met | all | CI run 1, blk_gm | schematic |
 | own: tap_routing, held taps (R0) | 0 errors | 0 at tt, ss_cold and ff_hot | all | block decks (bank) | schematic |
-| own: ready_after_settle (second review, case 1) | >= 0 us | not measured in CI (wake bench) | all | wake bench | schematic |
+| own: ready_after_settle (second review, case 1) | >= 0 us | not measured in CI (wake bench); at tt: ready at 14.15 us, **7.94 us after settling, met** | tt | wake run outside CI (below) | schematic |
 
 Trim codes chosen by the production procedure (trim bench, block stage, CI run 1): wtc/wto/bwt = 29/30/15 (tt),
 30/30/3 (ss_cold), 29/29/31 (ff_hot: the bandwidth code at the top of its range); tap loading a = 0.16 to 0.25%.
@@ -61,6 +61,10 @@ The tt harmonic rejection comes from the trim bench run at tt outside CI (`signo
 and 10 MHz, 11 us each) finished. Its five-tone bandwidth run was stopped unfinished, so the bench printed no
 figure. hr3 and hr5 were then computed from the three runs' records with the bench's own code (benches/trim.py,
 `gains`). They are the schematic's figures without mismatch: the mismatch run is the second step.
+
+The tt wake figures come from the wake bench run at tt outside CI (`signoff sim` with a 150-minute limit,
+2026-12-20 22:30 to 23:41, 62 CPU-minutes). It ran carrier on, a 2 us power-down, then en high. The output reached
+1% of its final 96.1 mV amplitude 6.21 us after en, and ready rose at 14.15 us.
 
 Every row not met and every part not built is in signoff/pending, which CI prints.
 
@@ -100,7 +104,7 @@ Measured on this machine (8 cores, shared):
 | gain (whole circuit, 11 us) | 11 us | about 45 min a corner | CI run 1 |
 | trim: block decks (rin, bank, gm, phase generator) | - | about 4 min a corner | CI run 1 |
 | trim: 2, 6, 10 MHz runs (11 us each) and five-tone run (28 us) | 61 us | about 3 x 45 min + 100 min a corner (estimate from the gain run) | not finished in CI |
-| wake (18 us) | 18 us | about 75 min a corner (estimate) | not finished in CI |
+| wake (18 us) | 18 us | 62 min at tt | outside CI, 150-minute limit |
 | pd (3 us, en low) | 3 us | about 1 to 2 min | CI run 1 |
 | stab, noise (AC) | - | under 1 min each | CI run 1 |
 | whole CI (`.ci/run`) | | 59 min wall, 184 CPU-min | CI run 1 |
