@@ -102,7 +102,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - Ready count set above the longest settling over the corners; the wake bench prints ready_margin_us, and the
        project's own row ready_after_settle requires it to be at least 0.
      - wake bench, row ready_after_settle, at every corner
-     - row ready_after_settle added; wake bench at tt outside CI: 6.21 us (mid codes); ss_cold not measured yet (the wake bench does not finish in CI, see R4); ready now at 14 us, 4 us or more after the expected settling
+     - row ready_after_settle added; wake bench at tt outside CI: ready at 14.15 us, 7.94 us after the output settled; the other corners are not measured yet (see R4)
    * - C2
      - A first-order fit overstates the 500 kHz rejection and can hide a miss.
      - rej500 could pass falsely
