@@ -107,7 +107,7 @@ Measured on this machine (8 cores, shared):
 | wake (18 us) | 18 us | 62 min at tt | outside CI, 150-minute limit |
 | pd (3 us, en low) | 3 us | about 1 to 2 min | CI run 1 |
 | stab, noise (AC) | - | under 1 min each | CI run 1 |
-| whole CI (`.ci/run`) | | 59 min wall, 184 CPU-min | CI run 1 |
+| whole CI (`.ci/run`) | | 59 min wall, 184 CPU-min (run 1); 57 min wall, 184 CPU-min, exit 0, SIGNOFF OPEN (run 2, 23:14 to 00:11, same figures, tap_routing passed) | CI runs 1 and 2 |
 
 Each bench's `minutes` in signoff/navpf.toml follows from these: the gain bench has 100 minutes; the trim and
 wake benches are held to 15 minutes in CI, where they cannot finish over three corners, and their rows stand in
