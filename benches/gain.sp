@@ -1,6 +1,6 @@
 NAVPF gain bench: 2 MHz passband gain and active current of the whole circuit, mid trim codes
 * From en low through the sequencer (bias, CMFB, phases with assist), 100 mV peak differential at 2 MHz.
-* The figures come from benches/post.py over whole carrier periods from t_meas to t_stop: gain_db (output over the
+* The figures come from benches/post.py over whole carrier periods over the window below: gain_db (output over the
 * input pins, differential) and iact_ua (mean current of vdda and vddd, the bench reference excluded).
 * The window: the assist ends about 6.4 us after en rises (0.2 us); the output then lies within about 2% of its final
 * amplitude and closes in with the 3.2 us time constant of the 100 kHz bandwidth, so one time constant later the
