@@ -8,9 +8,17 @@ LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_PORTS := clk16 en gclk bias_en cmfb_en phase_en assist ready vddd vss
 export TMPDIR := /tmp
 
-.PHONY: all seq tt test pytest signoff clean
+.PHONY: all seq kit tt test pytest signoff clean
 
-all: seq
+all: seq kit
+
+# The kit cells that the project uses, with junction areas (generated, not committed; signoff/navpf.toml includes it
+# ahead of the kit's own copies, and ngspice keeps the first definition of a subcircuit).
+kit: build/kit/hd_cells.spice
+
+build/kit/hd_cells.spice: tools/kitcells.py build/seq/navpf_seq.spice $(wildcard spice/*.spice)
+	@mkdir -p $(@D)
+	$(PYTHON) tools/kitcells.py $(HD)/spice/sky130_fd_sc_hd.spice $@ $(filter-out tools/kitcells.py,$^)
 
 # The sequencer: SystemVerilog -> Yosys -> kit cells -> one SPICE subcircuit (generated, not committed).
 seq: build/seq/navpf_seq.spice
