@@ -16,7 +16,7 @@ all: seq kit
 # ahead of the kit's own copies, and ngspice keeps the first definition of a subcircuit).
 kit: build/kit/hd_cells.spice
 
-build/kit/hd_cells.spice: tools/kitcells.py build/seq/navpf_seq.spice $(wildcard spice/*.spice)
+build/kit/hd_cells.spice: tools/kitcells.py build/seq/navpf_seq.spice $(wildcard spice/*.spice benches/include/*.sp)
 	@mkdir -p $(@D)
 	$(PYTHON) tools/kitcells.py $(HD)/spice/sky130_fd_sc_hd.spice $@ $(filter-out tools/kitcells.py,$^)
 
