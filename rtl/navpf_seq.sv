@@ -1,16 +1,4 @@
-// NAVPF wake-up sequencer.
-//
-// en is asynchronous. en low resets every flop at once and stops clk16 at a static NAND2 whose controlling
-// input is en (design review R3: nothing behind the pin toggles in power-down). en high opens the gate; the
-// reset is released through a two-flop synchroniser, and then, counted in gclk cycles (16 MHz, 62.5 ns):
-//   bias_en   at once after the synchroniser (bias mirrors settle in about 1 us),
-//   cmfb_en   CMFB_AT cycles later (common-mode loop of the summing amplifier),
-//   phase_en  and assist PHASE_AT cycles after the synchroniser (phases run, input resistors bypassed),
-//   assist    ends ASSIST_LEN cycles after it began (settle assist, R11),
-//   ready     READY_AT cycles after the synchroniser.
-// phase_en moves on a rising edge of gclk like every other output; the phase generator releases its ring's
-// clear through a flop on the falling edge, half a period away from the ring's own edges (navpf_phasegen).
-// Every output comes straight from a flop, so none glitches.
+// NAVPF wake-up sequencer: gates clk16 with en and raises the enables in order, counted in gclk cycles.
 module navpf_seq #(
     parameter int unsigned CMFB_AT    = 16,   // 1 us of bias settling: the bias lines settle in 0.56 us (bias block deck)
     parameter int unsigned PHASE_AT   = 24,   // 0.5 us more for the common-mode loop (unity gain near 19 MHz)
@@ -29,7 +17,8 @@ module navpf_seq #(
     localparam int unsigned ASSIST_END = PHASE_AT + ASSIST_LEN;
     localparam int unsigned W = $clog2(READY_AT + 1);
 
-    // Clock gate at the pin: a static NAND2 with en as its controlling input, then a clock inverter.
+    // Clock gate at the pin. A static NAND2 with en as its controlling input keeps everything behind the pin
+    // still in power-down; a latch clock gate would toggle with clk16.
     logic gclk_n;
     sky130_fd_sc_hd__nand2_1 u_clk_gate (.A(en), .B(clk16), .Y(gclk_n));
     sky130_fd_sc_hd__clkinv_2 u_clk_drv (.A(gclk_n), .Y(gclk));
@@ -46,13 +35,16 @@ module navpf_seq #(
         end
     end
 
-    // One counter, saturating at READY_AT.
+    // Counter, saturating at READY_AT. The compare is "less than", so an upset that lifts the count past
+    // READY_AT stops it there instead of letting it wrap and restart the sequence.
     logic [W-1:0] count;
     always_ff @(posedge gclk or negedge en) begin
         if (!en) count <= '0;
-        else if (run && count != W'(READY_AT)) count <= count + 1'b1;
+        else if (run && !ready && count < W'(READY_AT)) count <= count + 1'b1;
     end
 
+    // Outputs, each straight from a flop and held once ready. phase_en moves on a rising gclk edge; the
+    // phase generator releases its ring on the falling edge, half a period away from the ring's own edges.
     always_ff @(posedge gclk or negedge en) begin
         if (!en) begin
             bias_en    <= 1'b0;
@@ -60,7 +52,7 @@ module navpf_seq #(
             phase_en   <= 1'b0;
             assist     <= 1'b0;
             ready      <= 1'b0;
-        end else begin
+        end else if (!ready) begin
             bias_en    <= run;
             cmfb_en    <= run && count >= W'(CMFB_AT);
             phase_en   <= run && count >= W'(PHASE_AT);

@@ -1,49 +1,22 @@
-navpf_phasegen block deck: phase widths, non-overlap, gap, edges, active and leakage current at 16 MHz
-* gclk: 16 MHz (62.5 ns), 1 ns edges, 100 ohm source, 20 rising edges from 20 ns, then stopped low.
-* phase_en: rises at 83 ns (0.5 ns after a rising gclk edge, as from the sequencer's flop) and falls at
-* 1208 ns (0.5 ns after the last rising edge); gclk stops low at 1239.75 ns.
-* One-hot starts on the first rising edge after the release (145 ns); ring period = 500 ns. Widths,
-* non-overlap, gap and edges are taken in the 2nd ring period (645..1145 ns, with the next p0), the
-* active current over that ring period, the leakage with phase_en low and gclk stopped low over
-* 1299.75..1349.75 ns (state settled).
-* Loads (estimates, plain capacitors standing in for the bank): each pk 0.15 pF (2 input switches W~5,
-* 6 read switches W~1..2, LVT L=0.15, and ~200 um of wire); gap 0.05 pF (3 tap resets and wire);
-* eq 0.05 pF (8 equaliser gates and wire).
-* Levels: 10% / 50% / 90% of vddd; non-overlap and gap margins at the 10% levels, widths at 50%.
-* Max step 0.1 ns (against a 0.2 ns step the gap margins moved by up to 0.04 ns at tt).
-* (meas output goes to /dev/null so that only the echoed figures are printed)
+NAVPF navpf_phasegen block deck: gap margins, phase widths, ring hold margin, phase order, recovery from corrupted states
 
 .include ../../spice/navpf_phasegen.spice
 
+* SUPPLY AND CLOCK
+* gclk rises at 20 ns + n x 62.5 ns (edge n), 54 edges, then stays low.
 Vdd vddd 0 {vddd}
-Vck ck_s 0 PWL(
-+ 0 0 20.00n 0 21.00n {vddd} 51.25n {vddd}
-+ 52.25n 0 82.50n 0 83.50n {vddd} 113.75n {vddd}
-+ 114.75n 0 145.00n 0 146.00n {vddd} 176.25n {vddd}
-+ 177.25n 0 207.50n 0 208.50n {vddd} 238.75n {vddd}
-+ 239.75n 0 270.00n 0 271.00n {vddd} 301.25n {vddd}
-+ 302.25n 0 332.50n 0 333.50n {vddd} 363.75n {vddd}
-+ 364.75n 0 395.00n 0 396.00n {vddd} 426.25n {vddd}
-+ 427.25n 0 457.50n 0 458.50n {vddd} 488.75n {vddd}
-+ 489.75n 0 520.00n 0 521.00n {vddd} 551.25n {vddd}
-+ 552.25n 0 582.50n 0 583.50n {vddd} 613.75n {vddd}
-+ 614.75n 0 645.00n 0 646.00n {vddd} 676.25n {vddd}
-+ 677.25n 0 707.50n 0 708.50n {vddd} 738.75n {vddd}
-+ 739.75n 0 770.00n 0 771.00n {vddd} 801.25n {vddd}
-+ 802.25n 0 832.50n 0 833.50n {vddd} 863.75n {vddd}
-+ 864.75n 0 895.00n 0 896.00n {vddd} 926.25n {vddd}
-+ 927.25n 0 957.50n 0 958.50n {vddd} 988.75n {vddd}
-+ 989.75n 0 1020.00n 0 1021.00n {vddd} 1051.25n {vddd}
-+ 1052.25n 0 1082.50n 0 1083.50n {vddd} 1113.75n {vddd}
-+ 1114.75n 0 1145.00n 0 1146.00n {vddd} 1176.25n {vddd}
-+ 1177.25n 0 1207.50n 0 1208.50n {vddd} 1238.75n {vddd}
-+ 1239.75n 0)
+Vck ck_s 0 PULSE(0 {vddd} 20n 1n 1n 30.25n 62.5n 54)
 Rck ck_s gclk 100
-Ven en_s 0 PWL(0 0 83.00n 0 84.00n {vddd} 1208.00n {vddd} 1209.00n 0)
+
+* PHASE ENABLE
+* Moves 0.5 ns after a rising gclk edge, as from the sequencer's flop: high after edge 1, low after edge 52.
+Ven en_s 0 PWL(0 0 83.00n 0 84.00n {vddd} 3270.50n {vddd} 3271.50n 0)
 Ren en_s phase_en 100
 
 X1 gclk phase_en p0 p1 p2 p3 p4 p5 p6 p7 gap eq vddd 0 navpf_phasegen
 
+* LOADS
+* Phase lines as the bank sees them: 2 input switches, 6 read switches and wire
 Cp0 p0 0 0.15p
 Cp1 p1 0 0.15p
 Cp2 p2 0 0.15p
@@ -55,15 +28,126 @@ Cp7 p7 0 0.15p
 Cgap gap 0 0.05p
 Ceq eq 0 0.05p
 
+* UPSETS
+* Two ones: q0 is pulled high across edge 28, while q1 holds the one, so the ring holds q1 and q2.
+* All zeros: q5 (the one) and d0 are pulled low across edge 41. The pull-up has its own supply, so that its
+* leakage stays out of the block's current.
+Vup vup 0 {vddd}
+Vga ga_s 0 PWL(0 {vddd} 1765.00n {vddd} 1766.00n 0 1776.00n 0 1777.00n {vddd})
+Rga ga_s ga 100
+XUA x1.q0 ga vup vup sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vgb gb_s 0 PWL(0 0 2577.50n 0 2578.50n {vddd} 2588.50n {vddd} 2589.50n 0)
+Rgb gb_s gb 100
+XUB x1.q5 gb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUD x1.d0 gb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(gap) v(eq) v(vddd) i(Vdd)
-.tran 0.1n 1351.75n
+.save v(x1.ckr) v(x1.q0) v(x1.q1) v(x1.q2) v(x1.q3) v(x1.q4) v(x1.q5) v(x1.q6) v(x1.q7) v(x1.d0)
 
 .control
-run
+* LOGIC RUN
+* Default tolerances and the whole-circuit benches' 5 ns step: the ring must run right under them.
+tran 5n 3470n
+let complete = time[length(time) - 1] gt 3469n
 meas tran vsup find v(vddd) at=10n > /dev/null
 let v10 = 0.1*vsup
 let v50 = 0.5*vsup
 let v90 = 0.9*vsup
+let period = 62.5n
+
+* LEAKAGE AND EQ
+meas tran ileak avg i(Vdd) from=3420n to=3470n > /dev/null
+meas tran eq_lo find v(eq) at=676n > /dev/null
+meas tran eq_hi find v(eq) at=3470n > /dev/null
+
+* OVERLAP: lines above 10% together, or with the gap, outside the upsets and their recovery
+let nh = (v(p0) gt v10) + (v(p1) gt v10) + (v(p2) gt v10) + (v(p3) gt v10) + (v(p4) gt v10) + (v(p5) gt v10) + (v(p6) gt v10) + (v(p7) gt v10)
+let inwin = (time gt 140n) * (time lt 1760n) + (time gt 2200n) * (time lt 2570n) + (time gt 2645n) * (time lt 3265n)
+let bad = inwin * ((nh gt 1) + (v(gap) gt v10) * (nh gt 0))
+let overlap_count = mean(bad) * length(bad)
+* idle: any line above 10% while the ring is held (before the release, after phase_en falls)
+let held = (time lt 143n) + (time gt 3276n)
+let idle = held * (nh gt 0)
+let idle_high_count = mean(idle) * length(idle)
+
+* PHASE ORDER: one line high 20 ns into every cycle, each the successor of the one before; p0 first
+let nmid = (v(p0) gt v50) + (v(p1) gt v50) + (v(p2) gt v50) + (v(p3) gt v50) + (v(p4) gt v50) + (v(p5) gt v50) + (v(p6) gt v50) + (v(p7) gt v50)
+let lineix = (v(p1) gt v50) + 2*(v(p2) gt v50) + 3*(v(p3) gt v50) + 4*(v(p4) gt v50) + 5*(v(p5) gt v50) + 6*(v(p6) gt v50) + 7*(v(p7) gt v50)
+let order_errors = 0
+let previous = 7
+let n = 2
+while n le 27
+  let ts = 40n + n*period
+  let sh = -1
+  let si = -1
+  meas tran sh find nmid at=$&ts > /dev/null
+  meas tran si find lineix at=$&ts > /dev/null
+  let expect = (previous + 1) * (previous lt 6.5)
+  let order_errors = order_errors + ((abs(sh - 1) gt 0.1) + (abs(si - expect) gt 0.1) gt 0)
+  let previous = si
+  let n = n + 1
+end
+
+* RECOVERY: cycles from the corrupting edge until the lines are one-hot and in order (11 cycles watched)
+let upset = 28
+let recover_two = 0
+while upset le 41
+  let recover = 0
+  let previous = -1
+  let m = 0
+  while m le 10
+    let ts = 40n + (upset + m)*period
+    let sh = -1
+    let si = -1
+    meas tran sh find nmid at=$&ts > /dev/null
+    meas tran si find lineix at=$&ts > /dev/null
+    let expect = (previous + 1) * (previous lt 6.5)
+    let good = (abs(sh - 1) lt 0.1) * ((previous lt -0.5) + (abs(si - expect) lt 0.1) gt 0)
+    if good lt 0.5
+      let recover = m + 1
+      let previous = -1
+    else
+      let previous = si
+    end
+    let m = m + 1
+  end
+  if upset lt 30
+    let recover_two = recover
+  end
+  let upset = upset + 13
+end
+let recover_zero = recover
+
+* COST: accepted time points a microsecond while the ring runs
+let running = (time gt 645n) * (time lt 1145n)
+let points_per_us = mean(running) * length(running) / 0.5
+
+let i_leak_na = -ileak*1e9
+if complete lt 0.5
+  echo "error: the logic run stopped early"
+  quit 1
+end
+echo "order_errors = $&order_errors"
+echo "overlap_count = $&overlap_count"
+echo "idle_high_count = $&idle_high_count"
+echo "recover_two_cycles = $&recover_two"
+echo "recover_zero_cycles = $&recover_zero"
+echo "i_leak_na = $&i_leak_na"
+echo "info: $&points_per_us time points a microsecond with the ring running"
+echo "info: eq with phase_en high $&eq_lo V, low $&eq_hi V"
+
+* TIMING RUN
+* With the default truncation-error factor (trtol 7) the line's edges drift by up to 0.25 ns, at any step limit,
+* so the widths, margins and edges come from a second run to edge 18 with trtol 1.
+option trtol=1
+tran 5n 1200n
+let complete = time[length(time) - 1] gt 1199n
+meas tran vsup find v(vddd) at=10n > /dev/null
+let v10 = 0.1*vsup
+let v50 = 0.5*vsup
+let v90 = 0.9*vsup
+
+* WIDTHS, NON-OVERLAP AND GAP: edges 10 to 18 (p0 to p7, then p0)
 meas tran w0 trig v(p0) val=$&v50 rise=2 targ v(p0) val=$&v50 fall=2 > /dev/null
 meas tran w1 trig v(p1) val=$&v50 rise=2 targ v(p1) val=$&v50 fall=2 > /dev/null
 meas tran w2 trig v(p2) val=$&v50 rise=2 targ v(p2) val=$&v50 fall=2 > /dev/null
@@ -130,10 +214,6 @@ meas tran er7 trig v(p7) val=$&v10 rise=2 targ v(p7) val=$&v90 rise=2 > /dev/nul
 meas tran ef7 trig v(p7) val=$&v90 fall=2 targ v(p7) val=$&v10 fall=2 > /dev/null
 meas tran egr trig v(gap) val=$&v10 td=$&tf0 rise=1 targ v(gap) val=$&v90 td=$&tf0 rise=1 > /dev/null
 meas tran egf trig v(gap) val=$&v90 td=$&tf0 fall=1 targ v(gap) val=$&v10 td=$&tf0 fall=1 > /dev/null
-meas tran iact avg i(Vdd) from=645n to=1145n > /dev/null
-meas tran ileak avg i(Vdd) from=1299.75n to=1349.75n > /dev/null
-meas tran eq_lo find v(eq) at=676n > /dev/null
-meas tran eq_hi find v(eq) at=1349.75n > /dev/null
 let pwmin = w0
 let pwmin = (pwmin + w1 - abs(pwmin - w1))/2
 let pwmin = (pwmin + w2 - abs(pwmin - w2))/2
@@ -151,29 +231,13 @@ let pwmax = (pwmax + w5 + abs(pwmax - w5))/2
 let pwmax = (pwmax + w6 + abs(pwmax - w6))/2
 let pwmax = (pwmax + w7 + abs(pwmax - w7))/2
 let no0 = tr1 - tf0
-let ma0 = gr0 - tf0
-let mb0 = tr1 - gf0
 let no1 = tr2 - tf1
-let ma1 = gr1 - tf1
-let mb1 = tr2 - gf1
 let no2 = tr3 - tf2
-let ma2 = gr2 - tf2
-let mb2 = tr3 - gf2
 let no3 = tr4 - tf3
-let ma3 = gr3 - tf3
-let mb3 = tr4 - gf3
 let no4 = tr5 - tf4
-let ma4 = gr4 - tf4
-let mb4 = tr5 - gf4
 let no5 = tr6 - tf5
-let ma5 = gr5 - tf5
-let mb5 = tr6 - gf5
 let no6 = tr7 - tf6
-let ma6 = gr6 - tf6
-let mb6 = tr7 - gf6
 let no7 = tr0 - tf7
-let ma7 = gr7 - tf7
-let mb7 = tr0 - gf7
 let nonov = no0
 let nonov = (nonov + no1 - abs(nonov - no1))/2
 let nonov = (nonov + no2 - abs(nonov - no2))/2
@@ -182,6 +246,23 @@ let nonov = (nonov + no4 - abs(nonov - no4))/2
 let nonov = (nonov + no5 - abs(nonov - no5))/2
 let nonov = (nonov + no6 - abs(nonov - no6))/2
 let nonov = (nonov + no7 - abs(nonov - no7))/2
+* gap against the falling line (before) and the next rising line (after), at the 10% levels
+let ma0 = gr0 - tf0
+let ma1 = gr1 - tf1
+let ma2 = gr2 - tf2
+let ma3 = gr3 - tf3
+let ma4 = gr4 - tf4
+let ma5 = gr5 - tf5
+let ma6 = gr6 - tf6
+let ma7 = gr7 - tf7
+let mb0 = tr1 - gf0
+let mb1 = tr2 - gf1
+let mb2 = tr3 - gf2
+let mb3 = tr4 - gf3
+let mb4 = tr5 - gf4
+let mb5 = tr6 - gf5
+let mb6 = tr7 - gf6
+let mb7 = tr0 - gf7
 let gma = ma0
 let gma = (gma + ma1 - abs(gma - ma1))/2
 let gma = (gma + ma2 - abs(gma - ma2))/2
@@ -198,7 +279,6 @@ let gmb = (gmb + mb4 - abs(gmb - mb4))/2
 let gmb = (gmb + mb5 - abs(gmb - mb5))/2
 let gmb = (gmb + mb6 - abs(gmb - mb6))/2
 let gmb = (gmb + mb7 - abs(gmb - mb7))/2
-let gmarg = (gma + gmb - abs(gma - gmb))/2
 let gwmin = gw0
 let gwmin = (gwmin + gw1 - abs(gwmin - gw1))/2
 let gwmin = (gwmin + gw2 - abs(gwmin - gw2))/2
@@ -207,14 +287,6 @@ let gwmin = (gwmin + gw4 - abs(gwmin - gw4))/2
 let gwmin = (gwmin + gw5 - abs(gwmin - gw5))/2
 let gwmin = (gwmin + gw6 - abs(gwmin - gw6))/2
 let gwmin = (gwmin + gw7 - abs(gwmin - gw7))/2
-let gwmax = gw0
-let gwmax = (gwmax + gw1 + abs(gwmax - gw1))/2
-let gwmax = (gwmax + gw2 + abs(gwmax - gw2))/2
-let gwmax = (gwmax + gw3 + abs(gwmax - gw3))/2
-let gwmax = (gwmax + gw4 + abs(gwmax - gw4))/2
-let gwmax = (gwmax + gw5 + abs(gwmax - gw5))/2
-let gwmax = (gwmax + gw6 + abs(gwmax - gw6))/2
-let gwmax = (gwmax + gw7 + abs(gwmax - gw7))/2
 let edge = er0
 let edge = (edge + er1 + abs(edge - er1))/2
 let edge = (edge + er2 + abs(edge - er2))/2
@@ -233,72 +305,82 @@ let edge = (edge + ef6 + abs(edge - ef6))/2
 let edge = (edge + ef7 + abs(edge - ef7))/2
 let edge = (edge + egr + abs(edge - egr))/2
 let edge = (edge + egf + abs(edge - egf))/2
-* overlap: samples over two ring periods where two or more phase lines, or gap and a phase line, are above 10%
-let nh = (v(p0) gt v10) + (v(p1) gt v10) + (v(p2) gt v10) + (v(p3) gt v10) + (v(p4) gt v10) + (v(p5) gt v10) + (v(p6) gt v10) + (v(p7) gt v10)
-let inwin = (time gt 140n) * (time lt 1150n)
-let bad = inwin * ((nh gt 1) + (v(gap) gt v10) * (nh gt 0))
-let overlap_count = mean(bad) * length(bad)
-* idle: samples with any phase line above 10% while the ring is held (before the release, after phase_en falls)
-let held = (time lt 143n) + (time gt 1213n)
-let idle = held * (nh gt 0)
-let idle_high_count = mean(idle) * length(idle)
-* one-hot: one line high at mid-cycle (edge + 31 ns), 16 cycles = 2 ring periods
-let onehot_err = 0
-meas tran nh0 find nh at=176.0n > /dev/null
-let onehot_err = onehot_err + (abs(nh0 - 1) gt 0.5)
-meas tran nh1 find nh at=238.5n > /dev/null
-let onehot_err = onehot_err + (abs(nh1 - 1) gt 0.5)
-meas tran nh2 find nh at=301.0n > /dev/null
-let onehot_err = onehot_err + (abs(nh2 - 1) gt 0.5)
-meas tran nh3 find nh at=363.5n > /dev/null
-let onehot_err = onehot_err + (abs(nh3 - 1) gt 0.5)
-meas tran nh4 find nh at=426.0n > /dev/null
-let onehot_err = onehot_err + (abs(nh4 - 1) gt 0.5)
-meas tran nh5 find nh at=488.5n > /dev/null
-let onehot_err = onehot_err + (abs(nh5 - 1) gt 0.5)
-meas tran nh6 find nh at=551.0n > /dev/null
-let onehot_err = onehot_err + (abs(nh6 - 1) gt 0.5)
-meas tran nh7 find nh at=613.5n > /dev/null
-let onehot_err = onehot_err + (abs(nh7 - 1) gt 0.5)
-meas tran nh8 find nh at=676.0n > /dev/null
-let onehot_err = onehot_err + (abs(nh8 - 1) gt 0.5)
-meas tran nh9 find nh at=738.5n > /dev/null
-let onehot_err = onehot_err + (abs(nh9 - 1) gt 0.5)
-meas tran nh10 find nh at=801.0n > /dev/null
-let onehot_err = onehot_err + (abs(nh10 - 1) gt 0.5)
-meas tran nh11 find nh at=863.5n > /dev/null
-let onehot_err = onehot_err + (abs(nh11 - 1) gt 0.5)
-meas tran nh12 find nh at=926.0n > /dev/null
-let onehot_err = onehot_err + (abs(nh12 - 1) gt 0.5)
-meas tran nh13 find nh at=988.5n > /dev/null
-let onehot_err = onehot_err + (abs(nh13 - 1) gt 0.5)
-meas tran nh14 find nh at=1051.0n > /dev/null
-let onehot_err = onehot_err + (abs(nh14 - 1) gt 0.5)
-meas tran nh15 find nh at=1113.5n > /dev/null
-let onehot_err = onehot_err + (abs(nh15 - 1) gt 0.5)
+
+* RING HOLD MARGIN: edges 10 to 17
+* At edge 10 + k the one moves from q(k-1) to qk. Every Q and d0 is a D input of the ring, so the margin is the
+* first D change after the ring clock's 50% point, less 0.08 ns, the largest hold time of dfrtp_1 in the kit's
+* tt, ss and ff tables for clock and data slews up to 0.5 ns.
+meas tran ck10 when v(x1.ckr)=$&v50 rise=11 > /dev/null
+meas tran ck11 when v(x1.ckr)=$&v50 rise=12 > /dev/null
+meas tran ck12 when v(x1.ckr)=$&v50 rise=13 > /dev/null
+meas tran ck13 when v(x1.ckr)=$&v50 rise=14 > /dev/null
+meas tran ck14 when v(x1.ckr)=$&v50 rise=15 > /dev/null
+meas tran ck15 when v(x1.ckr)=$&v50 rise=16 > /dev/null
+meas tran ck16 when v(x1.ckr)=$&v50 rise=17 > /dev/null
+meas tran ck17 when v(x1.ckr)=$&v50 rise=18 > /dev/null
+meas tran qr10 when v(x1.q0)=$&v50 rise=1 td=$&ck10 > /dev/null
+meas tran qf10 when v(x1.q7)=$&v50 fall=1 td=$&ck10 > /dev/null
+meas tran df10 when v(x1.d0)=$&v50 fall=1 td=$&ck10 > /dev/null
+meas tran qr11 when v(x1.q1)=$&v50 rise=1 td=$&ck11 > /dev/null
+meas tran qf11 when v(x1.q0)=$&v50 fall=1 td=$&ck11 > /dev/null
+meas tran qr12 when v(x1.q2)=$&v50 rise=1 td=$&ck12 > /dev/null
+meas tran qf12 when v(x1.q1)=$&v50 fall=1 td=$&ck12 > /dev/null
+meas tran qr13 when v(x1.q3)=$&v50 rise=1 td=$&ck13 > /dev/null
+meas tran qf13 when v(x1.q2)=$&v50 fall=1 td=$&ck13 > /dev/null
+meas tran qr14 when v(x1.q4)=$&v50 rise=1 td=$&ck14 > /dev/null
+meas tran qf14 when v(x1.q3)=$&v50 fall=1 td=$&ck14 > /dev/null
+meas tran qr15 when v(x1.q5)=$&v50 rise=1 td=$&ck15 > /dev/null
+meas tran qf15 when v(x1.q4)=$&v50 fall=1 td=$&ck15 > /dev/null
+meas tran qr16 when v(x1.q6)=$&v50 rise=1 td=$&ck16 > /dev/null
+meas tran qf16 when v(x1.q5)=$&v50 fall=1 td=$&ck16 > /dev/null
+meas tran qr17 when v(x1.q7)=$&v50 rise=1 td=$&ck17 > /dev/null
+meas tran qf17 when v(x1.q6)=$&v50 fall=1 td=$&ck17 > /dev/null
+meas tran dr17 when v(x1.d0)=$&v50 rise=1 td=$&ck17 > /dev/null
+let dmin = df10 - ck10
+let dmin = (dmin + qr10 - ck10 - abs(dmin - qr10 + ck10))/2
+let dmin = (dmin + qf10 - ck10 - abs(dmin - qf10 + ck10))/2
+let dmin = (dmin + qr11 - ck11 - abs(dmin - qr11 + ck11))/2
+let dmin = (dmin + qf11 - ck11 - abs(dmin - qf11 + ck11))/2
+let dmin = (dmin + qr12 - ck12 - abs(dmin - qr12 + ck12))/2
+let dmin = (dmin + qf12 - ck12 - abs(dmin - qf12 + ck12))/2
+let dmin = (dmin + qr13 - ck13 - abs(dmin - qr13 + ck13))/2
+let dmin = (dmin + qf13 - ck13 - abs(dmin - qf13 + ck13))/2
+let dmin = (dmin + qr14 - ck14 - abs(dmin - qr14 + ck14))/2
+let dmin = (dmin + qf14 - ck14 - abs(dmin - qf14 + ck14))/2
+let dmin = (dmin + qr15 - ck15 - abs(dmin - qr15 + ck15))/2
+let dmin = (dmin + qf15 - ck15 - abs(dmin - qf15 + ck15))/2
+let dmin = (dmin + qr16 - ck16 - abs(dmin - qr16 + ck16))/2
+let dmin = (dmin + qf16 - ck16 - abs(dmin - qf16 + ck16))/2
+let dmin = (dmin + qr17 - ck17 - abs(dmin - qr17 + ck17))/2
+let dmin = (dmin + qf17 - ck17 - abs(dmin - qf17 + ck17))/2
+let dmin = (dmin + dr17 - ck17 - abs(dmin - dr17 + ck17))/2
+let hold = dmin - 0.08n
+
+meas tran iact avg i(Vdd) from=645n to=1145n > /dev/null
+
 let pw_min_ns = pwmin*1e9
 let pw_max_ns = pwmax*1e9
 let nonov_min_ns = nonov*1e9
 let gap_w_ns = gwmin*1e9
-let gap_margin_min_ns = gmarg*1e9
+let gap_margin_before_ns = gma*1e9
+let gap_margin_after_ns = gmb*1e9
 let t_edge_max_ns = edge*1e9
+let hold_margin_ns = hold*1e9
+let d_arrival_min_ns = dmin*1e9
 let i_active_ua = -iact*1e6
-let i_leak_na = -ileak*1e9
-let gma_ns = gma*1e9
-let gmb_ns = gmb*1e9
-let gwmax_ns = gwmax*1e9
+if complete lt 0.5
+  echo "error: the timing run stopped early"
+  quit 1
+end
 echo "pw_min_ns = $&pw_min_ns"
 echo "pw_max_ns = $&pw_max_ns"
 echo "nonov_min_ns = $&nonov_min_ns"
 echo "gap_w_ns = $&gap_w_ns"
-echo "gap_margin_min_ns = $&gap_margin_min_ns"
-echo "overlap_count = $&overlap_count"
-echo "onehot_err = $&onehot_err"
-echo "idle_high_count = $&idle_high_count"
+echo "gap_margin_before_ns = $&gap_margin_before_ns"
+echo "gap_margin_after_ns = $&gap_margin_after_ns"
+echo "hold_margin_ns = $&hold_margin_ns"
 echo "t_edge_max_ns = $&t_edge_max_ns"
 echo "i_active_ua = $&i_active_ua"
-echo "i_leak_na = $&i_leak_na"
-echo "info: gap margin before $&gma_ns ns, after $&gmb_ns ns; gap width up to $&gwmax_ns ns"
-echo "info: eq with phase_en high $&eq_lo V, low $&eq_hi V"
+echo "info: first D change $&d_arrival_min_ns ns after the ring clock"
 .endc
 .end
