@@ -1,70 +1,75 @@
 #!/usr/bin/env python3
-"""Figures of the NAVPF whole-circuit benches, from what a deck wrote with wrdata into $SIGNOFF_DIR.
-
-    post.py gain --freq 2e6 --start 17.5e-6 --stop 19.5e-6
-        gain.txt: vin, vout (differential), i(vdda), i(vddd)  ->  gain_db, iact_ua
-    post.py pd --start 1e-6 --stop 3e-6
-        pd.txt: i(vdda), i(vddd)                              ->  ipd_ua
-    post.py wake --freq 2e6 --en 12.2e-6 --stop 40e-6
-        wake.txt: vin, vout, ready                            ->  t_wake_us, t_ready_us, ready_margin_us
-
-Every figure is printed as 'name = value'. Anything it cannot measure stops it with a message and exit 1.
-"""
-
 import argparse
 import os
 import sys
-
-import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "meas"))
 import navpf_meas as m  # noqa: E402
 
 
-def folder():
-    place = os.environ.get("SIGNOFF_DIR", ".")
-    return place
+def record(name, columns):
+    return m.read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name), columns)
 
 
-def mean_current_ua(time, current, t0, t1):
-    """Mean of a supply's current over [t0, t1], as drawn from the supply (ngspice's branch current is negative)."""
-    grid = np.linspace(t0, t1, 20001)
-    return -float(np.mean(np.interp(grid, time, current))) * 1e6
+def current_ua(time, current, t0, t1):
+    # ngspice's branch current of a supply is negative when drawn
+    return -m.mean(time, current, t0, t1) * 1e6
+
+
+def phase_figures(args, enabled=True):
+    """phases.txt: phase_en and p0..p7 (only p0..p7 where enable is low throughout); prints phase_errors."""
+    vddd = args.vddd if args.vddd is not None else os.environ.get("SIGNOFF_VDDD")
+    if vddd is None:
+        raise m.MeasureError("no digital supply for the phase lines' threshold: give --vddd or run under signoff")
+    time, lines = record("phases.txt", 9 if enabled else 8)
+    enable = lines.pop(0) if enabled else None
+    counts = m.phase_errors(time, enable, lines, 0.5 * float(vddd), args.slot)
+    print(f"phase_errors = {sum(counts.values())}")
+    if any(counts.values()):
+        print("phase errors by kind: " + ", ".join(f"{kind} {n}" for kind, n in counts.items()), file=sys.stderr)
 
 
 def gain(args):
-    time, (vin, vout, ia, idd) = m.read_table(os.path.join(folder(), "gain.txt"), 4)
+    """gain.txt: vin, vout (differential), i(vdda), i(vddd). The figure is read over [start, stop], its drift
+    against the window of equal length before it."""
+    time, (vin, vout, ia, idd) = record("gain.txt", 4)
     t0, t1 = m.whole_window([args.freq], args.start, args.stop)
-    g = m.gain_db(m.amplitude(time, vout, args.freq, t0, t1), m.amplitude(time, vin, args.freq, t0, t1))
-    print(f"gain_db = {g:.4f}")
-    print(f"iact_ua = {mean_current_ua(time, ia, t0, t1) + mean_current_ua(time, idd, t0, t1):.3f}")
+    before, last = m.tone_gains(time, vin, vout, [args.freq], t0, t1)
+    print(f"gain_db = {last[args.freq]:.4f}")
+    print(f"gain_drift_db = {last[args.freq] - before[args.freq]:.4f}")
+    print(f"iact_ua = {current_ua(time, ia, t0, t1) + current_ua(time, idd, t0, t1):.3f}")
+    phase_figures(args)
 
 
 def pd(args):
-    time, (ia, idd) = m.read_table(os.path.join(folder(), "pd.txt"), 2)
-    a, d = mean_current_ua(time, ia, args.start, args.stop), mean_current_ua(time, idd, args.start, args.stop)
+    """pd.txt: i(vdda), i(vddd) over [start, stop]; the phase lines must stay low."""
+    time, (ia, idd) = record("pd.txt", 2)
+    a, d = current_ua(time, ia, args.start, args.stop), current_ua(time, idd, args.start, args.stop)
     print(f"ipd_vdda_ua = {a:.5f}")
     print(f"ipd_vddd_ua = {d:.5f}")
     print(f"ipd_ua = {a + d:.5f}")
+    phase_figures(args, enabled=False)
 
 
 def wake(args):
-    """Enable to output amplitude within 1% of its final value; the final value is the last two microseconds'."""
-    time, (vin, vout, ready) = m.read_table(os.path.join(folder(), "wake.txt"), 3)
-    period = 1.0 / args.freq
-    final_t0, final_t1 = m.whole_window([args.freq], args.stop - 2e-6, args.stop)
-    final = m.amplitude(time, vout, args.freq, final_t0, final_t1)
+    """wake.txt: vin, vout, ready. Enable to the output's amplitude staying within 1% of its final value, the
+    amplitude over the last `final` seconds, whose drift against the window before it is printed in percent."""
+    time, (vin, vout, ready) = record("wake.txt", 3)
+    t0, t1 = m.whole_window([args.freq], args.stop - args.final, args.stop)
+    before, final = (abs(m.tones(time, vout, [args.freq], a, b)[args.freq]) for a, b in m.windows(t0, t1))
     ends, amps = m.envelope(time, vout, args.freq, args.en, args.stop)
-    settled = m.settle_time(ends, amps, final, 0.01, args.en + period)
-    high = np.nonzero((time > args.en) & (ready > 0.5 * ready.max()))[0]
-    if ready.max() < 0.5 or high.size == 0:
+    settled = m.settle_time(ends, amps, final, 0.01, args.en + 1.0 / args.freq)
+    rising = m.rises(time[time > args.en], ready[time > args.en], 0.5 * max(ready.max(), 1e-9))
+    if ready.max() < 0.5 or not rising:
         raise m.MeasureError("ready never rose after en")
-    t_ready = float(time[high[0]])
+    t_ready = rising[0]
     print(f"t_wake_us = {(settled - args.en) * 1e6:.3f}")
     print(f"t_ready_us = {(t_ready - args.en) * 1e6:.3f}")
-    # Positive when ready rises only after the output stays within 1% (NAVPF design review, second round, case 1).
+    # positive when ready rises only after the output stays within 1%
     print(f"ready_margin_us = {(t_ready - settled) * 1e6:.3f}")
     print(f"amp_final_mv = {final * 1e3:.4f}")
+    print(f"amp_final_drift_pct = {(final - before) / final * 100:.4f}")
+    phase_figures(args)
 
 
 def main(argv=None):
@@ -74,7 +79,14 @@ def main(argv=None):
     parser.add_argument("--start", type=float)
     parser.add_argument("--stop", type=float)
     parser.add_argument("--en", type=float)
+    parser.add_argument("--final", type=float, default=2e-6, help="window of the final amplitude (wake)")
+    parser.add_argument("--slot", type=float, default=62.5e-9, help="gclk period, one phase slot")
+    parser.add_argument("--vddd", type=float, help="digital supply (default: SIGNOFF_VDDD)")
     args = parser.parse_args(argv)
+    needed = {"gain": ("start", "stop"), "pd": ("start", "stop"), "wake": ("en", "stop")}[args.what]
+    missing = [name for name in needed if getattr(args, name) is None]
+    if missing:
+        parser.error(f"{args.what} needs --{' and --'.join(missing)}")
     try:
         {"gain": gain, "pd": pd, "wake": wake}[args.what](args)
     except m.MeasureError as error:

@@ -1,30 +1,19 @@
-navpf_tia stability: loop gain of the differential and of the common-mode loop (Middlebrook)
-* The TIA's core (amplifier and CMFB, navpf_tia_core) and its feedback network (navpf_tia_fb) are the
-* two halves of navpf_tia; here they are joined through loop probes at the core's outputs, which both
-* loops pass (the CMFB senses the probed side). Real loads: 2 pF on each output, the real navpf_gm
-* (biased, taps at 0.5 V, mid codes) on the summing nodes.
-* Per side a 0 V source in series (voltage injection) and a current source into the load side
-* (current injection); DM runs drive the two sides in opposition, CM runs alike.
-* Tv = -v(core side)/v(load side) with voltage injection; Ti = -i(core side)/i(load side) with current
-* injection; T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, exact for either side's
-* impedance). Phase margin = 180 deg + phase of T where |T| = 1.
-.include ../spice/navpf_gm_unit.spice
-.include ../spice/navpf_gm_trim.spice
+NAVPF stability bench: loop gains of the summing amplifier, differential and common mode (Middlebrook)
 .include ../spice/navpf_gm.spice
 .include ../spice/navpf_tia.spice
 
+* SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
-* Bias stand-in until navpf_bias is wired: contract reference diodes fed by 2.5 uA bench sources;
-* vcm from a 0.6 V source.
-ibp vbp 0 2.5u
-xdp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibn vdda vbn 2.5u
-xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vcm vcm 0 0.6
+vddd vddd 0 {vddd}
+vrefsup refsup 0 {vdd}
+iref refsup iref 10u
 ven sen 0 {vddd}
-ren sen cmfb_en 100
-vpd spd 0 0
-rpd spd pd 100
+ren sen bias_en 100
+rcm sen cmfb_en 100
+xbias iref bias_en pd vbp vbn vcm vdda 0 navpf_bias
+
+* LOADS
+* Taps held at 0.5 V through 100 ohm, mid codes; the real transconductors load the summing nodes.
 vtap tap 0 0.5
 rt0 tap gp0 100
 rt1 tap gp1 100
@@ -32,20 +21,24 @@ rt2 tap gp2 100
 rt3 tap gn0 100
 rt4 tap gn1 100
 rt5 tap gn2 100
-vhi hi 0 {vddd}
-xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion 0 0 0 0 0 hi 0 0 0 0 0 hi vbp vbn vdda 0 navpf_gm
+xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion 0 0 0 0 0 vddd 0 0 0 0 0 vddd vbp vbn vdda 0 navpf_gm
 
+* LOOP PROBES
+* The core and the feedback network of navpf_tia, joined through probes at the core's outputs, which both
+* loops pass: a 0 V source in series (voltage injection) and a current source into the load side (current
+* injection), per side.
 xcore iop ion ap an outp outn vcm vbp vbn cmfb_en pd vdda 0 navpf_tia_core
-* loop probes (bench instruments): core side ap/an, load side outp/outn
 vprp outp ap dc 0 ac 0
 vprn outn an dc 0 ac 0
 iprp 0 outp dc 0 ac 0
 iprn 0 outn dc 0 ac 0
 xfb iop ion outp outn 0 navpf_tia_fb
+* next stage
 clp outp 0 2p
 cln outn 0 2p
 
 .control
+* T = (Tv Ti - 1)/(Tv + Ti + 2) from the two injections, exact for either side's impedance
 save v(ap) v(an) v(outp) v(outn) i(vprp) i(vprn)
 * differential loop: voltage injection (ac1), current injection (ac2)
 alter vprp ac = 1

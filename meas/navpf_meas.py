@@ -1,18 +1,3 @@
-"""NAVPF measurements: tone amplitudes by DFT over whole periods, gains, rejections and bandwidth.
-
-Product code: the benches' post scripts and the trim command compute their figures with these functions.
-Every function refuses what it cannot measure (too short a record, a window that is not a whole number of
-periods, a tone that is not there, a garbled file): a measurement never falls back to a guess.
-
-Conventions (NAVPF specification, section 4; NAVPF architecture plan, section 7):
-- A tone's amplitude is the magnitude of (2/T) * integral of v(t) exp(-j 2 pi f t) dt over a window T that
-  holds a whole number of periods of every tone in the record, after settling.
-- Harmonic rejection is the gain at 2 MHz over the gain at 6 or 10 MHz, each from its own one-tone run.
-- Selectivity (rej500) is the passband gain over the measured gain 500 kHz away, the worse side, taken
-  directly from the measured gains, never from a fitted curve.
-- Bandwidth is found from tones close to the 3 dB points only: a first-order fit per side.
-"""
-
 import math
 
 import numpy as np
@@ -22,11 +7,13 @@ class MeasureError(Exception):
     """A figure that cannot be measured from the record."""
 
 
-def read_table(path, columns):
-    """Read ngspice `wrdata` output: rows of (x, y) pairs, one pair per saved vector.
+# RECORDS
 
-    Returns (time, [vector, ...]) with `columns` vectors. A missing file, a short row or a value that is
-    not a number is an error."""
+def read_table(path, columns):
+    """Read ngspice `wrdata` output written with wr_singlescale: time, then one column per vector.
+
+    Returns (time, [vector, ...]). A missing file, a row of another length, a value that is not a number or a
+    time that does not increase is an error."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -34,19 +21,21 @@ def read_table(path, columns):
         raise MeasureError(f"cannot read {path}: {error}") from None
     if not lines:
         raise MeasureError(f"{path} is empty")
+    if any(len(line) != columns + 1 for line in lines):
+        raise MeasureError(f"{path}: expected rows of {columns + 1} numbers (time and {columns} vectors)")
     try:
         data = np.array([[float(word) for word in line] for line in lines])
     except ValueError:
         raise MeasureError(f"{path} holds a value that is not a number") from None
-    if data.ndim != 2 or data.shape[1] != 2 * columns:
-        raise MeasureError(f"{path}: expected {2 * columns} columns, found rows of another length")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds nan or inf")
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
+    if time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    return time, [data[:, 2 * k + 1] for k in range(columns)]
+    return time, [data[:, k + 1] for k in range(columns)]
 
+
+# WINDOWS
 
 def whole_window(freqs, start, stop, base=None):
     """The longest window [t0, t0 + T] ending at `stop`, starting at or after `start`, with T a whole number of
@@ -61,39 +50,143 @@ def whole_window(freqs, start, stop, base=None):
 
 
 def _common_frequency(freqs, resolution=1.0):
-    """The greatest common divisor of the tone frequencies, on a 1 Hz grid."""
     ints = [round(f / resolution) for f in freqs]
     if any(i <= 0 for i in ints) or any(abs(i * resolution - f) > 1e-6 * f for i, f in zip(ints, freqs)):
         raise MeasureError(f"tone frequencies {freqs} are not whole multiples of {resolution} Hz")
     return math.gcd(*ints) * resolution
 
 
-def tone(time, value, freq, t0, t1, points_per_period=64):
-    """Complex amplitude of the tone at `freq` in value(t) over [t0, t1], which must hold whole periods of it.
+def windows(start, stop, count=2):
+    """`count` adjacent windows of length stop - start, the last one [start, stop], oldest first."""
+    length = stop - start
+    if not length > 0:
+        raise MeasureError(f"an empty window {start:.4g}..{stop:.4g} s")
+    return [(start - k * length, stop - k * length) for k in reversed(range(count))]
 
-    The record is interpolated onto a uniform grid (ngspice's steps are not uniform) and summed as a
-    rectangle-rule DFT, exact for a periodic signal sampled uniformly over whole periods."""
+
+# TONES
+
+def _segment_weights(theta):
+    """For one segment of a piecewise-linear record, the integrals over u in [0, 1] of (1 - u) exp(-j theta u)
+    and of u exp(-j theta u): the weights of its start and end values."""
+    theta = np.asarray(theta, dtype=float)
+    k = -1j * theta
+    small = np.abs(theta) < 0.05
+    safe = np.where(small, 1.0, k)
+    total = np.where(small, 0, (np.exp(safe) - 1) / safe)
+    end = np.where(small, 0, (np.exp(safe) * (safe - 1) + 1) / safe ** 2)
+    # Short segments (theta of a few mrad in a simulator's record) by series: the closed forms cancel there.
+    term = np.ones_like(k)
+    series_total, series_end = np.zeros_like(k), np.zeros_like(k)
+    for n in range(9):
+        series_total += term / (n + 1)
+        series_end += term / (n + 2)
+        term = term * k / (n + 1)
+    total = np.where(small, series_total, total)
+    end = np.where(small, series_end, end)
+    return total - end, end
+
+
+def _clip(time, value, t0, t1):
+    if t0 < time[0] - 1e-15 or t1 > time[-1] + 1e-15:
+        raise MeasureError(f"the window {t0:.4g}..{t1:.4g} s lies outside the record {time[0]:.4g}..{time[-1]:.4g} s")
+    if not t1 > t0:
+        raise MeasureError(f"an empty window {t0:.4g}..{t1:.4g} s")
+    inside = (time > t0) & (time < t1)
+    t = np.concatenate([[t0], time[inside], [t1]])
+    v = np.concatenate([[np.interp(t0, time, value)], value[inside], [np.interp(t1, time, value)]])
+    return t, v
+
+
+def _project(t, v, omega):
+    """Integral of v(t) exp(-j omega t) over the record's own points, v linear between them (exact)."""
+    h = np.diff(t)
+    first, last = _segment_weights(omega * h)
+    return np.sum(h * np.exp(-1j * omega * t[:-1]) * (v[:-1] * first + v[1:] * last))
+
+
+def tone(time, value, freq, t0, t1):
+    """Complex amplitude A exp(j phi) of A cos(2 pi freq t + phi) in value(t) over [t0, t1], a whole number of
+    periods: (2 / T) times the exact integral of the piecewise-linear record times exp(-j 2 pi freq t)."""
     if freq <= 0:
         raise MeasureError("a tone needs a positive frequency")
     periods = (t1 - t0) * freq
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
         raise MeasureError(f"the window holds {periods:.6f} periods of {freq:.6g} Hz, not a whole number")
-    if t0 < time[0] - 1e-15 or t1 > time[-1] + 1e-15:
-        raise MeasureError(f"the window {t0:.4g}..{t1:.4g} s lies outside the record {time[0]:.4g}..{time[-1]:.4g} s")
-    count = int(round(periods)) * points_per_period
-    grid = t0 + (t1 - t0) * np.arange(count) / count
-    samples = np.interp(grid, time, value)
-    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * freq * grid))
+    t, v = _clip(np.asarray(time, dtype=float), np.asarray(value, dtype=float), t0, t1)
+    return 2.0 * _project(t, v, 2 * np.pi * freq) / (t1 - t0)
 
 
-def amplitude(time, value, freq, t0, t1, points_per_period=64):
-    return abs(tone(time, value, freq, t0, t1, points_per_period))
+def amplitude(time, value, freq, t0, t1):
+    return abs(tone(time, value, freq, t0, t1))
+
+
+def tones(time, value, freqs, t0, t1):
+    """Complex amplitudes of the tones at `freqs` over [t0, t1], which need not hold whole periods of them: a
+    least-squares fit of a constant and a cosine and sine per tone, with every integral exact over the record's
+    points. Over whole periods of every tone it gives what `tone` gives. Returns {freq: complex amplitude}."""
+    freqs = [float(f) for f in freqs]
+    if not freqs or min(freqs) <= 0 or len(set(freqs)) != len(freqs):
+        raise MeasureError(f"tones need distinct positive frequencies, not {freqs}")
+    t, v = _clip(np.asarray(time, dtype=float), np.asarray(value, dtype=float), t0, t1)
+    tau, width = t - t0, t1 - t0
+    omegas = [2 * np.pi * f for f in freqs]
+
+    def span(c):
+        return width if c == 0 else (np.exp(1j * c * width) - 1) / (1j * c)
+
+    # basis: 1, cos(w tau), sin(w tau) per tone; each entry is (kind, w)
+    basis = [("one", 0.0)] + [(kind, w) for w in omegas for kind in ("cos", "sin")]
+    gram = np.empty((len(basis), len(basis)))
+    for i, (kind_a, a) in enumerate(basis):
+        for j, (kind_b, b) in enumerate(basis):
+            if kind_a == "one" or kind_b == "one":
+                kind, w = (kind_b, b) if kind_a == "one" else (kind_a, a)
+                s = span(w)
+                gram[i, j] = width if kind == "one" else (s.real if kind == "cos" else s.imag)
+                continue
+            diff, total = span(a - b), span(a + b)
+            if kind_a == kind_b == "cos":
+                gram[i, j] = 0.5 * (diff.real + total.real)
+            elif kind_a == kind_b == "sin":
+                gram[i, j] = 0.5 * (diff.real - total.real)
+            elif kind_a == "cos":
+                gram[i, j] = 0.5 * (total.imag - diff.imag)
+            else:
+                gram[i, j] = 0.5 * (total.imag + diff.imag)
+    scale = np.sqrt(np.diag(gram))
+    normal = gram / np.outer(scale, scale)
+    if np.linalg.cond(normal) > 100:
+        raise MeasureError(f"the window {t0:.4g}..{t1:.4g} s is too short to separate the tones {freqs}")
+    rhs = [np.trapezoid(v, tau)]
+    for w in omegas:
+        p = _project(tau, v, w)
+        rhs += [p.real, -p.imag]
+    x = np.linalg.solve(gram, np.array(rhs))
+    return {f: (x[1 + 2 * k] - 1j * x[2 + 2 * k]) * np.exp(-1j * w * t0) for k, (f, w) in enumerate(zip(freqs, omegas))}
+
+
+# FIGURES
+
+def mean(time, value, t0, t1):
+    """Mean of value(t) over [t0, t1], exact for the piecewise-linear record."""
+    t, v = _clip(np.asarray(time, dtype=float), np.asarray(value, dtype=float), t0, t1)
+    return float(np.trapezoid(v, t) / (t1 - t0))
 
 
 def gain_db(out_amplitude, in_amplitude):
     if not (out_amplitude > 0 and in_amplitude > 0):
         raise MeasureError(f"a gain needs two positive amplitudes, not {out_amplitude!r} and {in_amplitude!r}")
     return 20.0 * math.log10(out_amplitude / in_amplitude)
+
+
+def tone_gains(time, vin, vout, freqs, start, stop, count=2):
+    """Gain in dB at each of `freqs` over `count` adjacent windows ending with [start, stop], oldest first."""
+    found = []
+    for t0, t1 in windows(start, stop, count):
+        a_in, a_out = tones(time, vin, freqs, t0, t1), tones(time, vout, freqs, t0, t1)
+        found.append({f: gain_db(abs(a_out[f]), abs(a_in[f])) for f in freqs})
+    return found
 
 
 def rejection_db(passband_gain_db, other_gain_db):
@@ -108,7 +201,7 @@ def rej500_db(g_center_db, g_low_db, g_high_db):
 
 def half_bandwidth(g_center_db, g_offset_db, offset_hz):
     """One side's 3 dB half-bandwidth from a first-order fit through the centre and one tone near the 3 dB point:
-    |H(f0 + d)|^2 = |H(f0)|^2 / (1 + (d / b)^2)  ->  b = d / sqrt(10^(drop/10) - 1)."""
+    |H(f0 + d)|^2 = |H(f0)|^2 / (1 + (d / b)^2), so b = d / sqrt(10^(drop/10) - 1)."""
     drop = g_center_db - g_offset_db
     if drop <= 0:
         raise MeasureError(f"the tone {offset_hz:g} Hz off centre is not below the centre ({drop:+.3f} dB)")
@@ -121,6 +214,8 @@ def bandwidth(g_center_db, g_low_db, g_high_db, offset_hz):
     """Full 3 dB bandwidth: the sum of the two sides' half-bandwidths, each from its own first-order fit."""
     return half_bandwidth(g_center_db, g_low_db, offset_hz) + half_bandwidth(g_center_db, g_high_db, offset_hz)
 
+
+# SETTLING
 
 def settle_time(time, envelope, final, tolerance, start):
     """The first time from which `envelope` stays within tolerance * final of `final` to the end of the record.
@@ -159,3 +254,65 @@ def envelope(time, value, freq, t0, t1):
         ends.append(0.5 * (a + b))
         amps.append(amplitude(time, value, freq, a, b))
     return np.array(ends), np.array(amps)
+
+
+# PHASE ORDER
+
+def rises(time, value, threshold):
+    """Times at which value crosses the threshold upwards (a line high at the first point rises there)."""
+    high = value > threshold
+    index = np.nonzero(high[1:] & ~high[:-1])[0] + 1
+    v0, v1 = value[index - 1], value[index]
+    t = time[index - 1] + (threshold - v0) / (v1 - v0) * (time[index] - time[index - 1])
+    return ([float(time[0])] if high[0] else []) + list(t)
+
+
+def phase_errors(time, enable, lines, threshold, slot, latency=2):
+    """Phase-order violations in the eight phase lines, by kind (their sum is the figure):
+      overlap  two lines or more above the threshold at once (once per episode)
+      order    a rise, while enabled, of a line that is not the successor of the line that rose before it
+      slot     a gclk slot with no rise (from the previous rise, or `latency` slots after enable rises, to the
+               next rise or the end), or a rise less than half a slot after the previous one
+      idle     a rise of any line while enable is low (with enable None it is low throughout)."""
+    time = np.asarray(time, dtype=float)
+    lines = [np.asarray(line, dtype=float) for line in lines]
+    if len(lines) != 8:
+        raise MeasureError(f"expected the eight phase lines, found {len(lines)}")
+    if enable is not None:
+        enable = np.asarray(enable, dtype=float)
+    for vector in lines + ([enable] if enable is not None else []):
+        if vector.shape != time.shape or not np.all(np.isfinite(vector)):
+            raise MeasureError("a phase line does not match the time axis, or holds nan")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the phase record's time does not increase")
+    if not (threshold > 0 and slot > 0 and latency >= 1):
+        raise MeasureError(f"bad threshold {threshold!r}, slot {slot!r} or latency {latency!r}")
+
+    counts = {"overlap": 0, "order": 0, "slot": 0, "idle": 0}
+    high = np.array([line > threshold for line in lines])
+    many = high.sum(axis=0) >= 2
+    counts["overlap"] = int(many[0]) + int(np.sum(many[1:] & ~many[:-1]))
+
+    # enabled stretches: [rise of enable, fall of enable or end of record]
+    if enable is None:
+        stretches = []
+    else:
+        starts = rises(time, enable, threshold)
+        ends = [t for t in rises(time, -enable, -threshold) if t > time[0]]
+        stretches = [(t, min([e for e in ends if e > t], default=float(time[-1]))) for t in starts]
+        if not stretches:
+            raise MeasureError("phase_en never rose")
+    events = sorted((t, k) for k, line in enumerate(lines) for t in rises(time, line, threshold))
+    counts["idle"] = sum(1 for t, _ in events if not any(a <= t <= b for a, b in stretches))
+
+    for a, b in stretches:
+        mine = [(t, k) for t, k in events if a <= t <= b]
+        previous_time, previous_line = a + (latency - 1) * slot, None
+        for t, k in mine:
+            steps = round((t - previous_time) / slot)
+            counts["slot"] += max(0, steps - 1) + (1 if steps < 1 and previous_line is not None else 0)
+            if previous_line is not None and k != (previous_line + 1) % 8:
+                counts["order"] += 1
+            previous_time, previous_line = t, k
+        counts["slot"] += max(0, math.floor((b - previous_time) / slot - 0.5))
+    return counts

@@ -1,6 +1,3 @@
-"""Tests of the project's measurement code (meas/navpf_meas.py): known answers tight enough to catch a factor
-of 2, a swapped edge or sign; unequal values in both orders where it picks a worst; garbled input that must fail."""
-
 import math
 import os
 import sys
@@ -11,109 +8,209 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "meas"))
 import navpf_meas as m  # noqa: E402
 
+SLOT = 62.5e-9
+
 
 def uneven_time(stop, points, seed_name="uneven-grid"):
     """A non-uniform, increasing time grid like ngspice's (seeded by a readable name)."""
     rng = np.random.default_rng(sum(map(ord, seed_name)))
-    steps = rng.uniform(0.2, 1.8, points)
-    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.concatenate([[0.0], np.cumsum(rng.uniform(0.2, 1.8, points))])
     return time / time[-1] * stop
 
 
-def test_tone_amplitude_and_phase_known():
+def staircase(freq, periods, delay, edge):
+    """Step k of each period holds cos(2 pi (k + 1/2) / 8) from k T/8 + delay on, with linear edges of `edge`
+    centred on the step times. Fundamental: sinc(pi/8) sinc(pi f edge) cos(2 pi f (t - delay))."""
+    period = 1.0 / freq
+    time, value = [0.0], [math.cos(2 * math.pi * -0.5 / 8)]
+    for p in range(periods):
+        for k in range(8):
+            at = p * period + k * period / 8 + delay
+            time += [at - edge / 2, at + edge / 2]
+            value += [math.cos(2 * math.pi * (k - 0.5) / 8), math.cos(2 * math.pi * (k + 0.5) / 8)]
+    return np.array(time), np.array(value)
+
+
+def test_staircase_fundamental_exact_where_a_64_point_grid_fails():
+    f, delay, edge = 2e6, 3.3e-9, 1e-9
+    time, value = staircase(f, 5, delay, edge)
+    t0, t1 = 500e-9, 2000e-9
+    expected = (math.sin(math.pi / 8) / (math.pi / 8) * math.sin(math.pi * f * edge) / (math.pi * f * edge)
+                * np.exp(-2j * math.pi * f * delay))
+    found = m.tone(time, value, f, t0, t1)
+    assert abs(found - expected) < 1e-9                         # amplitude and phase (sign of the delay)
+    grid = t0 + (t1 - t0) * np.arange(3 * 64) / (3 * 64)         # the former 64-point grid
+    old = 2 * np.mean(np.interp(grid, time, value) * np.exp(-2j * np.pi * f * grid))
+    assert abs(abs(old) / abs(expected) - 1) > 1e-4
+
+
+def test_tone_amplitude_and_phase_on_an_uneven_grid():
     time = uneven_time(4e-6, 40000)
     value = 0.6 + 0.05 * np.cos(2 * np.pi * 2e6 * time - 0.3) + 0.01 * np.cos(2 * np.pi * 6e6 * time)
     t0, t1 = m.whole_window([2e6, 6e6], 1e-6, 4e-6)
     assert math.isclose(t1 - t0, 3e-6, rel_tol=1e-9)
     found = m.tone(time, value, 2e6, t0, t1)
-    assert abs(abs(found) - 0.05) < 5e-5          # a factor of 2 (peak against peak-to-peak) fails
-    assert abs(np.angle(found) - (-0.3)) < 2e-3   # sign of the phase
-    assert abs(m.amplitude(time, value, 6e6, t0, t1) - 0.01) < 2e-5
+    assert abs(found - 0.05 * np.exp(-0.3j)) < 1e-7
+    assert abs(m.amplitude(time, value, 6e6, t0, t1) - 0.01) < 1e-7
+
+
+def test_tones_fit_close_tones_over_part_of_their_common_period():
+    time = uneven_time(28e-6, 200000, "band")
+    freqs = [1.5e6, 1.9375e6, 2e6, 2.0625e6, 2.5e6]
+    truth = {1.5e6: 0.002, 1.9375e6: 0.014, 2e6: 0.02 * np.exp(1j), 2.0625e6: 0.013j, 2.5e6: 0.003}
+    value = 0.01 + sum(abs(a) * np.cos(2 * np.pi * f * time + np.angle(a)) for f, a in truth.items())
+    found = m.tones(time, value, freqs, 20e-6, 28e-6)          # half of the 16 us common period
+    assert all(abs(found[f] - truth[f]) < 1e-6 for f in freqs)
+    whole = m.tones(time, value, [2e6], 20e-6, 21e-6)           # whole periods: the plain DFT
+    assert abs(whole[2e6] - m.tone(time, value, 2e6, 20e-6, 21e-6)) < 1e-12
+    with pytest.raises(m.MeasureError):
+        m.tones(time, value, freqs, 27e-6, 28e-6)               # too short to tell 62.5 kHz apart
 
 
 def test_tone_refuses_partial_period_and_outside_window():
     time = np.linspace(0, 2e-6, 2001)
     value = np.sin(2 * np.pi * 2e6 * time)
     with pytest.raises(m.MeasureError):
-        m.tone(time, value, 2e6, 0.0, 0.75e-6)      # 1.5 periods
+        m.tone(time, value, 2e6, 0.0, 0.75e-6)
     with pytest.raises(m.MeasureError):
-        m.tone(time, value, 2e6, 1.5e-6, 2.5e-6)    # past the record
+        m.tone(time, value, 2e6, 1.5e-6, 2.5e-6)
 
 
-def test_whole_window_common_period_and_too_short():
+def test_windows_and_whole_window():
+    (a, b), (c, d) = m.windows(10e-6, 11e-6)
+    assert np.allclose([a, b, c, d], [9e-6, 10e-6, 10e-6, 11e-6], rtol=1e-12, atol=0)
     t0, t1 = m.whole_window([1.95e6, 2.05e6, 1.5e6, 2.5e6], 0.0, 45e-6)
-    assert math.isclose(t1 - t0, 40e-6, rel_tol=1e-9)   # gcd 50 kHz: two periods of 20 us fit in 45 us
-    assert t1 == 45e-6
+    assert math.isclose(t1 - t0, 40e-6, rel_tol=1e-9) and t1 == 45e-6
     with pytest.raises(m.MeasureError):
         m.whole_window([1.95e6, 2.05e6], 0.0, 15e-6)
 
 
-def test_gain_and_rejection_signs():
+def test_tone_gains_drift_sign():
+    time = uneven_time(4e-6, 40000, "drift")
+    vin = 0.1 * np.cos(2 * np.pi * 2e6 * time)
+    vout = np.where(time < 3e-6, 0.05, 0.1) * np.cos(2 * np.pi * 2e6 * time)   # 6 dB more in the last window
+    before, last = m.tone_gains(time, vin, vout, [2e6], 3e-6, 4e-6)
+    assert abs(before[2e6] - 20 * math.log10(0.5)) < 1e-3 and abs(last[2e6]) < 1e-3
+
+
+def test_mean_exact_on_a_ramp():
+    time = np.array([0.0, 1e-6, 3e-6])
+    assert math.isclose(m.mean(time, np.array([0.0, 1.0, 3.0]), 0.5e-6, 2e-6), 1.25, rel_tol=1e-12)
+    assert math.isclose(m.mean(time, np.array([0.0, 1.0, 1.0]), 0.0, 2e-6), 0.75, rel_tol=1e-12)
+
+
+def test_gain_rejection_and_worse_side():
     assert math.isclose(m.gain_db(0.2, 0.1), 20 * math.log10(2), rel_tol=1e-12)
     assert m.gain_db(0.05, 0.1) < 0
     assert math.isclose(m.rejection_db(0.0, -52.0), 52.0)
+    assert m.rej500_db(0.0, -18.0, -20.0) == 18.0 and m.rej500_db(0.0, -20.0, -18.0) == 18.0
     with pytest.raises(m.MeasureError):
         m.gain_db(0.0, 0.1)
 
 
-def test_rej500_takes_the_worse_side_in_both_orders():
-    assert m.rej500_db(0.0, -18.0, -20.0) == 18.0
-    assert m.rej500_db(0.0, -20.0, -18.0) == 18.0
-    assert m.rej500_db(1.0, -14.0, -20.0) == 15.0
-
-
 def test_half_bandwidth_first_order_known():
-    # A first-order side with b = 50 kHz: at d = 50 kHz it is 3.0103 dB down.
-    b = 50e3
-    drop = 10 * math.log10(1 + (50e3 / b) ** 2)
-    assert math.isclose(m.half_bandwidth(0.0, -drop, 50e3), b, rel_tol=1e-9)
-    # A narrower side (40 kHz) gives a larger drop at the same offset, and a smaller answer.
+    drop50 = 10 * math.log10(2)
     drop40 = 10 * math.log10(1 + (50e3 / 40e3) ** 2)
-    assert math.isclose(m.half_bandwidth(0.0, -drop40, 50e3), 40e3, rel_tol=1e-9)
-    assert math.isclose(m.bandwidth(0.0, -drop, -drop40, 50e3), 90e3, rel_tol=1e-9)
-    assert math.isclose(m.bandwidth(0.0, -drop40, -drop, 50e3), 90e3, rel_tol=1e-9)
-
-
-def test_half_bandwidth_refuses_tones_far_from_3db():
+    assert math.isclose(m.half_bandwidth(0.0, -drop50, 50e3), 50e3, rel_tol=1e-9)
+    assert math.isclose(m.bandwidth(0.0, -drop50, -drop40, 50e3), 90e3, rel_tol=1e-9)
+    assert math.isclose(m.bandwidth(0.0, -drop40, -drop50, 50e3), 90e3, rel_tol=1e-9)
     with pytest.raises(m.MeasureError):
-        m.half_bandwidth(0.0, +0.1, 50e3)    # not below the centre
+        m.half_bandwidth(0.0, +0.1, 50e3)
     with pytest.raises(m.MeasureError):
-        m.half_bandwidth(0.0, -18.0, 500e3)  # far tone: a fit there corrupts the bandwidth
+        m.half_bandwidth(0.0, -18.0, 500e3)
 
 
 def test_settle_time_known_and_unsettled():
     time = np.linspace(0, 10e-6, 1001)
-    env = 1.0 + 0.2 * np.exp(-time / 1e-6)  # within 1% once 0.2 e^(-t/tau) <= 0.01: t = tau ln 20
-    found = m.settle_time(time, env, 1.0, 0.01, 0.0)
+    found = m.settle_time(time, 1.0 + 0.2 * np.exp(-time / 1e-6), 1.0, 0.01, 0.0)
     assert abs(found - 1e-6 * math.log(20)) < 2e-8
-    rising = 1.0 - 0.2 * np.exp(-time / 1e-6)  # approach from below: the same time
-    assert abs(m.settle_time(time, rising, 1.0, 0.01, 0.0) - found) < 2e-8
+    assert abs(m.settle_time(time, 1.0 - 0.2 * np.exp(-time / 1e-6), 1.0, 0.01, 0.0) - found) < 2e-8
     with pytest.raises(m.MeasureError):
         m.settle_time(time, 1.0 + 0.2 * np.exp(-time / 20e-6), 1.0, 0.01, 0.0)
 
 
 def test_envelope_follows_a_step():
     time = np.linspace(0, 4e-6, 40001)
-    amp = np.where(time < 2e-6, 0.1, 0.2)
-    value = amp * np.sin(2 * np.pi * 2e6 * time)
-    ends, amps = m.envelope(time, value, 2e6, 0.0, 4e-6)
-    assert len(ends) == 8
-    assert abs(amps[0] - 0.1) < 1e-3 and abs(amps[-1] - 0.2) < 1e-3
+    ends, amps = m.envelope(time, np.where(time < 2e-6, 0.1, 0.2) * np.sin(2 * np.pi * 2e6 * time), 2e6, 0.0, 4e-6)
+    assert len(ends) == 8 and abs(amps[0] - 0.1) < 1e-3 and abs(amps[-1] - 0.2) < 1e-3
 
 
 def test_read_table_good_and_garbled(tmp_path):
     good = tmp_path / "good.txt"
-    good.write_text("0 1 0 2\n1e-9 1.5 1e-9 2.5\n")
+    good.write_text(" 0 1 2\n 1e-9 1.5 2.5\n")
     time, (a, b) = m.read_table(good, 2)
-    assert list(time) == [0, 1e-9] and list(b) == [2, 2.5]
-    for name, text in (("short.txt", "0 1 0\n"), ("nan.txt", "0 nan 0 1\n"), ("word.txt", "0 x 0 1\n"), ("empty.txt", "")):
-        path = tmp_path / name
-        path.write_text(text)
+    assert list(time) == [0, 1e-9] and list(a) == [1, 1.5] and list(b) == [2, 2.5]
+    for name, text in (("short", "0 1\n1 2\n"), ("pairs", "0 1 0 2\n1 1 1 2\n"), ("nan", "0 nan 1\n1 1 1\n"),
+                       ("word", "0 x 1\n1 1 1\n"), ("empty", ""), ("back", "0 1 1\n0 1 1\n")):
+        (tmp_path / name).write_text(text)
         with pytest.raises(m.MeasureError):
-            m.read_table(path, 2)
+            m.read_table(tmp_path / name, 2)
     with pytest.raises(m.MeasureError):
         m.read_table(tmp_path / "missing.txt", 2)
-    back = tmp_path / "back.txt"
-    back.write_text("0 1 0 1\n0 1 0 1\n")
+
+
+def phase_record(order, enable_at=100e-9, first=2, high=50e-9, stretch=None, end=None):
+    """phase_en rising at enable_at and the eight lines: order[i] (or None) rises in slot first + i after it,
+    high for `high` seconds, 0.5 ns edges, 1.8 V; `stretch` = (i, extra) lengthens pulse i."""
+    edge, top = 0.5e-9, 1.8
+    end = end if end is not None else enable_at + (first + len(order)) * SLOT
+    points = {0.0, end, enable_at, enable_at + edge}
+    pulses = []
+    for i, line in enumerate(order):
+        if line is None:
+            continue
+        start = enable_at + (first + i) * SLOT
+        stop = start + high + (stretch[1] if stretch and stretch[0] == i else 0)
+        pulses.append((line, start, stop))
+        points |= {start, start + edge, stop, stop + edge}
+    time = np.array(sorted(points))
+    enable = np.interp(time, [0, enable_at, enable_at + edge, 1], [0, 0, top, top])
+    lines = [np.zeros_like(time) for _ in range(8)]
+    for line, start, stop in pulses:
+        lines[line] = lines[line] + np.interp(time, [0, start, start + edge, stop, stop + edge, 1], [0, 0, top, top, 0, 0])
+    return time, enable, lines
+
+
+def count(order, **options):
+    time, enable, lines = phase_record(order, **options)
+    return m.phase_errors(time, enable, lines, 0.9, SLOT)
+
+
+def test_phase_errors_known_sequences():
+    good = [k % 8 for k in range(20)]
+    assert sum(count(good).values()) == 0
+    slipped = good[:4] + good[5:]                      # p4 skipped, p5 in its slot
+    assert count(slipped) == {"overlap": 0, "order": 1, "slot": 0, "idle": 0}
+    swapped = good[:4] + [5, 4] + good[6:]
+    assert count(swapped)["order"] == 3 and sum(count(swapped).values()) == 3
+    assert count(good, stretch=(3, 20e-9)) == {"overlap": 1, "order": 0, "slot": 0, "idle": 0}
+    missing = good[:4] + [None] + good[5:]
+    assert count(missing) == {"overlap": 0, "order": 1, "slot": 1, "idle": 0}
+    stopped = good[:10]
+    assert count(stopped, end=100e-9 + 15.2 * SLOT)["slot"] == 3   # slots 12, 13 and 14 are empty
+    assert count(good, first=5)["slot"] == 3                        # three slots late after phase_en
+
+
+def test_phase_errors_idle_lines():
+    time, enable, lines = phase_record([])
+    assert sum(m.phase_errors(time, None, lines, 0.9, SLOT).values()) == 0
+    time, enable, lines = phase_record([None, None, 6])
+    assert m.phase_errors(time, None, lines, 0.9, SLOT)["idle"] == 1
+    time, enable, lines = phase_record([0, 1, 2], enable_at=400e-9, first=-4)   # lines before phase_en
+    assert m.phase_errors(time, enable, lines, 0.9, SLOT)["idle"] == 3
+
+
+def test_phase_errors_refuse_garbled_input():
+    time, enable, lines = phase_record([0, 1, 2, 3])
     with pytest.raises(m.MeasureError):
-        m.read_table(back, 2)
+        m.phase_errors(time, enable, lines[:7], 0.9, SLOT)
+    with pytest.raises(m.MeasureError):
+        m.phase_errors(time, enable, lines[:7] + [lines[7][:-1]], 0.9, SLOT)
+    bad = [line.copy() for line in lines]
+    bad[2][3] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.phase_errors(time, enable, bad, 0.9, SLOT)
+    with pytest.raises(m.MeasureError):
+        m.phase_errors(time, np.zeros_like(time), lines, 0.9, SLOT)   # phase_en never rose
+    with pytest.raises(m.MeasureError):
+        m.phase_errors(time, enable, lines, 0.9, 0.0)

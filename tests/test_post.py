@@ -1,6 +1,3 @@
-"""Tests of the benches' figure scripts (benches/post.py, and the code choice of benches/trim.py) on records with
-known answers, and on garbled or missing records, which must fail."""
-
 import importlib.util
 import math
 import os
@@ -12,6 +9,8 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 POST = os.path.join(HERE, "..", "benches", "post.py")
+sys.path.insert(0, HERE)
+from test_meas import phase_record  # noqa: E402
 
 
 def load(name, path):
@@ -25,70 +24,122 @@ trim = load("trim", os.path.join(HERE, "..", "benches", "trim.py"))
 
 
 def write(path, columns, time):
-    with open(path, "w") as handle:
-        for k, t in enumerate(time):
-            handle.write(" ".join(f"{t:.12e} {col[k]:.12e}" for col in columns) + "\n")
+    """A wrdata file with wr_singlescale: time, then one column per vector."""
+    np.savetxt(path, np.column_stack([time, *columns]), fmt="%.12e")
 
 
-def run_post(folder, *args):
-    done = subprocess.run([sys.executable, POST, *args], capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
+def write_phases(folder, order=None, enabled=True, **options):
+    time, enable, lines = phase_record([k % 8 for k in range(40)] if order is None else order, **options)
+    write(os.path.join(folder, "phases.txt"), ([enable] if enabled else []) + lines, time)
+
+
+def run_post(folder, *args, vddd="1.8"):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDDD"} | {"SIGNOFF_DIR": str(folder)}
+    if vddd is not None:
+        env["SIGNOFF_VDDD"] = vddd
+    done = subprocess.run([sys.executable, POST, *args], capture_output=True, text=True, env=env)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     return done.returncode, {key: float(value) for key, value in figures.items()}, done.stderr
 
 
-def test_gain_and_current_known(tmp_path):
-    time = np.linspace(0, 4e-6, 8001)
+def gain_record(folder):
+    """0.1 V in; out 0.05 V (-6.02 dB) until 1 us, then 0.1 V (0 dB); 300 + 20 uA drawn."""
+    time = np.linspace(0, 2e-6, 8001)
     vin = 0.1 * np.sin(2 * np.pi * 2e6 * time)
-    vout = 0.05 * np.sin(2 * np.pi * 2e6 * time + 1.0)          # -6.02 dB
-    ia = np.full_like(time, -300e-6)                              # 300 uA drawn from vdda
-    idd = np.full_like(time, -20e-6)
-    write(tmp_path / "gain.txt", [vin, vout, ia, idd], time)
-    code, figures, _ = run_post(tmp_path, "gain", "--freq", "2e6", "--start", "1e-6", "--stop", "4e-6")
+    vout = np.where(time < 1e-6, 0.05, 0.1) * np.sin(2 * np.pi * 2e6 * time + 1.0)
+    write(folder / "gain.txt", [vin, vout, np.full_like(time, -300e-6), np.full_like(time, -20e-6)], time)
+
+
+def test_gain_drift_current_and_phases_known(tmp_path):
+    gain_record(tmp_path)
+    write_phases(tmp_path)
+    code, figures, _ = run_post(tmp_path, "gain", "--freq", "2e6", "--start", "1e-6", "--stop", "2e-6")
     assert code == 0
-    assert abs(figures["gain_db"] - 20 * math.log10(0.5)) < 0.01
-    assert abs(figures["iact_ua"] - 320.0) < 0.01
+    assert abs(figures["gain_db"]) < 1e-3
+    assert abs(figures["gain_drift_db"] - 20 * math.log10(2)) < 2e-3      # later window minus earlier
+    assert abs(figures["iact_ua"] - 320.0) < 1e-6
+    assert figures["phase_errors"] == 0
+    write_phases(tmp_path, [0, 1, 2, 4, 3, 5, 6, 7])                        # swapped: three order errors
+    assert run_post(tmp_path, "gain", "--start", "1e-6", "--stop", "2e-6")[1]["phase_errors"] == 3
 
 
-def test_gain_fails_on_garbled_and_missing(tmp_path):
-    (tmp_path / "gain.txt").write_text("0 1 0 2 0 3\n")
+def test_gain_fails_on_garbled_or_missing_records(tmp_path):
+    gain_record(tmp_path)
+    assert run_post(tmp_path, "gain", "--start", "1e-6", "--stop", "2e-6")[0] == 1            # no phases.txt
+    write_phases(tmp_path)
+    assert run_post(tmp_path, "gain", "--start", "1e-6", "--stop", "2e-6", vddd=None)[0] == 1  # no threshold
+    assert run_post(tmp_path, "gain", "--start", "1e-6", "--stop", "3e-6")[0] == 1            # past the record
+    (tmp_path / "gain.txt").write_text("0 1 2 3\n")
     assert run_post(tmp_path, "gain", "--start", "0", "--stop", "1e-6")[0] == 1
-    os.remove(tmp_path / "gain.txt")
-    assert run_post(tmp_path, "gain", "--start", "0", "--stop", "1e-6")[0] == 1
 
 
-def test_pd_sums_both_supplies(tmp_path):
+def test_pd_sums_supplies_and_counts_any_phase(tmp_path):
     time = np.linspace(0, 3e-6, 3001)
     write(tmp_path / "pd.txt", [np.full_like(time, -0.4e-6), np.full_like(time, -0.1e-6)], time)
+    write_phases(tmp_path, [], enabled=False, end=3e-6)
     code, figures, _ = run_post(tmp_path, "pd", "--start", "1e-6", "--stop", "3e-6")
-    assert code == 0 and abs(figures["ipd_ua"] - 0.5) < 1e-6
+    assert code == 0 and abs(figures["ipd_ua"] - 0.5) < 1e-9 and figures["phase_errors"] == 0
+    write_phases(tmp_path, [None, 5], enabled=False, end=3e-6)
+    assert run_post(tmp_path, "pd", "--start", "1e-6", "--stop", "3e-6")[1]["phase_errors"] == 1
 
 
-def wake_record(tmp_path, ready_at):
-    """An output whose amplitude approaches 0.1 V as 1 - 0.3 exp(-(t - 1 us)/2 us) after en at 1 us:
-    within 1% from 1 us + 2 us ln(30) = 7.80 us on, ready rising at ready_at."""
-    time = np.linspace(0, 30e-6, 120001)
+def wake_record(folder, ready_at):
+    """Amplitude 0.1 (1 - 0.3 exp(-(t - 1 us)/2 us)) after en at 1 us: within 1% from 1 + 2 ln 30 = 7.80 us."""
+    time = np.linspace(0, 30e-6, 30001)
     amp = np.where(time < 1e-6, 0.0, 0.1 * (1 - 0.3 * np.exp(-(time - 1e-6) / 2e-6)))
-    vout = amp * np.sin(2 * np.pi * 2e6 * time)
-    vin = 0.1 * np.sin(2 * np.pi * 2e6 * time)
     ready = np.where(time >= ready_at, 1.8, 0.0)
-    write(tmp_path / "wake.txt", [vin, vout, ready], time)
+    write(folder / "wake.txt", [0.1 * np.sin(2 * np.pi * 2e6 * time), amp * np.sin(2 * np.pi * 2e6 * time), ready], time)
+    write_phases(folder, [k % 8 for k in range(40)], enable_at=1.5e-6, end=30e-6)
 
 
-def test_wake_known_settling_and_ready_margin_sign(tmp_path):
+def test_wake_settling_ready_margin_and_final_drift(tmp_path):
     wake_record(tmp_path, 12e-6)
-    code, late, _ = run_post(tmp_path, "wake", "--en", "1e-6", "--stop", "30e-6")
+    code, late, _ = run_post(tmp_path, "wake", "--en", "1e-6", "--stop", "14e-6")
     assert code == 0
     assert abs(late["t_wake_us"] - 2 * math.log(30)) < 0.3        # period resolution 0.5 us
-    assert abs(late["t_ready_us"] - 11.0) < 0.01
-    assert late["ready_margin_us"] > 0
-    wake_record(tmp_path, 4e-6)                                   # ready before the output has settled
+    assert abs(late["t_ready_us"] - 11.0) < 0.01 and late["ready_margin_us"] > 0
+    # the final amplitude still rises: the mean amplitudes over [10, 12] and [12, 14] us
+    before, final = (1 - 0.3 * (math.exp(-a / 2) - math.exp(-a / 2 - 1)) for a in (9, 11))
+    assert abs(late["amp_final_mv"] - 100 * final) < 5e-3
+    assert abs(late["amp_final_drift_pct"] - 100 * (final - before) / final) < 2e-3
+    assert late["phase_errors"] > 0                                # the ring stops after 40 slots
+    wake_record(tmp_path, 4e-6)
     code, early, _ = run_post(tmp_path, "wake", "--en", "1e-6", "--stop", "30e-6")
     assert code == 0 and early["ready_margin_us"] < 0
-
-
-def test_wake_fails_when_ready_never_rises(tmp_path):
     wake_record(tmp_path, 99e-6)
     assert run_post(tmp_path, "wake", "--en", "1e-6", "--stop", "30e-6")[0] == 1
+
+
+def test_trim_band_gains_over_the_last_window_and_drift(tmp_path):
+    time = np.linspace(0, 28e-6, 56001)
+    tones = [f for f, _ in trim.TONES["band"]]
+    vin = sum(0.01 * np.cos(2 * np.pi * f * time) for f in tones)
+    late = np.where(time < 20e-6, 0.5, 1.0)
+    vout = sum(0.01 * g * late * np.cos(2 * np.pi * f * time + 0.2) for f, g in zip(tones, (0.1, 0.7, 1.0, 0.6, 0.12)))
+    (tmp_path / "band").mkdir()
+    write(tmp_path / "band" / "band.txt", [vin, vout], time)
+    last, before = trim.gains(tmp_path, "band", (20e-6, 28e-6))
+    assert abs(last[2e6]) < 1e-3 and abs(last[1.5e6] - 20 * math.log10(0.1)) < 1e-3
+    assert abs(last[2.0625e6] - before[2.0625e6] - 20 * math.log10(2)) < 1e-2
+    with pytest.raises(trim.m.MeasureError):
+        trim.gains(tmp_path, "band", (21e-6, 29e-6))
+
+
+def band_gains(half_bandwidth, low, high):
+    drop = 10 * math.log10(1 + (62.5e3 / half_bandwidth) ** 2)
+    return {1.5e6: low, 1.9375e6: -drop, 2e6: 0.0, 2.0625e6: -drop, 2.5e6: high}
+
+
+def test_trim_report_figures_and_drift_signs(capsys):
+    runs = {"f2": ({2e6: -0.4}, {2e6: -0.5}), "f6": ({6e6: -80.0}, {6e6: -79.0}), "f10": ({10e6: -70.0}, {10e6: -71.0}),
+            "band": (band_gains(50e3, -18.0, -20.0), band_gains(45e3, -21.0, -19.0))}
+    trim.report(runs)
+    figures = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert math.isclose(figures["hr3_db"], 79.6) and math.isclose(figures["hr3_drift_db"], 1.1)
+    assert math.isclose(figures["hr5_db"], 69.6) and math.isclose(figures["hr5_drift_db"], -0.9)
+    assert math.isclose(figures["gain2_drift_db"], 0.1)
+    assert abs(figures["bw_khz"] - 100.0) < 1e-3 and abs(figures["bw_drift_khz"] - 10.0) < 1e-3
+    assert figures["rej500_db"] == 18.0 and figures["rej500_drift_db"] == -1.0   # the worse side, each window
 
 
 def block_figures(a_plus_gain=1.0):
@@ -106,11 +157,11 @@ def test_trim_codes_known_answer():
     codes = trim.choose(block_figures())
     a = 0.1e-12 / 50.1e-12                      # 85 fF of gates + 15 fF of wire, against 50 pF
     assert all(abs(x - a) < 1e-9 for x in codes["a"])
-    # Gm+ must equal gm- (1-a)^2: 1 + 0.002 (k - 32) = (1 - a)^2  ->  k = 32 - 2a/0.002 ~ 30
+    # Gm+ must equal gm- (1-a)^2, so 1 + 0.002 (k - 32) = (1 - a)^2
     assert codes["wto"] == round(32 + ((1 - a) ** 2 - 1) / 0.002)
-    # Gm0 must equal sqrt2 gm- (1-a): k = 32 - a/0.0015 ~ 31
+    # Gm0 must equal sqrt2 gm- (1-a)
     assert codes["wtc"] == round(32 + ((1 - a) - 1) / 0.0015)
-    # BW = (1/pi) [ (1/8)/(R 50 pF) + 3a/500 ns ] = 100 kHz  ->  R = 9,520 ohm with the 100 ohm source and switch
+    # BW = (1/pi) [(1/8)/(R 50 pF) + 3a/500 ns] = 100 kHz, with the 100 ohm source and switch in R
     r_needed = (1 / 8) / (50e-12 * (math.pi * 100e3 - 3 * a / 500e-9)) - 200
     assert codes["bwt"] == round((r_needed / 1000 - 7) / 0.2)
 
@@ -118,7 +169,7 @@ def test_trim_codes_known_answer():
 def test_trim_codes_follow_a_weaker_outer_tap():
     low = trim.choose(block_figures(a_plus_gain=0.98))["wto"]
     high = trim.choose(block_figures(a_plus_gain=1.02))["wto"]
-    assert low > high                           # a weaker Gm+ takes a higher code, a stronger one a lower
+    assert low > high
 
 
 def test_trim_refuses_missing_figures():
