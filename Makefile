@@ -34,6 +34,20 @@ build/seq/navpf_seq.v: rtl/navpf_seq.sv
 build/seq/navpf_seq.spice: build/seq/navpf_seq.v tools/v2spice.py
 	$(PYTHON) tools/v2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --ports "$(SEQ_PORTS)"
 
+# The sequencer for co-simulation (benches/include/seq_cosim.sp, which no bench includes yet): the synthesised netlist
+# on the kit's functional cell models, compiled for Icarus, and the d_cosim model that loads it (generated, not
+# committed). The flops' models get a clock-to-output delay of 0.3 ns, about the cell's, so no zero-delay race can
+# reach a flop's data input.
+.PHONY: cosim
+cosim: build/seq/navpf_seq_cosim.spice
+
+build/seq/navpf_seq.vvp: tools/navpf_seq_cosim.v build/seq/navpf_seq.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.3' -s navpf_seq_cosim -o $@ $^ \
+	  $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+build/seq/navpf_seq_cosim.spice: build/seq/navpf_seq.vvp
+	echo '.model navpf_seq_logic d_cosim simulation="ivlng" delay=1p sim_args=["$(abspath $<)"]' > $@
+
 # The main job: the whole circuit at the typical corner (gain bench), printing its figures.
 tt: all
 	signoff sim signoff/navpf.toml gain --corner tt --out build/work/tt

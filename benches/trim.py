@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""NAVPF trim bench: the production trim procedure, then the whole circuit one tone a run, in parallel.
-
-A command bench (signoff runs it once per corner, in $SIGNOFF_DIR, with the corner's models in $SIGNOFF_HEADER
-and the leaf blocks in $SIGNOFF_NETLIST). It follows the NAVPF architecture plan, section 6:
-
-1. Block decks at 27 C and 1.8 V with the corner's process: benches/blocks/rin.sp (Rin per code),
-   benches/blocks/bank.sp (C per path, the bank's tap capacitance, the input switch), benches/blocks/gm.sp (gm of
-   each tap per code and the transconductors' input capacitance), benches/blocks/phasegen.sp (phase widths).
-2. Codes: the effective taps are gm+ (1-a0), gm0 (1-a0)(1-a1), gm- (1-a0)(1-a1)(1-a2), with a_i = Ct_i/(C + Ct_i)
-   (a read after a tap reset shares the path's charge with the tap node, design review R2); wto and wtc make them
-   1 : sqrt2 : 1. bwt makes the predicted full bandwidth
-       BW = (1/pi) [ (w/T) / (R C) + (a0 + a1 + a2)/T ]
-   nearest 100 kHz (R7), with R = Rin(code) + 100 ohm source + input switch, w the phase width, T = 500 ns: the
-   first term is the N-path pole, the second the charge that the three reads take each period.
-3. The codes are held, and four whole-circuit decks run at the corner's supply and temperature: 2 MHz, 6 MHz and
-   10 MHz one tone each (100 mV peak differential), and one with 1.5, 1.9375, 2.0, 2.0625 and 2.5 MHz at 20 mV each.
-4. Figures (DFT over whole periods, from one time constant after the assist): hr3_db and hr5_db (gain at 2 MHz over
-   the gain at 6 and 10 MHz, each from its own run), bw_khz (first-order fit per side from the tones at +-62.5 kHz,
-   the ones near the 3 dB points), rej500_db (the measured 2 MHz gain over the measured 1.5 and 2.5 MHz gains, the
-   worse side, with no fit: NAVPF design review, second round, case 2).
-
-Any failed simulation or measurement stops the bench with exit 1: no figure is ever taken from an older run.
-"""
-
+import argparse
 import concurrent.futures
 import math
 import os
@@ -36,11 +13,9 @@ sys.path.insert(0, str(ROOT / "meas"))
 import navpf_meas as m  # noqa: E402
 
 CELLS = ["navpf_rin", "navpf_bank", "navpf_gm_unit", "navpf_gm_trim", "navpf_tia", "navpf_bias", "navpf_phasegen"]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = ROOT / "build" / "kit" / "hd_cells.spice"   # the kit cells with junction areas (make kit)
 PERIOD = 500e-9          # carrier period, 2 MHz
-T_MEAS = 10e-6           # en at 0.2 us, the assist ends near 6.4 us, then one 3.2 us time constant (doc/notes/bench-length.md)
-T_MEAS_BAND = 12e-6      # the five-tone run: two microseconds more, as its 16 us window sees the tones near the band edges
-BAND_OFFSET = 62.5e3     # the tones near the 3 dB points (+-50 kHz for 100 kHz): 62.5 kHz keeps the window at 16 us
+BAND_OFFSET = 62.5e3     # the tones near the 3 dB points (+-50 kHz for 100 kHz)
 TARGET_BW = 100e3
 SOURCE_OHM = 100.0
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open", re.M)
@@ -115,7 +90,9 @@ def blocks(folder):
 
 
 def choose(block):
-    """Step 2: the codes, from the block figures."""
+    """Step 2: the codes, from the block figures. The effective taps are gm+ (1-a0), gm0 (1-a0)(1-a1) and
+    gm- (1-a0)(1-a1)(1-a2), a_i = Ct_i / (C + Ct_i); wto and wtc make them 1 : sqrt2 : 1, and bwt brings the
+    predicted bandwidth nearest 100 kHz."""
     rin, bank, gm, pg = block["rin"], block["bank"], block["gm"], block["phasegen"]
     c = need(bank, "c_path_pf", "bank") * 1e-12
     ct_bank = [need(bank, f"ct_bank_{tap}_pf", "bank") * 1e-12 for tap in ("gmp", "gm0", "gmm")]
@@ -130,6 +107,8 @@ def choose(block):
     width = need(pg, "pw_min_ns", "phasegen") * 1e-9
     ron = need(bank, "ron_in_ohm", "bank")
 
+    # BW = (1/pi) [(w/T) / (R C) + (a0 + a1 + a2) / T]: the N-path pole, and the charge that the three reads take
+    # each period (R = Rin + the 100 ohm source + the input switch, w the phase width, T the carrier period)
     def predicted(code):
         r = need(rin, f"r_code{code}_ohm", "rin") + SOURCE_OHM + ron
         return ((width / PERIOD) / (r * c) + sum(a) / PERIOD) / math.pi
@@ -142,42 +121,90 @@ def choose(block):
 
 
 TONES = {
-    # name: ([(frequency, differential peak amplitude)], window length)
-    "f2": ([(2e6, 0.1)], 1e-6),
-    "f6": ([(6e6, 0.1)], 1e-6),
-    "f10": ([(10e6, 0.1)], 1e-6),
-    "band": ([(1.5e6, 0.02), (2e6 - BAND_OFFSET, 0.02), (2.0e6, 0.02), (2e6 + BAND_OFFSET, 0.02), (2.5e6, 0.02)], 16e-6),
+    # name: [(frequency, differential peak amplitude)]
+    "f2": [(2e6, 0.1)],
+    "f6": [(6e6, 0.1)],
+    "f10": [(10e6, 0.1)],
+    "band": [(1.5e6, 0.02), (2e6 - BAND_OFFSET, 0.02), (2.0e6, 0.02), (2e6 + BAND_OFFSET, 0.02), (2.5e6, 0.02)],
 }
-START = {"f2": T_MEAS, "f6": T_MEAS, "f10": T_MEAS, "band": T_MEAS_BAND}
+PHASES = "v(xdut.phase_en) " + " ".join(f"v(xdut.p{k})" for k in range(8))
 
 
-def whole_circuit(folder, codes):
+def whole_circuit(folder, codes, windows):
     """Step 3: one deck per tone set, at the corner's supply and temperature, run in parallel."""
     fixture = inline(ROOT / "benches" / "include" / "fixture.sp", (Path("top"),))
+    fixture += inline(ROOT / "benches" / "include" / "seq_cells.sp", (Path("top"),))
 
     def body(name):
-        tones, window = TONES[name]
         params = [f".param bwt={codes['bwt']} wtc={codes['wtc']} wto={codes['wto']}"]
         for k in range(5):
-            f, amp = tones[k] if k < len(tones) else (1e6, 0.0)
+            f, amp = TONES[name][k] if k < len(TONES[name]) else (1e6, 0.0)
             params.append(f".param f{k + 1}={f:g} a{k + 1}={amp:g}")
-        stop = START[name] + window
-        return [*fixture, *params, ".save v(inp) v(inn) v(outp) v(outn)", f".tran 5n {stop:g}", ".control", "run",
-                f"wrdata {name}.txt v(inp)-v(inn) v(outp)-v(outn)", ".endc"]
+        stop = windows[name][1]
+        return [*fixture, *params, f".save v(inp) v(inn) v(outp) v(outn) {PHASES}", f".tran 5n {stop:g}", ".control",
+                "run", "set wr_singlescale", f"wrdata {name}.txt v(inp)-v(inn) v(outp)-v(outn)", f"wrdata phases.txt {PHASES}",
+                ".endc"]
 
     with concurrent.futures.ThreadPoolExecutor(len(TONES)) as pool:
         list(pool.map(lambda name: run_deck(name, body(name), folder / name, []), TONES))
 
 
-def gains(folder, name):
-    tones, window = TONES[name]
+def gains(folder, name, window):
+    """Gains in dB at the run's tones over its last window, and over the window of equal length before it."""
     time, (vin, vout) = m.read_table(folder / name / f"{name}.txt", 2)
-    freqs = [f for f, _ in tones]
-    t0, t1 = m.whole_window(freqs, time[-1] - window * (1 + 1e-9), time[-1])
-    return {f: m.gain_db(m.amplitude(time, vout, f, t0, t1), m.amplitude(time, vin, f, t0, t1)) for f in freqs}
+    start, stop = window
+    if abs(time[-1] - stop) > 1e-9:
+        raise m.MeasureError(f"{name}: the record ends at {time[-1]:.6g} s, not at {stop:.6g} s")
+    before, last = m.tone_gains(time, vin, vout, [f for f, _ in TONES[name]], start, stop)
+    return last, before
 
 
-def main():
+def phase_count(folder, name):
+    vddd = os.environ.get("SIGNOFF_VDDD")
+    if vddd is None:
+        raise TrimError("SIGNOFF_VDDD is not set: no threshold for the phase lines")
+    time, lines = m.read_table(folder / name / "phases.txt", 9)
+    return sum(m.phase_errors(time, lines[0], lines[1:], 0.5 * float(vddd), PERIOD / 8).values())
+
+
+def report(runs):
+    """Step 4: the figures over each run's last window, with their drift against the window before it."""
+    one = {name: (runs[name][0][f], runs[name][1][f]) for name, f in (("f2", 2e6), ("f6", 6e6), ("f10", 10e6))}
+    for name, (now, then) in one.items():
+        print(f"gain{name[1:]}_db = {now:.4f}")
+        print(f"gain{name[1:]}_drift_db = {now - then:.4f}")
+    for row, name in (("hr3", "f6"), ("hr5", "f10")):
+        now, then = m.rejection_db(one["f2"][0], one[name][0]), m.rejection_db(one["f2"][1], one[name][1])
+        print(f"{row}_db = {now:.3f}")
+        print(f"{row}_drift_db = {now - then:.3f}")
+    last, before = runs["band"]
+    for tag, f in (("1500", 1.5e6), ("1938", 2e6 - BAND_OFFSET), ("2000", 2e6), ("2062", 2e6 + BAND_OFFSET), ("2500", 2.5e6)):
+        print(f"band{tag}_db = {last[f]:.4f}")
+        print(f"band{tag}_drift_db = {last[f] - before[f]:.4f}")
+    figures = {}
+    for when, g in (("", last), ("_before", before)):
+        centre, low, high = g[2e6], g[2e6 - BAND_OFFSET], g[2e6 + BAND_OFFSET]
+        figures["bw" + when] = m.bandwidth(centre, low, high, BAND_OFFSET) / 1e3
+        figures["rej500" + when] = m.rej500_db(centre, g[1.5e6], g[2.5e6])
+    print(f"bw_khz = {figures['bw']:.3f}")
+    print(f"bw_drift_khz = {figures['bw'] - figures['bw_before']:.3f}")
+    print(f"rej500_low_db = {m.rejection_db(last[2e6], last[1.5e6]):.3f}")
+    print(f"rej500_high_db = {m.rejection_db(last[2e6], last[2.5e6]):.3f}")
+    print(f"rej500_db = {figures['rej500']:.3f}")
+    print(f"rej500_drift_db = {figures['rej500'] - figures['rej500_before']:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="NAVPF trim bench")
+    # en at 0.2 us, the assist ends near 6.4 us, then one 3.2 us time constant (doc/notes/bench-length.md)
+    parser.add_argument("--start", type=float, default=10e-6, help="last window of the one-tone runs")
+    parser.add_argument("--stop", type=float, default=11e-6)
+    # the five-tone run: a fit of the five tones over each 8 us half of the 16 us common period
+    parser.add_argument("--band-start", type=float, default=20e-6, help="last window of the five-tone run")
+    parser.add_argument("--band-stop", type=float, default=28e-6)
+    args = parser.parse_args(argv)
+    windows = {"f2": (args.start, args.stop), "f6": (args.start, args.stop), "f10": (args.start, args.stop),
+               "band": (args.band_start, args.band_stop)}
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         codes = choose(blocks(folder))
@@ -191,21 +218,12 @@ def main():
         print(f"tap_plus_ratio = {codes['ratio_plus']:.5f}")
         print(f"tap_zero_ratio = {codes['ratio_zero']:.5f}")
         sys.stdout.flush()
-        whole_circuit(folder, codes)
-        g2 = gains(folder, "f2")[2e6]
-        g6 = gains(folder, "f6")[6e6]
-        g10 = gains(folder, "f10")[10e6]
-        band = gains(folder, "band")
-        print(f"gain2_db = {g2:.4f}")
-        print(f"gain6_db = {g6:.4f}")
-        print(f"gain10_db = {g10:.4f}")
-        print(f"hr3_db = {m.rejection_db(g2, g6):.3f}")
-        print(f"hr5_db = {m.rejection_db(g2, g10):.3f}")
-        centre = band[2.0e6]
-        print(f"bw_khz = {m.bandwidth(centre, band[2e6 - BAND_OFFSET], band[2e6 + BAND_OFFSET], BAND_OFFSET) / 1e3:.3f}")
-        print(f"rej500_low_db = {m.rejection_db(centre, band[1.5e6]):.3f}")
-        print(f"rej500_high_db = {m.rejection_db(centre, band[2.5e6]):.3f}")
-        print(f"rej500_db = {m.rej500_db(centre, band[1.5e6], band[2.5e6]):.3f}")
+        whole_circuit(folder, codes, windows)
+        counts = {name: phase_count(folder, name) for name in TONES}
+        for name, count in counts.items():
+            print(f"phase_errors_{name} = {count}")
+        print(f"phase_errors = {sum(counts.values())}")
+        report({name: gains(folder, name, windows[name]) for name in TONES})
     except (TrimError, m.MeasureError, OSError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

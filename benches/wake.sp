@@ -8,6 +8,7 @@ NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review
 * within 1% of its final value (the last 2 us, when the residue is about 0.1%), and the time of ready:
 * ready_margin_us is positive only when ready rises after the output has settled.
 .include include/fixture.sp
+.include include/seq_cells.sp
 .param t_en=2u
 .ic v(xdut.xbank.cp0)=0.55 v(xdut.xbank.cn0)=0.45
 .ic v(xdut.xbank.cp1)=0.535355 v(xdut.xbank.cn1)=0.464645
@@ -18,9 +19,12 @@ NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review
 .ic v(xdut.xbank.cp6)=0.5 v(xdut.xbank.cn6)=0.5
 .ic v(xdut.xbank.cp7)=0.535355 v(xdut.xbank.cn7)=0.464645
 .save v(inp) v(inn) v(outp) v(outn) v(ready)
+.save v(xdut.phase_en) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
 .tran 5n 18u
 .control
 run
+set wr_singlescale
 wrdata wake.txt v(inp)-v(inn) v(outp)-v(outn) v(ready)
+wrdata phases.txt v(xdut.phase_en) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
 .endc
 .end

@@ -1,25 +1,25 @@
-* NAVPF whole-circuit fixture, included by the whole-circuit benches.
-* The bench around the macro: supplies at the corner (params vdd, vddd), the 16 MHz clock with 1 ns edges through
-* 50 ohm, en through 50 ohm, the 10 uA bench reference from its own supply (so that the macro's supply currents
-* exclude it), the differential input through 100 ohm per side at 0.5 V common mode, the trim pins, and 2 pF on
-* each output. Parameters (a bench sets its own after this include; the last .param wins):
-*   t_en   time at which en rises; t_off, t_on: en falls and rises again (default: after any run)
-*   bwt, wtc, wto  trim codes (mid: 15, 32, 32)
-*   Tones: a1..a5 differential peak amplitudes (V) at f1..f5 (Hz); a tone with amplitude 0 is off.
 .include ../../spice/navpf.spice
-* Solver: KLU and Gear integration (fewer iterations at the logic's edges). No device bypass and the default
-* truncation-error factor: bypass moved the output by 0.24 dB, and trtol = 20 let the phase generator's ring lose
-* its one-hot state (doc/notes/sim-cost.md).
-.option klu method=gear
+
+* SOLVER
+* KLU and Gear integration (fewer iterations at the logic's edges). Device bypass takes 40% of the CPU off with the
+* same time points and moves the settled gain by 0.002 dB (doc/notes/sim-cost-levers.md). The truncation-error
+* factor stays at its default: trtol = 20 let the phase generator's ring lose its one-hot state.
+.option klu method=gear bypass=1
+
+* PARAMETERS (a bench sets its own after this include; the last .param wins)
+* en rises at t_en, falls at t_off and rises again at t_on; trim codes at mid
 .param t_en=0.2u t_off=10 t_on=20 bwt=15 wtc=32 wto=32
+* tones: differential peak amplitude aN (V) at fN (Hz), off at amplitude 0
 .param f1=2e6 a1=0.1 f2=1e6 a2=0 f3=1e6 a3=0 f4=1e6 a4=0 f5=1e6 a5=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+* 16 MHz clock and en with 1 ns edges through 50 ohm
 vclk clk_s 0 pulse(0 {vddd} 20n 1n 1n 30.25n 62.5n)
 rclk clk_s clk16 50
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd} {t_off} {vddd} {t_off+1n} 0 {t_on} 0 {t_on+1n} {vddd})
 ren en_s en 50
+* 10 uA reference from its own supply, so that the macro's supply currents exclude it
 vrefsup refsup 0 {vdd}
 iref refsup iref 10u
 
