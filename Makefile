@@ -8,7 +8,7 @@ LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_PORTS := clk16 en gclk bias_en cmfb_en phase_en assist ready vddd vss
 export TMPDIR := /tmp
 
-.PHONY: all seq kit tt test pytest signoff clean
+.PHONY: all seq kit tt long test pytest signoff clean
 
 all: seq kit
 
@@ -51,6 +51,14 @@ build/seq/navpf_seq_cosim.spice: build/seq/navpf_seq.vvp
 # The main job: the whole circuit at the typical corner (gain bench), printing its figures.
 tt: all
 	signoff sim signoff/navpf.toml gain --corner tt --out build/work/tt
+
+# Benches too long for CI's budget (benches/long.toml): the trim bench at every corner, in parallel, and the
+# sequencer's block deck at tt. Their figures are recorded in the README with the run.
+long: all
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/long.toml trim --corner $$corner --out build/long/trim_$$corner > build/long_trim_$$corner.log 2>&1 & \
+	done; wait; tail -n 40 build/long_trim_*.log
+	signoff sim benches/long.toml blk_seq --corner tt --out build/long/blk_seq
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,27 +1,9 @@
-* navpf_tia: NAVPF summing amplifier (transimpedance): fully differential two-stage amplifier, a folded
-* cascode with LVT PMOS input and a common-source NMOS output stage (Miller compensated), resistive
-* feedback Rf (high_po) from outn to iop and from outp to ion, CMFB of the outputs to vcm (0.6 V), 2 pF
-* external load on each output. A current I pushed into iop and pulled from ion gives
-* V(outp)-V(outn) = +2 I Rf. Summing nodes and outputs at 0.6 V.
-* Why two stages: a single-stage OTA closing a resistive feedback has a summing-node error of I/gm1, so
-* its transimpedance is Rf - 1/gm1 (1/gm1 = 2.6 kOhm at 30 uA against Rf = 2.9 kOhm); the output stage
-* makes the error I/(gm1 A2).
-* Polarity: each stage inverts, so the output stage of outn is driven from the fold of M2 (gate ion)
-* and that of outp from the fold of M1 (gate iop).
-* The cell is written as a core (amplifier, CMFB) and its feedback network, joined in navpf_tia; the
-* stability bench joins the same two subcircuits through its loop probes (all three are this one block).
-* Current (tt, design): input tail 40 uA, first-stage branches 2 x 10 uA, output stages 2 x 50 uA,
-* CMFB 2 x 5 uA, cascode biases 2 x 2.5 uA: about 175 uA.
-* Bias from vbp/vbn only (contract devices: pfet_01v8 W=2 L=2 at 2.5 uA, nfet_01v8 W=1 L=2 at 2.5 uA).
-* cmfb_en low: the CMFB mirror gate is held at vss, the controlled sinks are off and the outputs rest
-*   low (defined state; read from the circuit, not yet simulated);
-* pd high (bias lines already clamped by navpf_bias): cascode gates, the CMFB gate, the first-stage
-* outputs (output-stage gates) and the outputs are clamped to their off rails.
-* Parallel copies of one device (same nodes, W, L) are one instance with the ngspice multiplier m = copies
-* (and mult = copies, the kit's mismatch area): k identical devices, evaluated once. Not fingers (w = k W,
-* nf = k): the kit scales its corner shift of Vth with 1/w of the whole instance (doc/notes,
-* sim-cost-fingers).
-* Diffusion geometry per device: ad=as=0.29*W, pd=ps=2*(W+0.29) (um).
+* navpf_tia: NAVPF summing amplifier, a two-stage fully differential transimpedance amplifier
+* A current I pushed into iop and pulled from ion gives V(outp) - V(outn) = 2 I Rf. Two stages, because a
+* single-stage OTA leaves a summing-node error of I/gm1 (1/gm1 = 2.6 kOhm at 30 uA against Rf). Each stage
+* inverts, so outn's output stage is driven from the fold of M2 and outp's from the fold of M1.
+* Parallel copies of one device are one instance with m = mult = copies, not fingers: the kit scales its corner
+* shift of Vth with the whole instance's width (doc/notes/sim-cost-fingers.md).
 .subckt navpf_tia_core iop ion ap an snp snn vcm vbp vbn cmfb_en pd vdda vss
 * input tail: 16 contract PMOS (m=16) = 40 uA
 xmt ts vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,10 +76,12 @@ xhop ap pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 xhon an pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends navpf_tia_core
 
-* feedback network: Rf about 2.9 kOhm high_po each side (w=1.41: about 247 Ohm/um plus heads, tt)
+* FEEDBACK
 .subckt navpf_tia_fb iop ion outp outn vss
-xrfn outn iop vss sky130_fd_pr__res_high_po w=1.41 l=11.2
-xrfp outp ion vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+* Rf about 3.0 kOhm high_po a side (w=1.41: about 247 Ohm/um plus heads at tt); l=11.65 centres the passband gain
+* at tt, about 0.35 dB above the l=11.2 of the first circuit (doc/notes/gain-tt-centre.md)
+xrfn outn iop vss sky130_fd_pr__res_high_po w=1.41 l=11.65
+xrfp outp ion vss sky130_fd_pr__res_high_po w=1.41 l=11.65
 .ends navpf_tia_fb
 
 .subckt navpf_tia iop ion outp outn vcm vbp vbn cmfb_en pd vdda vss

@@ -77,3 +77,14 @@ the merged units, tree_cosim the separate units with the co-simulation include):
 - r7_ffhot: as r6 at ff_hot, 4.2 us
 - pd_b0, pd_b1: pd deck at ff_hot without and with bypass
 - seqalone, pg: the sequencer alone (15 us) and with the phase generator (3 us), outside signoff
+
+## Why the bridges cost time points
+
+A further trial (build/work/lead/dclk, the sequencer and the phase generator alone, 2 to 3 us at tt) placed the
+events away from the analog cascades: the co-simulation clocked by a digital copy of the bench clock (d_source,
+edges exactly at the clock source's breakpoints), the clock gate as transistors, and the flops' delays at 1 ps. It
+took 13,770 accepted points against 5,124 with the transistor sequencer, the same as with an adc_bridge on clk16
+(13,637). The same transistor run with nothing added but an unconnected d_source clock driving one d_inverter took
+13,318. So the mere presence of event-driven instances that switch at the clock rate makes ngspice 45 take about
+2.6 times the time points here, whatever the events' timing; the co-simulation waits for a cure of that, not of
+its bridges.

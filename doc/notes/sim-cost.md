@@ -21,9 +21,10 @@ delay line, its gating and the eight drivers, one transition after another.
 one instance with m and mult (doc/notes/sim-cost-fingers.md): 600 fewer instances, same figures. (c) Bench lengths
 cut to what the measurement needs (doc/notes/bench-length.md), and the sequencer's bias and common-mode waits cut
 from 3 us to 1.5 us.
-Tried and dropped, because they made the answer wrong: device bypass (bypass=1) halved the sequencer-alone time but
-moved the whole circuit's output by 0.24 dB against a run without it (2.5 us diagnostic runs of the analog blocks
-and the phase generator, build/work); a looser truncation-error factor (trtol = 20 against 7) halved the time
+Tried and dropped at first: device bypass (bypass=1) halved the sequencer-alone time and seemed to move the whole
+circuit's output by 0.24 dB (2.5 us diagnostic runs, build/work), but those records were still settling, where any
+shift of the start moves the amplitude; on settled 11 us runs it moves the gain by 0.002 dB and is now used
+(doc/notes/sim-cost-levers.md); a looser truncation-error factor (trtol = 20 against 7) halved the time
 points, but the phase generator's ring lost its one-hot order in two runs (the first phase pulse came on p1, and
 two phases went missing at 2.3 us), and the gain runs with it read -7.6 to -60 dB. With neither, a whole-circuit
 run costs about 250 s of CPU a simulated microsecond on one thread: the gain bench (11 us) about 45 minutes a
