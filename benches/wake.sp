@@ -1,12 +1,7 @@
 NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review R4 and R11)
-* The run opens in power-down just after a stretch of filtering: each of the 16 bank capacitors starts from the
-* voltage that a 100 mV peak carrier leaves on it (path k at 0.5 +- 0.05 cos(k x 45 deg)), while en is low for
-* 2 us (the equalisers must empty the bank's differential state); en rises at 2 us, with the carrier on all along.
-* (Starting from the bank's state stands in for simulating the first stretch of filtering: in power-down nothing
-* but the bank's capacitors holds any state, as every flop is reset and every bias line clamped.)
-* The figures (benches/post.py wake) are the time from that rise of en to the output's 2 MHz amplitude staying
-* within 1% of its final value (the last 2 us, when the residue is about 0.1%), and the time of ready:
-* ready_margin_us is positive only when ready rises after the output has settled.
+* Each bank capacitor starts from the voltage that a 100 mV carrier leaves on it, and en is low for 2 us, so the
+* equalisers must empty the bank's differential state before the wake-up. In power-down nothing else holds state.
+* The final amplitude is read over the last 2 us (22 to 24 us); row wake_settled bounds its change from the 2 us before.
 .include include/fixture.sp
 .include include/seq_cells.sp
 .param t_en=2u
@@ -20,7 +15,7 @@ NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review
 .ic v(xdut.xbank.cp7)=0.535355 v(xdut.xbank.cn7)=0.464645
 .save v(inp) v(inn) v(outp) v(outn) v(ready)
 .save v(xdut.phase_en) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
-.tran 5n 18u
+.tran 5n 24u
 .control
 run
 set wr_singlescale
