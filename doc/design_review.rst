@@ -3,9 +3,11 @@ NAVPF design review
 
 The plan (NAVPF architecture plan) was reviewed before design work by readers who had no part in it and were
 given only the specification and the plan (NAVPF specification, section 10). Their findings R0 to R11 and the
-fixes are carried by the plan; a second review of the plan added cases C1 and C2. This table keeps, for each
+fixes are carried by the plan; a second review of the plan added cases C1 and C2, and the review of the first
+circuit added S1 to S6. This table keeps, for each
 finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
 its result so far. "Result so far" names the run that gave it; a finding whose run has not been made says so.
+CI run 3 and long run 1 are the runs that the README names (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +26,13 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - Held taps: during phase k the transconductors read paths k-1, k-2, k-3 (navpf_bank read switches on
        phase lines j+1, j+2, j+3).
      - bank block deck (benches/blocks/bank.sp: tap I, phase K, path read); trim bench hr3, hr5
-     - bank block deck at tt, ss_cold, ff_hot (schematic): in phase k tap i reads path k-1-i, 24 of 24, no error; row tap_routing in CI; trim bench's one-tone runs at tt outside CI: hr3 81.4 dB, hr5 71.6 dB after trim
+     - bank block deck at tt, ss_cold, ff_hot (schematic): in phase k tap i reads path k-1-i, 24 of 24, no error; row tap_routing in CI; long run 1: hr3 75.4, 61.5, 69.9 dB and hr5 72.3, 68.3, 77.5 dB after trim (tt, ss_cold, ff_hot)
    * - R1
      - Rf from a single-ended gain formula: the differential gain is 2 G gm_u Rf, so +6 dB.
      - blocks gain_tt, gain
      - Rf about 2.9 kOhm; the TIA's transimpedance from its block deck.
      - tia block deck (zt_ohm); gain bench (gain_tt, gain)
-     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; gain bench in CI run 1: -0.364 dB at tt (gain_tt met), +0.089 dB at ss_cold, -1.771 dB at ff_hot (row gain missed there, signoff/pending)
+     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; gain bench in CI run 3, with Rf 4% longer since: -0.163 dB at tt (gain_tt met), +0.284 dB at ss_cold, -1.197 dB at ff_hot (row gain missed there, signoff/pending)
    * - R2
      - Tap nodes keep the previous path's voltage and dump it at each read; ratio-only trim leaves HR3 47 to
        50 dB.
@@ -44,20 +46,20 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - blocks ipd
      - One static NAND2 at the clk16 pin with en as its controlling input (rtl/navpf_seq.sv).
      - pd bench at ff_hot with clk16 running at 1 ns edges
-     - pd bench at ff_hot in CI run 1 (schematic): 0.296 uA with clk16 running at 1 ns edges (at most 1 uA): met
+     - pd bench at ff_hot in CI run 3 (schematic): 0.297 uA with clk16 running at 1 ns edges (at most 1 uA): met
    * - R4
      - A short power-down freezes the carrier pattern in the bank; waking at another carrier phase takes longer
        than from empty.
      - bench measures the wrong case; margin
      - Equalise each path's P and N capacitors while phase_en is low (navpf_bank, eq from navpf_phasegen).
      - wake bench: carrier on, power-down of 2 us, en high
-     - wake bench (carrier pattern in the bank, 2 us power-down, en high) at tt outside CI: 1% of the final amplitude 6.21 us after en; it needs about 62 CPU-minutes a corner and stops at its CI limit, so it is not measured in CI (signoff/pending)
+     - CI run 3 (carrier pattern in the bank, 2 us power-down, en high): 1% of the final amplitude 6.53 (tt), 11.82 (ss_cold), 5.22 us (ff_hot) after en
    * - R5
      - Bandwidth trim range and step: the code saturates at ff, and the step at ss exceeds 4%.
      - margin on bw, rej500; step above limit
      - 5 bits, Rin = Rmid (0.70 + 0.02 code) (drawn 0.66 fixed part, see doc/notes/rin-range-top.md).
      - rin block deck (r_codeN_ohm, step_max_pct) at each corner; trim bench bw
-     - rin block deck: step at most 2.81% (tt), 2.79% (ss_cold), 2.80% (ff_hot); trim bench in CI chose bwt 3 (ss_cold), 15 (tt), 31 (ff_hot): the fast corner at the top of the range
+     - rin block deck: step at most 2.81% (tt), 2.79% (ss_cold), 2.80% (ff_hot); long run 1 chose bwt 3 (ss_cold), 14 (tt), 30 (ff_hot): near the ends of the range, which the next issue recentres
    * - R6
      - Weight trim as a fraction of one unit steps 0.26% on the 12-unit Gm+.
      - step above limit
@@ -69,7 +71,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - margin on bw
      - The trim bench predicts the bandwidth from R, C, a and the phase width, and picks bwt nearest 100 kHz.
      - trim bench (bw_pred_khz beside bw_khz) at every corner
-     - trim bench in CI: predicted bandwidth 99.3 (tt), 101.1 (ss_cold), 100.3 kHz (ff_hot) at the chosen codes; the measured bandwidth is not in CI yet (signoff/pending)
+     - long run 1: predicted 99.9 (tt), 99.4 (ss_cold), 100.7 kHz (ff_hot) at the chosen codes, measured 103.6, 101.0, 103.0 kHz
    * - R8
      - The model's passband gain had no block-simulated absolute gm or TIA gain.
      - agree measures nothing
@@ -82,19 +84,19 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - One deck per tone in parallel inside the trim command; settle assist; bench minutes from timed runs; the
        README keeps the measured times.
      - CI wall time; bench times in the README
-     - missed so far: whole-circuit runs take about 250 s of CPU a simulated microsecond (doc/notes/sim-cost.md); the trim and wake benches stop at their CI limits; bench times are in the README
+     - CI run 3: 177.9 CPU-minutes with gain and wake at every corner; the trim bench's four runs a corner do not fit beside them and run outside CI (doc/notes/ci-budget.md)
    * - R10
      - Noise budget over 30 nV/rtHz; frozen-phase .noise cannot see Rin.
      - stretch row; method blind
      - R 11.5 kOhm, C 34.5 pF; Rin term as 4kTR x 1.053; .noise for Gm, Rf and TIA referred by the gain.
      - noise bench, which prints that it is an estimate
-     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; gain bench in CI run 1: -0.364 dB at tt (gain_tt met), +0.089 dB at ss_cold, -1.771 dB at ff_hot (row gain missed there, signoff/pending)0
+     - noise bench in CI run 3 (schematic, estimate from .noise): 45.9 to 63.5 nV/rtHz, the worst at ff_hot; the stretch row is missed (signoff/pending)
    * - R11
      - At ss_cold with mid codes the bandwidth is -21%: wake-up about 21.3 of 25 us.
      - margin on wake
      - Settle assist in the sequencer (assist bypasses about 60% of Rin); ready from the measured settling.
      - wake bench at ss_cold
-     - tia block deck at tt (schematic): zt_ohm 5711 = 2 Rf, pole 53 MHz; gain bench in CI run 1: -0.364 dB at tt (gain_tt met), +0.089 dB at ss_cold, -1.771 dB at ff_hot (row gain missed there, signoff/pending)1
+     - CI run 3 (wake bench, mid codes): 11.82 us at ss_cold, 6.53 us at tt, 5.22 us at ff_hot (at most 25 us)
    * - C1
      - The ready flag can rise before the output has settled: the assisted amplitude overshoots the final one
        and the slowest corner to settle need not be ss_cold; no row checked it.
@@ -102,7 +104,7 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
      - Ready count set above the longest settling over the corners; the wake bench prints ready_margin_us, and the
        project's own row ready_after_settle requires it to be at least 0.
      - wake bench, row ready_after_settle, at every corner
-     - row ready_after_settle added; wake bench at tt outside CI: ready at 14.15 us, 7.94 us after the output settled; the other corners are not measured yet (see R4)
+     - CI run 3: ready 7.61 (tt), 2.33 (ss_cold), 8.93 us (ff_hot) after the output settled: met
    * - C2
      - A first-order fit overstates the 500 kHz rejection and can hide a miss.
      - rej500 could pass falsely
@@ -110,4 +112,54 @@ its result so far. "Result so far" names the run that gave it; a finding whose r
        bandwidth fit uses only the tones at +-62.5 kHz, near the 3 dB points (meas/navpf_meas.py, whose tests refuse
        a fit far from the 3 dB point).
      - trim bench (rej500_low_db, rej500_high_db, rej500_db); tests/test_meas.py
-     - measurement code and its tests in place (tests/test_meas.py, tests/test_post.py); the figure is not measured in CI yet (trim bench)
+     - long run 1 (trim bench outside CI): rej500 17.9 (tt), 18.1 (ss_cold), 18.0 dB (ff_hot), the low side worse; bandwidth 103.6, 101.0, 103.0 kHz
+   * - S1
+     - The first circuit's gain moves -1.77 dB at ff_hot: gm_u is half set by the MOS gm at a fixed current while
+       Rf follows poly and temperature.
+     - row gain missed
+     - Constant-gm bias for the Gm units (next issue). Meanwhile Rf is 4% longer, which centres tt
+       (doc/notes/gain-tt-centre.md).
+     - gain bench at every corner
+     - CI run 3 (2026-12-21, schematic): +0.284 dB (ss_cold), -0.163 dB (tt), -1.197 dB (ff_hot): row gain still missed at ff_hot (signoff/pending)
+   * - S2
+     - The constant-gm core alone leaves ss_cold about 0.6 dB low: part of the gain lies outside gm and Rf, and the
+       pair's body effect makes the degeneration n Rs.
+     - row gain at the edge
+     - A gain budget per block at each corner first (next issue).
+     - gain budget table from block decks (not made yet)
+     - not run yet: comes with the constant-gm bias
+   * - S3
+     - Tails moved by the core against sinks on the reference mirror would lift the summing nodes at ff_hot.
+     - gain and weight trim at ff_hot
+     - Tails and sinks from the same core (next issue).
+     - operating points at ss_cold and ff_hot; gm block deck
+     - not run yet: comes with the constant-gm bias
+   * - S4
+     - A non-overlap window from one delay element cannot place the tap-reset gap, and the delay line's cascade at
+       both gclk edges costs time points.
+     - hr3, hr5, bw; CPU
+     - Seven rising-edge taps kept; each stage gated by gclk, so the line clears at once when gclk falls; the gap
+       gate also takes gclk (doc/notes/phasegen-falling-cascade.md).
+     - phasegen block deck at every corner (gap margins, widths, hold, recovery)
+     - phasegen deck (schematic, 2026-12-21): gap margins 1.08/0.88 (tt), 2.04/1.63 (ss_cold), 0.74/0.61 ns
+       (ff_hot); hold margin 0.155, 0.328, 0.087 ns; no order error; two ones clear in 6 cycles and all zeros in 1;
+       time points of the block alone at tt 1,086 against 1,434 a microsecond; row phase_order_* in every
+       whole-circuit bench
+   * - S5
+     - 30 mismatch samples of the block decks and three 11 us gain runs with the transistor sequencer already use
+       most of CI's 180 CPU-minutes.
+     - CI over its time
+     - Gm units as one instance a tap with m on every device, device bypass, the falling-edge cascade removed;
+       co-simulated sequencer built and measured; the trim bench outside CI (make long) until the cost falls
+       (doc/notes/ci-budget.md).
+     - .ci/run's CPU time in the README
+     - CI run 3: 177.9 CPU-minutes, 42.9 min on 8 cores, with gain and wake at every corner; the trim bench (about 100 to 114 CPU-minutes a corner) runs outside CI (long run 1 in the README)
+   * - S6
+     - At ff_hot the kit flops change state with no clock edge: their netlists carry no junction areas; the
+       counter saturates with count != READY_AT, so a passed count wraps.
+     - every figure at ff_hot; wake, ready
+     - Kit cells with their diffusion (tools/kitcells.py, ahead of the kit's copies); counter compare with
+       count < READY_AT, held once ready (doc/notes/seq-counter-upset.md); phase-order count in every
+       whole-circuit bench.
+     - phase_order_gain, _wake, _pd rows at every corner in CI; phase_order_trim by make long
+     - CI run 3: no phase-order error in the gain, wake and pd benches at tt, ss_cold and ff_hot; long run 1: none in the trim bench's twelve whole-circuit runs; the wake bench at ff_hot raises ready at 14.15 us after en, as at tt

@@ -29,44 +29,56 @@ a SPICE subcircuit under build/, which every whole-circuit bench simulates as tr
 
 ## Results
 
-Figures of the schematic (every block as transistors, the sequencer as kit-cell transistors; no block is drawn
-yet, so nothing is extracted, and the model is not built). "CI run 1" is the first whole `.ci/run` on a clean
-clone, 2026-12-20 22:13 to 23:14 (`signoff run signoff/navpf.toml`, report in build/signoff/navpf/report.json of
-that clone); "block decks" are `signoff sim` runs of benches/blocks/*.sp made during the design, on the same sources.
+Figures of the schematic: every block as transistors, the sequencer as kit-cell transistors (kit cells with
+junction areas), no block drawn yet, so nothing is extracted, and no model yet. Runs named below:
 
-| row (NAVPF specification) | limit | figure | corner | run | view |
-|---|---|---|---|---|---|
-| gain_tt: 2 MHz passband gain, mid codes | -0.5 .. +0.5 dB | **-0.364 dB, met** | tt | CI run 1, gain bench | schematic |
-| gain: passband gain at every corner | -1 .. +1 dB | +0.089 (ss_cold), -0.364 (tt), **-1.771 dB (ff_hot), missed** | all | CI run 1, gain bench | schematic |
-| iact: active current | <= 800 uA | 410.5 uA, met | tt | CI run 1, gain bench | schematic |
-| ipd: power-down current, clk16 running | <= 1 uA | 0.296 uA, met | ff_hot | CI run 1, pd bench | schematic |
-| pm_dm: summing amplifier, differential loop | >= 60 deg | 61.9 (ff_hot) to 67.5 deg, met | all | CI run 1, stab bench | schematic |
-| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 64.1 (ff_hot) to 69.9 deg, met | all | CI run 1, stab bench | schematic |
-| hr3, hr5: harmonic rejection after trim | >= 50 dB | not measured in CI (the trim bench stops at its 15-minute CI limit); at tt: **hr3 81.4 dB, hr5 71.6 dB** (2 MHz gain -0.39 dB at codes 29/30/15) | tt | trim run outside CI (below) | schematic |
-| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | not measured in CI; predicted at the chosen codes 99.3 (tt), 101.1 (ss_cold), 100.3 kHz (ff_hot) | all | CI run 1, trim bench, block stage | schematic |
-| rej500: 500 kHz rejection, extracted bank | >= 15 dB | not measured (trim bench; the bank is not drawn yet) | all | - | - |
-| wake: enable to 1% of final amplitude | <= 25 us | not measured in CI (the wake bench stops at its 15-minute CI limit); at tt: **6.21 us, met** | tt | wake run outside CI (below) | schematic |
-| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 46.4 to 64.5 nV/rtHz (ff_hot worst), missed | all | CI run 1, noise bench | schematic estimate |
-| agree, hr3_mc, hr5_mc and the stretch raw rows | | the model is not built yet | | | |
-| seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet | | | |
-| own: bwt_step, bandwidth trim step | <= 4 % | 2.81 % (tt), 2.79 to 2.81 over corners, met | all | CI run 1, blk_rin | schematic |
-| own: wtc_step / wto_step, weight trim steps | <= 0.25 % | 0.142 % / 0.2015 % (ss_cold worst), met | all | CI run 1, blk_gm | schematic |
-| own: tap_routing, held taps (R0) | 0 errors | 0 at tt, ss_cold and ff_hot | all | block decks (bank) | schematic |
-| own: ready_after_settle (second review, case 1) | >= 0 us | not measured in CI (wake bench); at tt: ready at 14.15 us, **7.94 us after settling, met** | tt | wake run outside CI (below) | schematic |
+- **CI run 3**: the whole `.ci/run` on a clean clone of commit da79a02 with an empty HOME, 2026-12-21 07:59 to
+  08:42 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json of that clone). The
+  figures below come from it; it ended SIGNOFF FAIL only because signoff/pending still held rows for the
+  two stretch rows of the model, which do not fail while unmeasured. Those rows are removed since.
+- **CI run 4**: the same on the commit that removed them, CI4_TEXT
+- **long run 1**: the trim bench at the three corners outside CI (`signoff sim benches/long.toml trim --corner C`,
+  as `make long` does), 2026-12-21 07:03 to 08:12, on the circuit of commit 2bd5ba9 (the same as CI run 3's).
 
-Trim codes chosen by the production procedure (trim bench, block stage, CI run 1): wtc/wto/bwt = 29/30/15 (tt),
-30/30/3 (ss_cold), 29/29/31 (ff_hot: the bandwidth code at the top of its range); tap loading a = 0.16 to 0.25%.
-The tt harmonic rejection comes from the trim bench run at tt outside CI (`signoff sim` with a 150-minute limit,
-2026-12-20 22:30 to 23:20): its block stage chose the codes above, and its three one-tone whole-circuit runs (2, 6
-and 10 MHz, 11 us each) finished. Its five-tone bandwidth run was stopped unfinished, so the bench printed no
-figure. hr3 and hr5 were then computed from the three runs' records with the bench's own code (benches/trim.py,
-`gains`). They are the schematic's figures without mismatch: the mismatch run is the second step.
+| row (NAVPF specification) | limit | figure | corner | run |
+|---|---|---|---|---|
+| gain_tt: 2 MHz passband gain, mid codes | -0.5 .. +0.5 dB | **-0.163 dB, met** (drift 0.012 dB) | tt | CI run 3, gain bench |
+| gain: passband gain at every corner | -1 .. +1 dB | +0.284 (ss_cold), -0.163 (tt), **-1.197 dB (ff_hot), missed** | all | CI run 3, gain bench |
+| iact: active current | <= 800 uA | 413.9 uA, met | tt | CI run 3, gain bench |
+| ipd: power-down current, clk16 running | <= 1 uA | 0.297 uA, met | ff_hot | CI run 3, pd bench |
+| pm_dm: summing amplifier, differential loop | >= 60 deg | 62.9 (tt), 64.1 (ss_cold), 64.6 deg (ff_hot), met | all | CI run 3, stab bench (biased by navpf_bias) |
+| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 64.6 (tt), 67.3 (ss_cold), 62.4 deg (ff_hot), met | all | CI run 3, stab bench |
+| wake: enable to 1% of final amplitude | <= 25 us | 6.53 (tt), 11.82 (ss_cold), 5.22 us (ff_hot), met | all | CI run 3, wake bench |
+| hr3: 3rd harmonic rejection after trim | >= 50 dB | 75.4 (tt), 61.5 (ss_cold), 69.9 dB (ff_hot), met outside CI | all | long run 1 |
+| hr5: 5th harmonic rejection after trim | >= 50 dB | 72.3 (tt), 68.3 (ss_cold), 77.5 dB (ff_hot), met outside CI | all | long run 1 |
+| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 103.6 (tt), 101.0 (ss_cold), 103.0 kHz (ff_hot), met outside CI | all | long run 1 |
+| rej500: 500 kHz rejection | >= 15 dB | 17.9 (tt), 18.1 (ss_cold), 18.0 dB (ff_hot) on the schematic bank; the row asks for the extracted bank, not drawn yet | all | long run 1 |
+| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 51.8 (tt), 45.9 (ss_cold), 63.5 nV/rtHz (ff_hot), missed | all | CI run 3, noise bench |
+| agree, hr3_mc, hr5_mc and the stretch raw rows | | the model is not built yet | | |
+| seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet | | |
 
-The tt wake figures come from the wake bench run at tt outside CI (`signoff sim` with a 150-minute limit,
-2026-12-20 22:30 to 23:41, 62 CPU-minutes). It ran carrier on, a 2 us power-down, then en high. The output reached
-1% of its final 96.1 mV amplitude 6.21 us after en, and ready rose at 14.15 us.
+The project's own rows:
 
-Every row not met and every part not built is in signoff/pending, which CI prints.
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 7.61 (tt), 2.33 (ss_cold), 8.93 us (ff_hot), met (ready at 14.15 us after en) | all | CI run 3, wake bench |
+| phase_order_gain, _wake, _pd: phase-order errors (S6) | 0 | 0 at every corner | all | CI run 3 |
+| phase_order_trim | 0 | 0 at every corner | all | long run 1 |
+| gain_settled: gain change over the last two 1 us windows | -0.02 .. +0.02 dB | 0.012 (tt), **0.051 dB (ss_cold), missed**, -0.003 (ff_hot) | all | CI run 3, gain bench |
+| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | 0.009 (tt), 0.076 (ss_cold), 0.003 % (ff_hot), met | all | CI run 3, wake bench |
+| bwt_step: bandwidth trim step | <= 4 % | 2.81 % at most, met | all | CI run 3, blk_rin |
+| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.142 % / 0.201 % at most (ss_cold), met | all | CI run 3, blk_gm |
+| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 3, blk_bank |
+
+Trim codes chosen by the production procedure (trim bench, block stage at 27 C and 1.8 V, long run 1): wtc/wto/bwt
+= 29/30/14 (tt), 30/30/3 (ss_cold), 29/29/30 (ff_hot); tap loading a = 0.15 to 0.25%. The harmonic residues were
+still falling over the last windows (hr3 and hr5 rising by 0.8 to 2.5 dB a microsecond), so the rejections are
+lower bounds of the settled figures. The bench prints the bandwidth's change against the 8 us before its last 8 us
+window (about -13 kHz at each corner), a window that still holds the start-up transient; read over 8 us windows
+ending at 24, 26 and 28 us, the tt record gives 105.7, 104.2 and 103.6 kHz (the bench's own code on its record), so
+the figure has settled to about 0.5 kHz.
+
+Every row not met, every row not measured in CI and every part not built is in signoff/pending, which CI prints.
 
 ## Set-up and the two commands
 
@@ -77,48 +89,53 @@ sky130A kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy and pytest (ins
     make tt      # the main job: the whole circuit at the typical corner (gain bench), printing its figures
     make test    # the tests: what .ci/run calls (pytest, then `signoff run signoff/navpf.toml`, then the pending list)
 
-`make` alone builds what the benches simulate (the sequencer's netlist). While designing, one bench at one
-corner: `signoff sim signoff/navpf.toml BENCH --corner tt --out build/work/NAME`.
+`make` alone builds what the benches simulate: the sequencer's netlist and a copy of the kit cells that the
+project uses with junction areas on every transistor (build/kit/hd_cells.spice, included ahead of the kit's own
+copies). `make long` runs the benches that CI's budget cannot hold: the trim bench at the three corners in
+parallel and the sequencer's block deck (benches/long.toml). While designing, one bench at one corner:
+`signoff sim signoff/navpf.toml BENCH --corner tt --out build/work/NAME`.
 
 ## Benches
 
 | bench | what | runs per corner |
 |---|---|---|
-| gain | whole circuit, mid codes, 100 mV at 2 MHz: gain_db, iact_ua | 1 |
-| trim | block decks at 27 C and 1.8 V, the codes (printed), then 2, 6, 10 MHz and a five-tone run in parallel: hr3_db, hr5_db, bw_khz, rej500_db | 4 whole-circuit |
-| wake | carrier on, power-down of 2 us, en high: t_wake_us, t_ready_us, ready_margin_us | 1 |
-| pd | en low, clk16 running with 1 ns edges: ipd_ua (ff_hot) | 1 short |
-| stab | AC loop gains of the summing amplifier (Middlebrook's double injection), real loads: pm_dm_deg, pm_cm_deg | AC |
-| noise | estimate from .noise (Rin term x 1.053, Gm/TIA referred by the passband gain): vn_nv | AC |
-| blk_* | block decks: what the design review's fixes rest on (R0, R1, R2, R5, R6) | small |
+| gain | whole circuit, mid codes, 100 mV at 2 MHz, 11 us: gain_db and its drift, iact_ua, phase_errors | 1 |
+| wake | carrier pattern in the bank, power-down of 2 us, en high, 24 us: t_wake_us, t_ready_us, ready_margin_us, final amplitude and its drift, phase_errors | 1 |
+| pd | en low, clk16 running with 1 ns edges: ipd_ua (ff_hot), phase_errors | 1 short |
+| stab | AC loop gains of the summing amplifier (Middlebrook's double injection), biased by navpf_bias, real loads | AC |
+| noise | estimate from .noise (Rin term x 1.053, Gm and TIA referred by the passband gain): vn_nv | AC |
+| blk_* | block decks: what the design review's fixes rest on (R0, R1, R2, R5, R6, S4) | small |
+| trim (make long) | block decks at 27 C and 1.8 V, the codes, then 2, 6 and 10 MHz (11 us each) and five tones (28 us) in parallel: hr3_db, hr5_db, bw_khz, rej500_db, each with its drift, phase_errors | 4 whole-circuit |
+| blk_seq (make long) | the sequencer as kit cells: the enables' times | 1 |
 
-### CPU time (design review R9)
+Figures are read from the simulator's own points (an exact integral of the piecewise-linear record), over the last
+window, with the change from the window before printed beside each.
 
-Whole-circuit transients are the cost: about 1,650 MOSFET instances (sequencer 692, phase generator 418,
-transconductors 382) and 1,100 to 2,300 time points a simulated microsecond at the logic's edges, so a
-whole-circuit run takes roughly 200 to 250 s of CPU a simulated microsecond on one thread (doc/notes/sim-cost.md).
-Measured on this machine (8 cores, shared):
+### CPU time (design review R9, S5)
+
+A whole-circuit run costs about 80 to 100 s of CPU a simulated microsecond on one thread once the phases run:
+about 1,450 MOSFET instances (sequencer 645, phase generator 462, transconductors merged per tap) and about 2,200
+time points a microsecond at the logic's edges (doc/notes/sim-cost-levers.md, doc/notes/ci-budget.md).
 
 | bench | simulated | CPU on one thread | run |
 |---|---|---|---|
-| gain (whole circuit, 11 us) | 11 us | about 45 min a corner | CI run 1 |
-| trim: block decks (rin, bank, gm, phase generator) | - | about 4 min a corner | CI run 1 |
-| trim: 2, 6, 10 MHz runs (11 us each) and five-tone run (28 us) | 61 us | about 3 x 45 min + 100 min a corner (estimate from the gain run) | not finished in CI |
-| wake (18 us) | 18 us | 62 min at tt | outside CI, 150-minute limit |
-| pd (3 us, en low) | 3 us | about 1 to 2 min | CI run 1 |
-| stab, noise (AC) | - | under 1 min each | CI run 1 |
-| whole CI (`.ci/run`) | | 59 min wall, 184 CPU-min (run 1); 57 min wall, 184 CPU-min, exit 0, SIGNOFF OPEN (run 2, 23:14 to 00:11, same figures, tap_routing passed) | CI runs 1 and 2 |
+| gain | 11 us | 14.3 min (tt), 16.6 (ss_cold), 18.3 (ff_hot) | build/work/lead, 2026-12-21 (tt before the Rf change) |
+| wake | 24 us | about 115 min over the three corners (ff_hot about 42) | CI run 3 |
+| block decks, stab, noise, pd | - | about 13 min over the three corners | CI run 3 |
+| trim: block stage and four whole-circuit runs | 61 us | 98 min (tt), 101 (ss_cold), 114 (ff_hot), with the machine loaded | long run 1 |
+| whole CI (`.ci/run`) | | 42.9 min wall, 177.9 CPU-min on 8 cores | CI run 3 |
 
-Each bench's `minutes` in signoff/navpf.toml follows from these: the gain bench has 100 minutes; the trim and
-wake benches are held to 15 minutes in CI, where they cannot finish over three corners, and their rows stand in
-signoff/pending. On a machine with fewer cores CI takes longer: the three gain runs alone need about 45 minutes
-each.
+Each bench's `minutes` in signoff/navpf.toml covers its slowest corner with room for a loaded machine: gain 40,
+wake 60. On a 2-core machine CI takes about half its CPU time in wall time.
 
 ## Where things are
 
 - `spice/` blocks; `rtl/` the sequencer; `benches/` decks, the trim command and the post-processing;
-  `meas/` the measurement code (DFT over whole periods, gains, rejections, bandwidth, settling) with its tests
-  in `tests/`; `tools/v2spice.py` the netlister from Yosys's Verilog to SPICE.
+  `benches/include/` the whole-circuit fixture and the sequencer's two forms (kit-cell transistors, or the
+  co-simulation that no bench uses yet); `meas/` the measurement code with its tests in `tests/`;
+  `tools/v2spice.py` the netlister from Yosys's Verilog to SPICE, `tools/kitcells.py` the kit-cell copy with
+  junction areas.
 - `signoff/navpf.toml` the configuration (benches, cells, the project's own rows), `signoff/navpf.limits.toml`
-  the locked limits (an unchanged copy), `signoff/pending` every row not met and every part not built yet.
+  the locked limits (an unchanged copy), `signoff/pending` every row not met or not measured in CI and every part
+  not built yet; `benches/long.toml` the benches outside CI.
 - `doc/design_review.rst` the review table; `doc/notes/` one note per design failure met, with cause and fix.

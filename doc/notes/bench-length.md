@@ -18,3 +18,15 @@ carrier periods; the five-tone bandwidth run measures from 12 us over 16 us, wit
 at +-62.5 kHz (whose common period is 16 us, against 20 us for +-50 kHz); and the wake bench starts in power-down
 from the bank state that a carrier leaves (only the bank's capacitors hold state across a power-down) instead of
 simulating the first wake. Each bench's `minutes` in signoff/navpf.toml is set from its timed run.
+
+## Wake bench at ss_cold: 18 us was too short
+
+**What failed.** With the final amplitude read over the last 2 us and its change from the 2 us before printed
+beside it, the 18 us wake run at ss_cold (build/work/lead/wake_ss_cold, mid codes) gave a change of 0.33%: the
+amplitude was still rising, by 0.12 mV a microsecond at 17 us, so the 1% band of t_wake sat about 0.4% low.
+
+**Cause.** With mid codes the ss_cold bandwidth is about 21% below 100 kHz, so its time constant is near 4.5 us,
+and the assist ends about 5% below the final amplitude there.
+
+**Fix.** The wake run goes to 24 us and reads the final amplitude over 22 to 24 us; the row wake_settled holds
+its change within 0.1%. CI run 3 read 0.076% at ss_cold, and t_wake 11.82 us with ready 2.33 us after it.
