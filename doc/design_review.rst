@@ -84,7 +84,7 @@ CI run 3 and long run 1 are the runs that the README names (2026-12-21).
      - One deck per tone in parallel inside the trim command; settle assist; bench minutes from timed runs; the
        README keeps the measured times.
      - CI wall time; bench times in the README
-     - CI run 3: 177.9 CPU-minutes with gain and wake at every corner; the trim bench's four runs a corner do not fit beside them and run outside CI (doc/notes/ci-budget.md)
+     - CI runs 3 and 4: 177.9 and 180.8 CPU-minutes with gain and wake at every corner; the trim bench's four runs a corner do not fit beside them and run outside CI (doc/notes/ci-budget.md)
    * - R10
      - Noise budget over 30 nV/rtHz; frozen-phase .noise cannot see Rin.
      - stretch row; method blind
@@ -153,7 +153,7 @@ CI run 3 and long run 1 are the runs that the README names (2026-12-21).
        co-simulated sequencer built and measured; the trim bench outside CI (make long) until the cost falls
        (doc/notes/ci-budget.md).
      - .ci/run's CPU time in the README
-     - CI run 3: 177.9 CPU-minutes, 42.9 min on 8 cores, with gain and wake at every corner; the trim bench (about 100 to 114 CPU-minutes a corner) runs outside CI (long run 1 in the README)
+     - CI runs 3 and 4: 177.9 and 180.8 CPU-minutes (42.9 min on 8 cores), with gain and wake at every corner, at the edge of the budget and 0.8 over it in run 4; the trim bench (about 100 to 114 CPU-minutes a corner) runs outside CI (long run 1 in the README)
    * - S6
      - At ff_hot the kit flops change state with no clock edge: their netlists carry no junction areas; the
        counter saturates with count != READY_AT, so a passed count wraps.

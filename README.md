@@ -36,7 +36,8 @@ junction areas), no block drawn yet, so nothing is extracted, and no model yet. 
   08:42 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json of that clone). The
   figures below come from it; it ended SIGNOFF FAIL only because signoff/pending still held rows for the
   two stretch rows of the model, which do not fail while unmeasured. Those rows are removed since.
-- **CI run 4**: the same on the commit that removed them, CI4_TEXT
+- **CI run 4**: the same on commit 725d77f, which removed them, 2026-12-21 08:45 to 09:28: exit 0, SIGNOFF OPEN,
+  every figure equal to CI run 3's.
 - **long run 1**: the trim bench at the three corners outside CI (`signoff sim benches/long.toml trim --corner C`,
   as `make long` does), 2026-12-21 07:03 to 08:12, on the circuit of commit 2bd5ba9 (the same as CI run 3's).
 
@@ -72,11 +73,11 @@ The project's own rows:
 
 Trim codes chosen by the production procedure (trim bench, block stage at 27 C and 1.8 V, long run 1): wtc/wto/bwt
 = 29/30/14 (tt), 30/30/3 (ss_cold), 29/29/30 (ff_hot); tap loading a = 0.15 to 0.25%. The harmonic residues were
-still falling over the last windows (hr3 and hr5 rising by 0.8 to 2.5 dB a microsecond), so the rejections are
+still falling over the last windows (hr3 and hr5 rising by 0.2 to 2.5 dB a microsecond), so the rejections are
 lower bounds of the settled figures. The bench prints the bandwidth's change against the 8 us before its last 8 us
 window (about -13 kHz at each corner), a window that still holds the start-up transient; read over 8 us windows
 ending at 24, 26 and 28 us, the tt record gives 105.7, 104.2 and 103.6 kHz (the bench's own code on its record), so
-the figure has settled to about 0.5 kHz.
+at tt the figure has settled to about 0.5 kHz.
 
 Every row not met, every row not measured in CI and every part not built is in signoff/pending, which CI prints.
 
@@ -104,7 +105,7 @@ parallel and the sequencer's block deck (benches/long.toml). While designing, on
 | pd | en low, clk16 running with 1 ns edges: ipd_ua (ff_hot), phase_errors | 1 short |
 | stab | AC loop gains of the summing amplifier (Middlebrook's double injection), biased by navpf_bias, real loads | AC |
 | noise | estimate from .noise (Rin term x 1.053, Gm and TIA referred by the passband gain): vn_nv | AC |
-| blk_* | block decks: what the design review's fixes rest on (R0, R1, R2, R5, R6, S4) | small |
+| blk_* | block decks: what the design review's fixes rest on (R0, R1, R2, R5, R6, S4); signoff runs only those with a row (blk_rin, blk_gm, blk_bank), the others are design decks | small |
 | trim (make long) | block decks at 27 C and 1.8 V, the codes, then 2, 6 and 10 MHz (11 us each) and five tones (28 us) in parallel: hr3_db, hr5_db, bw_khz, rej500_db, each with its drift, phase_errors | 4 whole-circuit |
 | blk_seq (make long) | the sequencer as kit cells: the enables' times | 1 |
 
@@ -123,10 +124,12 @@ time points a microsecond at the logic's edges (doc/notes/sim-cost-levers.md, do
 | wake | 24 us | about 115 min over the three corners (ff_hot about 42) | CI run 3 |
 | block decks, stab, noise, pd | - | about 13 min over the three corners | CI run 3 |
 | trim: block stage and four whole-circuit runs | 61 us | 98 min (tt), 101 (ss_cold), 114 (ff_hot), with the machine loaded | long run 1 |
-| whole CI (`.ci/run`) | | 42.9 min wall, 177.9 CPU-min on 8 cores | CI run 3 |
+| whole CI (`.ci/run`) | | 42.9 min wall and 177.9 CPU-min (run 3); 42.8 min wall and 180.8 CPU-min (run 4), on 8 cores | CI runs 3 and 4 |
 
 Each bench's `minutes` in signoff/navpf.toml covers its slowest corner with room for a loaded machine: gain 40,
-wake 60. On a 2-core machine CI takes about half its CPU time in wall time.
+wake 60. On a 2-core machine CI takes about half its CPU time in wall time, about 95 minutes. Note that CI sits
+at the edge of its 180 CPU-minute budget: run 4 was 0.8 CPU-minutes over it, with the same work as run 3
+(doc/notes/ci-budget.md).
 
 ## Where things are
 

@@ -13,7 +13,8 @@ running (tt lowest, ff_hot highest). The benches then need, over the three corne
 | block decks, stab, noise, pd | - | about 13 min | CI |
 | trim: block stage, 2, 6 and 10 MHz (11 us each), five tones (28 us) | 61 us | 313 min (98, 101 and 114 a corner, machine loaded) | `make long` |
 
-CI run 3 (README) took 177.9 CPU-minutes with gain and wake at every corner. The trim bench alone is over the budget, so it runs outside CI (benches/long.toml, `make long`), and its rows
+CI runs 3 and 4 (README) took 177.9 and 180.8 CPU-minutes with gain and wake at every corner, the same work:
+CI sits at the edge of its budget, and run 4 was 0.8 CPU-minutes over it. The trim bench alone is over the budget, so it runs outside CI (benches/long.toml, `make long`), and its rows
 (hr3, hr5, bw, rej500, phase_order_trim) stand in signoff/pending with the figures of its last run.
 
 **Cause.** Two things set the cost, and neither yields to a solver setting. The 100 kHz bandwidth gives a 3.2 us
