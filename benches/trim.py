@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT / "meas"))
 import navpf_meas as m  # noqa: E402
 
 CELLS = ["navpf_rin", "navpf_bank", "navpf_gm_unit", "navpf_gm_trim", "navpf_tia", "navpf_bias", "navpf_phasegen"]
-KIT_CELLS = ROOT / "build" / "kit" / "hd_cells.spice"   # the kit cells with junction areas (make kit)
 PERIOD = 500e-9          # carrier period, 2 MHz
 BAND_OFFSET = 62.5e3     # the tones near the 3 dB points (+-50 kHz for 100 kHz)
 TARGET_BW = 100e3
@@ -54,7 +53,7 @@ def run_deck(name, body, folder, settings):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     text = [f"* NAVPF trim bench: {name}", Path(os.environ["SIGNOFF_HEADER"]).read_text(), *settings,
-            f'.include "{KIT_CELLS}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body, ".end", ""]
+            f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body, ".end", ""]
     deck.write_text("\n".join(text))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
