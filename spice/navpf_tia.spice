@@ -1,10 +1,6 @@
-* navpf_tia: NAVPF summing amplifier, a two-stage fully differential transimpedance amplifier
-* A current I pushed into iop and pulled from ion gives V(outp) - V(outn) = 2 I Rf. Two stages, because a
-* single-stage OTA leaves a summing-node error of I/gm1 (1/gm1 = 2.6 kOhm at 30 uA against Rf). Each stage
-* inverts, so outn's output stage is driven from the fold of M2 and outp's from the fold of M1.
+.subckt navpf_tia_core iop ion ap an snp snn vcm vbp vbn cmfb_en pd vdda vss
 * Parallel copies of one device are one instance with m = mult = copies, not fingers: the kit scales its corner
 * shift of Vth with the whole instance's width (doc/notes/sim-cost-fingers.md).
-.subckt navpf_tia_core iop ion ap an snp snn vcm vbp vbn cmfb_en pd vdda vss
 * input tail: 16 contract PMOS (m=16) = 40 uA
 xmt ts vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input pair: LVT W=20 L=0.35, 20 uA each, near weak inversion
@@ -34,6 +30,8 @@ xmgn1 vcn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xmgn2 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmgp1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgp2 vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two stages: a single-stage OTA leaves a summing-node error of I/gm1 (2.6 kOhm at 30 uA against Rf). Each stage
+* inverts, so outn's output stage is driven from the fold of M2 and outp's from the fold of M1.
 * output stages: common-source NMOS (W=20 L=0.3, 50 uA, weak inversion for gm2 about 1 mS against the
 * 2 pF load), load 20 contract PMOS (m=20, 50 uA); outp from x1, outn from x2
 xmo1 ap x1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
