@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 
 .PHONY: all seq kit tt long test pytest signoff clean
 
-all: seq kit
+all: seq kit cosim
 
 # The kit cells that the project uses, with junction areas (generated, not committed; signoff/navpf.toml includes it
 # ahead of the kit's own copies, and ngspice keeps the first definition of a subcircuit).
@@ -34,9 +34,9 @@ build/seq/navpf_seq.v: rtl/navpf_seq.sv
 build/seq/navpf_seq.spice: build/seq/navpf_seq.v tools/v2spice.py
 	$(PYTHON) tools/v2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ --ports "$(SEQ_PORTS)"
 
-# The sequencer for co-simulation (benches/include/seq_cosim.sp, which no bench includes yet): the synthesised netlist
-# on the kit's functional cell models, compiled for Icarus, and the d_cosim model that loads it (generated, not
-# committed). The flops' models get a clock-to-output delay of 0.3 ns, about the cell's, so no zero-delay race can
+# The sequencer for co-simulation (benches/include/seq_cosim.sp, in the wake and trim benches): the synthesised
+# netlist on the kit's functional cell models, compiled for Icarus, and the d_cosim model that loads it (generated,
+# not committed). The flops' models get a clock-to-output delay of 0.3 ns, about the cell's, so no zero-delay race can
 # reach a flop's data input.
 .PHONY: cosim
 cosim: build/seq/navpf_seq_cosim.spice

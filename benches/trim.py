@@ -132,7 +132,8 @@ PHASES = "v(xdut.phase_en) " + " ".join(f"v(xdut.p{k})" for k in range(8))
 def whole_circuit(folder, codes, windows):
     """Step 3: one deck per tone set, at the corner's supply and temperature, run in parallel."""
     fixture = inline(ROOT / "benches" / "include" / "fixture.sp", (Path("top"),))
-    fixture += inline(ROOT / "benches" / "include" / "seq_cells.sp", (Path("top"),))
+    # the sequencer co-simulated: these runs measure no supply current
+    fixture += inline(ROOT / "benches" / "include" / "seq_cosim.sp", (Path("top"),))
 
     def body(name):
         params = [f".param bwt={codes['bwt']} wtc={codes['wtc']} wto={codes['wto']}"]
@@ -141,7 +142,7 @@ def whole_circuit(folder, codes, windows):
             params.append(f".param f{k + 1}={f:g} a{k + 1}={amp:g}")
         stop = windows[name][1]
         return [*fixture, *params, f".save v(inp) v(inn) v(outp) v(outn) {PHASES}", f".tran 5n {stop:g}", ".control",
-                "run", "set wr_singlescale", f"wrdata {name}.txt v(inp)-v(inn) v(outp)-v(outn)", f"wrdata phases.txt {PHASES}",
+                "set xtrtol=7", "run", "set wr_singlescale", f"wrdata {name}.txt v(inp)-v(inn) v(outp)-v(outn)", f"wrdata phases.txt {PHASES}",
                 ".endc"]
 
     with concurrent.futures.ThreadPoolExecutor(len(TONES)) as pool:

@@ -3,7 +3,7 @@ NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review
 * equalisers must empty the bank's differential state before the wake-up. In power-down nothing else holds state.
 * The final amplitude is read over the last 2 us (22 to 24 us); row wake_settled bounds its change from the 2 us before.
 .include include/fixture.sp
-.include include/seq_cells.sp
+.include include/seq_cosim.sp
 .param t_en=2u
 .ic v(xdut.xbank.cp0)=0.55 v(xdut.xbank.cn0)=0.45
 .ic v(xdut.xbank.cp1)=0.535355 v(xdut.xbank.cn1)=0.464645
@@ -17,6 +17,8 @@ NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review
 .save v(xdut.phase_en) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
 .tran 5n 24u
 .control
+* the co-simulated sequencer's event instances would otherwise drop trtol to 1 (three times the time points)
+set xtrtol=7
 run
 set wr_singlescale
 wrdata wake.txt v(inp)-v(inn) v(outp)-v(outn) v(ready)

@@ -1,8 +1,7 @@
-* Sequencer co-simulated: the synthesised netlist runs in Icarus (make cosim), and each output reaches the analog
-* blocks through a kit cell drawn as transistors with the drive of the cell that drives it on the chip. The
-* co-simulation draws no supply current, so benches that measure supply current include seq_cells.sp instead. Note
-* that its bridges make ngspice take about 2.7 times the time points at every clock edge, so in the whole circuit it
-* costs more time than its 692 fewer transistors save (doc/notes/sim-cost-levers.md).
+* Sequencer co-simulated for the runs that measure no supply current (wake, trim): the synthesised netlist runs in
+* Icarus and each output reaches the analog blocks through the kit cell that drives it on the chip. A deck that
+* includes this sets xtrtol=7 before run: with event instances present ngspice drops trtol to 1 and takes about
+* three times the time points.
 .include ../../build/seq/navpf_seq_cosim.spice
 
 .subckt navpf_seq clk16 en gclk bias_en cmfb_en phase_en assist ready vddd vss

@@ -1,29 +1,45 @@
 # CI's budget and the trim bench
 
 **What failed.** CI must finish within 180 CPU-minutes (so that it also ends within two hours on a 2-core
-machine) and measure every transistor row at every corner. After the cost levers that are right at every corner
-(doc/notes/sim-cost-levers.md: Gm units as one instance a tap, device bypass, the delay line cleared on the
-falling gclk edge) a whole-circuit run still costs about 80 to 100 s of CPU a simulated microsecond with the phases
-running (tt lowest, ff_hot highest). The benches then need, over the three corners:
+machine) and measure every transistor row at every corner. The trim bench alone needs 61 us of whole-circuit
+simulation a corner (2, 6 and 10 MHz for 11 us each, five tones for 28 us), beside 11 us of the gain bench and 24 us
+of the wake bench. Three rounds of levers have been measured so far, and the trim bench still does not fit, so it
+runs outside CI (`make long`, benches/long.toml) and its rows (hr3, hr5, bw, rej500, phase_order_trim) stand in
+signoff/pending with the figures of its last run.
 
-| bench | simulated a corner | CPU, three corners | where it runs |
-|---|---|---|---|
-| gain | 11 us | about 50 min | CI |
-| wake | 24 us (en at 2 us) | about 115 min | CI |
-| block decks, stab, noise, pd | - | about 13 min | CI |
-| trim: block stage, 2, 6 and 10 MHz (11 us each), five tones (28 us) | 61 us | 313 min (98, 101 and 114 a corner, machine loaded) | `make long` |
+**Cause.** The analog blocks cost under 6 CPU-seconds a simulated microsecond. The two logic blocks cost the rest,
+in proportion to their device counts (sequencer 645 MOSFETs, phase generator 462): ngspice evaluates every device
+at every time point, switching or not, and the phase generator's edges set about 1,700 time points and 12,500
+Newton iterations a microsecond (doc/notes/sim-cost-levers.md, second round).
 
-CI runs 3 and 4 (README) took 177.9 and 180.8 CPU-minutes with gain and wake at every corner, the same work:
-CI sits at the edge of its budget, and run 4 was 0.8 CPU-minutes over it. The trim bench alone is over the budget, so it runs outside CI (benches/long.toml, `make long`), and its rows
-(hr3, hr5, bw, rej500, phase_order_trim) stand in signoff/pending with the figures of its last run.
+## The three attempts
 
-**Cause.** Two things set the cost, and neither yields to a solver setting. The 100 kHz bandwidth gives a 3.2 us
-time constant (4.5 us at ss_cold with mid codes), so every run must settle for several microseconds after the
-assist before a figure stops moving. And the two logic blocks, the sequencer (645 transistors) and the phase
-generator (462), switch at every gclk edge: they hold most of the devices that ngspice evaluates at each of about
-2,200 time points a microsecond. The co-simulated sequencer removes its transistors, but the presence of
-event-driven instances makes ngspice 45 take about 2.6 times the time points, so it saves nothing.
+| attempt | levers | CPU a simulated us, tt | whole CI with the trim bench (estimate) | run |
+|---|---|---|---|---|
+| 1 | Gm units one instance a tap, device bypass, the delay line cleared on the falling edge, kit cells with diffusion | 160 -> 86 s | about 490 CPU-min | sim-cost-levers.md, first round; CI runs 3 and 4 |
+| 2 | solver settings, each alone on a profile deck: abstol and vntol, reltol, trap, chgtol, itl4, maxord | -5% to -41% | none usable alone: chgtol moves the phase edges by 0.9 ns, trap the settled gain by +0.26 dB | build/work/prof o1 to o7 |
+| 3 | the sequencer co-simulated with xtrtol=7 (wake and trim), reltol=2e-3 | 51 s (co-simulated), 38 s (with reltol) | about 236 CPU-min with both | build/work/lead/v |
 
-**Fix still to make.** Fewer devices that switch at every clock edge (a leaner sequencer whose counter runs from a
-slower clock, and a phase generator with fewer cells in its delay line), or a cure for the event-driven time
-points, so that the trim bench's 61 us a corner fit beside the gain and wake benches.
+The third attempt's estimate uses the measured rates at tt (g_cosim_rt: 7.0 min for the 11 us gain deck; the kit-cell
+gain deck with reltol=2e-3: 11.9 min) and the corner ratios of CI run 4 (ss_cold 1.16, ff_hot 1.28 times tt):
+gain 41, wake 52, trim 134 and the block decks, stab, noise and pd 13 CPU-minutes. That is over the budget by about a
+third even with the looser reltol, so the trim bench stays outside CI. What would close the gap is the phase
+generator's share: with ideal phase lines a run costs 5.7 s/us (profile run p2), with the phase generator as kit
+cells 39 s/us (p1).
+
+## What CI holds now
+
+With the wake bench on the co-simulated sequencer (35% less CPU a microsecond, the settled gain within 0.001 dB of
+the kit-cell run) and the default tolerances, CI holds the gain bench (kit-cell sequencer, for the supply current),
+the wake bench, the pd, stab and noise benches and the block decks, about 130 CPU-minutes by the rates above.
+
+The wake bench on the co-simulated sequencer at tt (build/work/lead/wake_tt, against CI run 4): t_wake 6.354 us
+(6.53), ready 14.146 us (14.15), ready margin 7.79 us (7.61), final amplitude 98.434 mV (98.486, -0.05%). The
+envelopes agree within 0.07% from 6 us on; t_wake moves by 0.18 us because the envelope crosses the 1% band where
+it is nearly flat (it sits between 1.1% and 0.78% low from 8.2 to 9.2 us), so an envelope change of 0.07% moves
+the crossing by about a time constant times 0.07.
+
+The trim bench at tt on the co-simulated sequencer (build/work/lead/trim_tt, against long run 1): the same codes
+(29/30/14), gain at 2 MHz -0.1742 dB (-0.173), bw 103.617 kHz (103.643), rej500 17.923 dB (17.924), hr3 75.0 dB
+(75.4) and hr5 72.8 dB (72.3). The rejections still rise by 1.5 to 1.9 dB a microsecond at 11 us, so they are lower
+bounds and move with any small change of the transient.

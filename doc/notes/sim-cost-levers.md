@@ -86,5 +86,65 @@ edges exactly at the clock source's breakpoints), the clock gate as transistors,
 took 13,770 accepted points against 5,124 with the transistor sequencer, the same as with an adc_bridge on clk16
 (13,637). The same transistor run with nothing added but an unconnected d_source clock driving one d_inverter took
 13,318. So the mere presence of event-driven instances that switch at the clock rate makes ngspice 45 take about
-2.6 times the time points here, whatever the events' timing; the co-simulation waits for a cure of that, not of
-its bridges.
+2.6 times the time points here, whatever the events' timing.
+
+The cause is a setting, not the events. With any XSPICE instance in the circuit, ngspice 45 replaces trtol by the
+shell variable xtrtol, whose default is 1 (its log says "Override trtol to 7 for xspice 'A' devices" once xtrtol is
+set). The profile deck below with an unconnected d_source at 1 MHz and at 16 MHz took exactly the same 16,318
+accepted points (against 5,774 without it, runs e1 and e16); with `set xtrtol=7` before `run` it took 5,774, the
+count of the run without any event instance (e1x). The wake and trim benches now co-simulate the sequencer with
+xtrtol=7 (next section).
+
+## Where the cost sits (second round)
+
+A profile deck cut from the trim bench's 2 MHz run at tt (build/work/prof, plain ngspice on one thread, rusage at
+1.8 and 3.8 us, phases running from 1.9 us) was run with parts of the logic replaced, for the profile only, by ideal
+sources. CPU over 1.8 to 3.8 us:
+
+| run | logic | CPU s/us | accepted points/us | Newton iterations/us |
+|---|---|---|---|---|
+| p0 | sequencer and phase generator as kit cells (today) | 86 | 1,911 | 13,970 |
+| p1 | ideal sequencer outputs, phase generator as kit cells | 39 | 1,677 | 12,570 |
+| p2 | ideal sequencer outputs and ideal phase lines | 5.7 | 1,336 | 4,420 |
+| p3 | the two logic blocks alone, no analog block | 68 | 1,992 | 14,520 |
+| p5 | p1 with a second, idle sequencer (clk16 held low) | 72 | 1,680 | 12,670 |
+| p6 | p1 with a second sequencer clocked by clk16 | 83 | 1,813 | 13,380 |
+
+The analog blocks cost under 6 s/us. The logic costs the rest, in proportion to its device count and hardly to its
+activity: an idle copy of the sequencer (p5) costs 33 s/us, nearly as much as a clocked one (p6, 44 s/us). Device
+bypass skips few evaluations because every time point starts with a predictor iteration that evaluates every
+device. So a sequencer with fewer switching flops would save little; one that is not simulated as transistors saves
+its whole share. The phase generator raises the Newton iterations per point from 3.3 to 7.5 and one step in four is
+rejected, which sets the floor of any run that keeps it as transistors (p1).
+
+## Solver settings (second round)
+
+Each setting alone on the p0 deck, against the same deck at today's settings (o1). The amplitude is the 2 MHz
+output over 2.8 to 3.8 us, a record still moving fast (assist on), so it shows any shift strongly:
+
+| setting | CPU 0 to 3.8 us | 2 MHz amplitude | p0 rise times | run |
+|---|---|---|---|---|
+| today (gear, bypass) | 316 s | 69.027 mV | reference | o1 |
+| abstol=1e-10 vntol=1e-5 | 299 s (-5%) | -0.001 dB | +0.04 ns | o2 |
+| reltol=2e-3 | 233 s (-26%) | +0.015 dB | -0.3 ns | o3 |
+| method=trap | 233 s (-26%) | -0.041 dB | +0.2 ns | o4 |
+| chgtol=1e-13 | 186 s (-41%) | +0.223 dB | -0.9 ns | o5 |
+| itl4=20 | 328 s (0%) | equal (same points) | equal | o6 |
+| maxord=3 | 312 s (-1%) | +0.000 dB | -0.02 ns | o7 |
+
+chgtol moves the phase edges by about a nanosecond and trap moved the settled gain by +0.26 dB (below), so neither
+is used. On settled figures (gain bench, 11 us, tt, build/work/lead/v; reference CI run 4, -0.163 dB, drift
+0.012 dB, iact 413.9 uA; the kit-cell run took about 14.3 CPU-minutes before. CPU below is each run's wall time on
+one thread, with the machine shared):
+
+| sequencer, setting | gain_db | drift | iact_ua | CPU | run |
+|---|---|---|---|---|---|
+| kit cells, reltol=2e-3 | -0.1731 | 0.012 | 413.68 | 11.9 min | g_cells_rt |
+| co-simulated, xtrtol=7 | -0.1617 | 0.016 | 410.25 (no sequencer current) | 9.3 min | g_cosim |
+| co-simulated, xtrtol=7, reltol=2e-3 | -0.1613 | 0.011 | 410.29 | 7.0 min | g_cosim_rt |
+| co-simulated, xtrtol=7, reltol=2e-3, trap | +0.0989 | 0.028 | 410.06 | 5.2 min | g_cosim_trap_rt |
+
+The co-simulated sequencer moves the settled gain by 0.001 dB and takes 35% off the run; the sequencer's own supply
+current (3.6 uA at tt) is then missing, so the gain and pd benches keep the kit-cell sequencer. reltol=2e-3 moves
+the gain by 0.010 dB with kit cells and takes a further 17 to 24% off; it is not used, because the benches that
+CI's budget holds do not need it (ci-budget.md).
