@@ -31,13 +31,18 @@ def phase_figures(args, enabled=True):
 
 def gain(args):
     """gain.txt: vin, vout (differential), i(vdda), i(vddd). The figure is read over [start, stop], its drift
-    against the window of equal length before it."""
+    against the window of equal length before it; the output's 3rd and 5th harmonics over [start, stop] in dBc."""
     time, (vin, vout, ia, idd) = record("gain.txt", 4)
     t0, t1 = m.whole_window([args.freq], args.start, args.stop)
     before, last = m.tone_gains(time, vin, vout, [args.freq], t0, t1)
     print(f"gain_db = {last[args.freq]:.4f}")
     print(f"gain_drift_db = {last[args.freq] - before[args.freq]:.4f}")
     print(f"iact_ua = {current_ua(time, ia, t0, t1) + current_ua(time, idd, t0, t1):.3f}")
+
+    # carrier harmonics at the output, same window
+    found = m.tones(time, vout, [args.freq, 3 * args.freq, 5 * args.freq], t0, t1)
+    for order in (3, 5):
+        print(f"hd{order}_dbc = {m.gain_db(abs(found[order * args.freq]), abs(found[args.freq])):.3f}")
     phase_figures(args)
 
 

@@ -78,11 +78,11 @@ def need(table, key, name):
     return table[key]
 
 
-def blocks(folder):
-    """Step 1: the block decks at 27 C and 1.8 V with this corner's process."""
+def blocks(folder, jobs=None):
+    """Step 1: the block decks at 27 C and 1.8 V with this corner's process, `jobs` at a time (all by default)."""
     nominal = [".temp 27", ".param vdd=1.8", ".param vddd=1.8"]
     decks = {name: ROOT / "benches" / "blocks" / f"{name}.sp" for name in ("rin", "bank", "gm", "phasegen")}
-    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(jobs or len(decks)) as pool:
         logs = dict(zip(decks, pool.map(lambda item: run_deck("block_" + item[0], inline(item[1]), folder / "blocks", nominal),
                                         decks.items())))
     return {name: values(log, name) for name, log in logs.items()}
@@ -202,12 +202,14 @@ def main(argv=None):
     # the five-tone run: a fit of the five tones over each 8 us half of the 16 us common period
     parser.add_argument("--band-start", type=float, default=20e-6, help="last window of the five-tone run")
     parser.add_argument("--band-stop", type=float, default=28e-6)
+    parser.add_argument("--blocks-only", action="store_true", help="print the codes and stop before the whole circuit")
+    parser.add_argument("--jobs", type=int, default=None, help="block decks at a time")
     args = parser.parse_args(argv)
     windows = {"f2": (args.start, args.stop), "f6": (args.start, args.stop), "f10": (args.start, args.stop),
                "band": (args.band_start, args.band_stop)}
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        codes = choose(blocks(folder))
+        codes = choose(blocks(folder, args.jobs))
         print(f"wtc_code = {codes['wtc']}")
         print(f"wto_code = {codes['wto']}")
         print(f"bwt_code = {codes['bwt']}")
@@ -218,6 +220,8 @@ def main(argv=None):
         print(f"tap_plus_ratio = {codes['ratio_plus']:.5f}")
         print(f"tap_zero_ratio = {codes['ratio_zero']:.5f}")
         sys.stdout.flush()
+        if args.blocks_only:
+            return 0
         whole_circuit(folder, codes, windows)
         counts = {name: phase_count(folder, name) for name in TONES}
         for name, count in counts.items():

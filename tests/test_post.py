@@ -73,6 +73,37 @@ def test_gain_fails_on_garbled_or_missing_records(tmp_path):
     assert run_post(tmp_path, "gain", "--start", "0", "--stop", "1e-6")[0] == 1
 
 
+def harmonic_record(folder, hd3_dbc, hd5_dbc, hd3_before_dbc=None):
+    """0.1 V in and out at 2 MHz, with a 3rd and a 5th harmonic at the output; the 3rd at hd3_before_dbc until 1 us."""
+    time = np.linspace(0, 2e-6, 20001)
+    w = 2 * np.pi * 2e6
+    third = 0.1 * 10 ** (np.where(time < 1e-6, hd3_dbc if hd3_before_dbc is None else hd3_before_dbc, hd3_dbc) / 20)
+    vout = (0.1 * np.sin(w * time + 1.0) + third * np.sin(3 * w * time + 0.3)
+            + 0.1 * 10 ** (hd5_dbc / 20) * np.sin(5 * w * time - 0.7))
+    write(folder / "gain.txt", [0.1 * np.sin(w * time), vout, np.full_like(time, -300e-6), np.full_like(time, -20e-6)], time)
+    write_phases(folder)
+
+
+def test_gain_carrier_harmonics_known(tmp_path):
+    for hd3, hd5 in ((-40.0, -46.0), (-46.0, -40.0)):                  # both orders: a swap of 3rd and 5th shows
+        harmonic_record(tmp_path, hd3, hd5)
+        code, figures, _ = run_post(tmp_path, "gain", "--freq", "2e6", "--start", "1e-6", "--stop", "2e-6")
+        assert code == 0
+        assert abs(figures["hd3_dbc"] - hd3) < 0.01 and abs(figures["hd5_dbc"] - hd5) < 0.01
+    # twice the 3rd harmonic (+6 dB) before 1 us: only the gain's own window counts
+    harmonic_record(tmp_path, -50.0, -60.0, hd3_before_dbc=-50.0 + 20 * math.log10(2))
+    figures = run_post(tmp_path, "gain", "--freq", "2e6", "--start", "1e-6", "--stop", "2e-6")[1]
+    assert abs(figures["hd3_dbc"] + 50.0) < 0.01 and abs(figures["hd5_dbc"] + 60.0) < 0.01
+
+
+def test_gain_harmonics_fail_without_the_output_column(tmp_path):
+    harmonic_record(tmp_path, -40.0, -46.0)
+    time, columns = np.loadtxt(tmp_path / "gain.txt")[:, 0], np.loadtxt(tmp_path / "gain.txt")[:, 1:]
+    write(tmp_path / "gain.txt", [columns[:, 0], columns[:, 2], columns[:, 3]], time)
+    code, figures, _ = run_post(tmp_path, "gain", "--freq", "2e6", "--start", "1e-6", "--stop", "2e-6")
+    assert code == 1 and "hd3_dbc" not in figures and "hd5_dbc" not in figures
+
+
 def test_pd_sums_supplies_and_counts_any_phase(tmp_path):
     time = np.linspace(0, 3e-6, 3001)
     write(tmp_path / "pd.txt", [np.full_like(time, -0.4e-6), np.full_like(time, -0.1e-6)], time)

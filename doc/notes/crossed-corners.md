@@ -1,0 +1,80 @@
+# Crossed corners
+
+Each block's shortest bench was run once, outside CI, at four crossings that the specification's ranges allow. The
+configuration benches/crossed.toml includes signoff/navpf.toml and adds the four corners below (`signoff validate`
+accepts corners added by a file that is not locked). Each corner was run alone:
+
+    signoff sim benches/crossed.toml blk_rin blk_bank blk_gm blk_tia blk_bias blk_phasegen stab --corner C -j 1
+
+A list of corners with different supplies in one command (`--corner ff_hot_lv,ss_cold_rclow,ff_hot_rchigh`) stopped
+with SIGNOFF ERROR, "the deck of bench blk_phasegen never uses {vdd}", before any simulation, so the corners were
+run one at a time.
+
+| corner | process | vdd = vddd | temperature | poly R and MIM C |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.98 V | -40 C | high |
+| ff_hot_lv | ff | 1.62 V | 85 C | low |
+| ss_cold_rclow | ss | 1.62 V | -40 C | low |
+| ff_hot_rchigh | ff | 1.98 V | 85 C | high |
+
+The runs took 11:35 to 11:52 on 2026-12-21, on the blocks as they stood at 11:30: navpf_rin with the bandwidth law
+of doc/notes/rin-trim-range.md, and navpf_bias, navpf_gm_unit, navpf_gm_trim, navpf_gm and navpf_tia as changed,
+uncommitted, for the constant-gm bias (issue 8, item 1). The bank and the phase generator are those of commit
+f17ce34. Where a figure fails, the same deck was also run on the blocks of commit f17ce34 (an export of that commit,
+marked "f17ce34" below). Each bench took 1 to 212 s on one thread (phasegen the longest), 200 to 320 s a corner.
+
+## Results
+
+Rows are the project's rows (bwt_step, wtc_step, wto_step, tap_routing, pm_dm, pm_cm). For the blocks without a row
+the check is that the block still does its job, against the same decks at tt run at 11:51 (tt figures in brackets).
+
+| corner | block | what it checks | figures | met |
+|---|---|---|---|---|
+| ss_cold_hv | rin | bwt_step, monotonic codes | step 3.81 %, no negative step | yes |
+| ss_cold_hv | bank | tap_routing, C, input Ron | 0 errors, 38.68 pF, 69.7 ohm | yes |
+| ss_cold_hv | gm | wtc_step, wto_step, headroom | 0.146 %, 0.206 %, pair margin 0.55 V, tail 0.52 V | yes |
+| ss_cold_hv | tia | transimpedance, pole, common modes | 5915 ohm (5379), 54.8 MHz, out 0.663 V, sum 0.659 V | yes |
+| ss_cold_hv | bias | unit currents, settling, power-down | 2.46 / 2.53 uA, 1.62 us, 0.07 nA | yes |
+| ss_cold_hv | phasegen | order, overlap, gap and hold margins | 0 errors, gap 1.03 / 0.82 ns, hold 0.166 ns | yes |
+| ss_cold_hv | stab | pm_dm, pm_cm | 67.0, 68.3 deg | yes |
+| ff_hot_lv | rin | bwt_step, monotonic codes | step 3.59 %, no negative step | yes |
+| ff_hot_lv | bank | tap_routing, C, input Ron | 0 errors, 30.64 pF, 124.2 ohm | yes |
+| ff_hot_lv | gm | wtc_step, wto_step, headroom | 0.135 %, 0.190 %, pair margin 0.095 V, sinks exceed tails by 34.3 uA | rows yes, headroom thin |
+| ff_hot_lv | tia | transimpedance, pole, common modes | 4763 ohm, 53.8 MHz, out 0.543 V, sum 0.507 V | works |
+| ff_hot_lv | bias | unit currents, settling, power-down | 2.44 / 2.51 uA, 1.17 us, **2306 nA** (f17ce34: 0.03 nA) | **no** |
+| ff_hot_lv | phasegen | order, overlap, gap and hold margins | 0 errors, gap 1.17 / 0.94 ns, hold 0.147 ns | yes |
+| ff_hot_lv | stab | pm_dm, pm_cm | **55.5** (f17ce34: 61.0), 64.7 deg | **pm_dm no** |
+| ss_cold_rclow | rin | bwt_step, monotonic codes | step 3.62 %, no negative step | yes |
+| ss_cold_rclow | bank | tap_routing, C, input Ron | 0 errors, 30.64 pF, 108.1 ohm | yes |
+| ss_cold_rclow | gm | wtc_step, wto_step, headroom | 0.142 %, 0.201 %, tail margin 0.18 V, sinks exceed tails by 29.5 uA | rows yes |
+| ss_cold_rclow | tia | transimpedance, pole, common modes | 4441 ohm, 74.7 MHz, out 0.514 V, sum 0.485 V | works |
+| ss_cold_rclow | bias | unit currents, settling, power-down | 2.36 / 2.50 uA, 1.44 us, 0.06 nA | yes |
+| ss_cold_rclow | phasegen | order, overlap, gap and hold margins | 0 errors, gap 2.04 / 1.63 ns, hold 0.328 ns | yes |
+| ss_cold_rclow | stab | pm_dm, pm_cm | **49.3** (f17ce34: 53.4), 53.8 deg | **pm_dm no** |
+| ff_hot_rchigh | rin | bwt_step, monotonic codes | step 3.77 %, no negative step | yes |
+| ff_hot_rchigh | bank | tap_routing, C, input Ron | 0 errors, 38.68 pF, 86.4 ohm | yes |
+| ff_hot_rchigh | gm | wtc_step, wto_step, headroom | 0.136 %, 0.193 %, pair margin 0.14 V | yes |
+| ff_hot_rchigh | tia | transimpedance, pole, common modes | 6350 ohm, 21.1 MHz, out 0.704 V, sum 0.703 V | works |
+| ff_hot_rchigh | bias | unit currents, settling, power-down | 2.51 / 2.54 uA, 1.35 us, **2008 nA** (f17ce34: 0.04 nA) | **no** |
+| ff_hot_rchigh | phasegen | order, overlap, gap and hold margins | 0 errors, gap 0.74 / 0.61 ns, hold 0.087 ns (tt 0.155) | yes, least margin |
+| ff_hot_rchigh | stab | pm_dm, pm_cm | 78.4, 69.6 deg | yes |
+
+The trim procedure's block stage (trim_blocks in benches/crossed.toml, `choose` of benches/trim.py at 27 C and 1.8 V
+of the corner's process and passives) picks bwt 4 at ss_cold_hv and 27 at ff_hot_lv (the block stage is that of
+ss_cold and ff_hot), 26 at ss_cold_rclow and 5 at ff_hot_rchigh. Every code lies at least 3 codes from either end.
+
+## What failed
+
+- pm_dm at ss_cold_rclow and ff_hot_lv. Low poly R and low MIM C with slow devices (ss, or ff at 1.62 V) leave the
+  summing amplifier's differential loop under 60 deg. On the blocks of commit f17ce34 ss_cold_rclow already misses
+  (53.4 deg) and ff_hot_lv meets by 1 deg, so the crossing is a weakness of the summing amplifier's compensation,
+  and the new bias lowers both by a further 4 to 5 deg.
+- The bias block draws about 2 uA in power-down at ff and 85 C (2306 nA at ff_hot_lv, 2008 nA at ff_hot_rchigh, and
+  2452 nA at the locked ff_hot in the same tree at 11:55). The bias of commit f17ce34 draws 0.03 to 0.04 nA there.
+  This comes from the constant-gm bias still being built, and the pd row (at most 1 uA at ff_hot) will not hold with it.
+- At the two low-R crossings the Gm units' sinks exceed their tails by 30 to 34 uA (f17ce34: 0.5 to 1.1 uA), which
+  pulls the summing nodes to 0.49 to 0.51 V, and the pair margin at ff_hot_lv falls to 0.095 V. These belong to the
+  same unfinished bias.
+
+The bank, the phase generator and the input resistors work at every crossing. The phase generator's least hold
+margin (0.087 ns) is at ff_hot_rchigh.
