@@ -15,7 +15,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vrefsup refsup 0 {vdd}
 iref refsup iref 10u
-xbias iref vddd pd vbp vbn vcm vdda 0 navpf_bias
+xbias iref vddd pd vbp vbn vcm vbp_gm vbn_gm vdda 0 navpf_bias
 
 * part 1: input resistors, mid code 15 (bits 0..3 high), assist off
 vrp inp 0 dc 0.5 ac 1
@@ -31,7 +31,7 @@ vt1p gp1 0 dc 0.5 ac 0.5 -90
 vt1n gn1 0 dc 0.5 ac 0.5 90
 vt2p gp2 0 dc 0.5 ac 0.5 -135
 vt2n gn2 0 dc 0.5 ac 0.5 45
-xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion 0 0 0 0 0 vddd 0 0 0 0 0 vddd vbp vbn vdda 0 navpf_gm
+xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion 0 0 0 0 0 vddd 0 0 0 0 0 vddd vbp_gm vbn_gm vdda 0 navpf_gm
 xtia iop ion outp outn vcm vbp vbn vddd pd vdda 0 navpf_tia
 cloadp outp 0 2p
 cloadn outn 0 2p

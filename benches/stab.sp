@@ -10,7 +10,10 @@ iref refsup iref 10u
 ven sen 0 {vddd}
 ren sen bias_en 100
 rcm sen cmfb_en 100
-xbias iref bias_en pd vbp vbn vcm vdda 0 navpf_bias
+xbias iref bias_en pd vbp vbn vcm vbp_gm vbn_gm vdda 0 navpf_bias
+* the top level's wire estimate on the gm lines
+cwbp vbp_gm 0 0.2p
+cwbn vbn_gm 0 0.2p
 
 * LOADS
 * Taps held at 0.5 V through 100 ohm, mid codes; the real transconductors load the summing nodes.
@@ -21,7 +24,7 @@ rt2 tap gp2 100
 rt3 tap gn0 100
 rt4 tap gn1 100
 rt5 tap gn2 100
-xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion 0 0 0 0 0 vddd 0 0 0 0 0 vddd vbp vbn vdda 0 navpf_gm
+xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion 0 0 0 0 0 vddd 0 0 0 0 0 vddd vbp_gm vbn_gm vdda 0 navpf_gm
 
 * LOOP PROBES
 * The core and the feedback network of navpf_tia, joined through probes at the core's outputs, which both

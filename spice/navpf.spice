@@ -5,11 +5,11 @@
 
 * the sequencer comes from the deck: transistor cells or co-simulation
 xseq clk16 en gclk bias_en cmfb_en phase_en assist ready vddd vss navpf_seq
-xbias iref bias_en pd vbp vbn vcm vdda vss navpf_bias
+xbias iref bias_en pd vbp vbn vcm vbp_gm vbn_gm vdda vss navpf_bias
 xpg gclk phase_en p0 p1 p2 p3 p4 p5 p6 p7 gap eq vddd vss navpf_phasegen
 xrin inp inn bp bn bwt0 bwt1 bwt2 bwt3 bwt4 assist vdda vss navpf_rin
 xbank bp bn p0 p1 p2 p3 p4 p5 p6 p7 gap eq gp0 gp1 gp2 gn0 gn1 gn2 vss navpf_bank
-xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion wtc0 wtc1 wtc2 wtc3 wtc4 wtc5 wto0 wto1 wto2 wto3 wto4 wto5 vbp vbn vdda vss navpf_gm
+xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion wtc0 wtc1 wtc2 wtc3 wtc4 wtc5 wto0 wto1 wto2 wto3 wto4 wto5 vbp_gm vbn_gm vdda vss navpf_gm
 xtia iop ion outp outn vcm vbp vbn cmfb_en pd vdda vss navpf_tia
 
 * WIRE LOADS (estimates until the floorplan is extracted)
@@ -31,7 +31,10 @@ cwgp2 gp2 vss 15f
 cwgn0 gn0 vss 15f
 cwgn1 gn1 vss 15f
 cwgn2 gn2 vss 15f
-* gclk, phase_en, assist (the other enables and the bias lines carry theirs inside the blocks)
+* gm bias lines: about 1 mm of met2 across the 43 units and 2 trim cells at 0.2 fF/um
+cwbpgm vbp_gm vss 0.2p
+cwbngm vbn_gm vss 0.2p
+* gclk, phase_en, assist (the other enables and the reference lines carry theirs inside the blocks)
 cwclk gclk vss 20f
 cwph phase_en vss 10f
 cwas assist vss 20f

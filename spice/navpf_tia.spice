@@ -76,10 +76,10 @@ xhon an pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 
 * FEEDBACK
 .subckt navpf_tia_fb iop ion outp outn vss
-* Rf about 3.0 kOhm high_po a side (w=1.41: about 247 Ohm/um plus heads at tt); l=11.65 centres the passband gain
-* at tt, about 0.35 dB above the l=11.2 of the first circuit (doc/notes/gain-tt-centre.md)
-xrfn outn iop vss sky130_fd_pr__res_high_po w=1.41 l=11.65
-xrfp outp ion vss sky130_fd_pr__res_high_po w=1.41 l=11.65
+* Rf about 2.63 kOhm high_po a side (w=1.41, about 254 Ohm/um at tt); l=10.34 centres the passband gain at tt
+* with the Gm units on the constant-gm core (doc/notes/gain-budget.md)
+xrfn outn iop vss sky130_fd_pr__res_high_po w=1.41 l=10.34
+xrfp outp ion vss sky130_fd_pr__res_high_po w=1.41 l=10.34
 .ends navpf_tia_fb
 
 .subckt navpf_tia iop ion outp outn vcm vbp vbn cmfb_en pd vdda vss

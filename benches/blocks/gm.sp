@@ -2,17 +2,26 @@ navpf_gm block deck: gm of each tap per trim code, trim step, tap-node input cap
 * R6 (trim step <= 0.25% of the tap) and R8 (absolute gm of each tap for the model).
 * Taps at 0.5 V common mode from 100 Ohm sources, summing nodes held at 0.6 V by bench sources
 * (the TIA's virtual grounds); gm from a 1 kHz AC run: current pushed into iop per volt of V(gpN)-V(gnN).
+* Biased by navpf_bias from a 10 uA reference, on a supply of its own so that idd_ua is the transconductors'.
 .include ../../spice/navpf_gm_unit.spice
 .include ../../spice/navpf_gm_trim.spice
 .include ../../spice/navpf_gm.spice
 
 vdda vdda 0 {vdd}
-* Bias stand-in until navpf_bias is wired: one reference diode of each contract device fed by a
-* bench current source (2.5 uA), as navpf_bias presents them.
-ibp vbp 0 2.5u
-xdp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibn vdda vbn 2.5u
-xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BIAS
+vddb vddb 0 {vdd}
+vrefsup refsup 0 {vdd}
+iref refsup iref 10u
+ven sen 0 {vddd}
+ren sen bias_en 100
+xbias iref bias_en pd vbp vbn vcm vbp_gm vbn_gm vddb 0 navpf_bias
+* the top level's wire estimate on the gm lines
+cwbp vbp_gm 0 0.2p
+cwbn vbn_gm 0 0.2p
+* core current: one sink device on vbn_gm, drain at 0.6 V through a meter
+vcore sinkd 0 0.6
+xcore sinkd vbn_gm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap inputs: 0.5 V, 100 Ohm each; AC magnitudes set per run (differential, +-0.5)
 vp0 sp0 0 dc 0.5 ac 0
@@ -58,17 +67,46 @@ rto3 wo3 wto3 100
 rto4 wo4 wto4 100
 rto5 wo5 wto5 100
 
-xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion wtc0 wtc1 wtc2 wtc3 wtc4 wtc5 wto0 wto1 wto2 wto3 wto4 wto5 vbp vbn vdda 0 navpf_gm
+xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion wtc0 wtc1 wtc2 wtc3 wtc4 wtc5 wto0 wto1 wto2 wto3 wto4 wto5 vbp_gm vbn_gm vdda 0 navpf_gm
 
 .control
 * result vectors live in the const plot (made before any analysis), scalars in shell variables
 let gz = vector(64)
 let gp = vector(64)
-save i(vop) i(von) i(vdda) i(vp0) i(vp1) i(vp2) v(wc5)
-* supply current of the transconductors (bias stand-in excluded) at mid codes
+save i(vop) i(von) i(vdda) i(vp0) i(vp1) i(vp2) i(vcore) i(vddb) v(wc5) v(vdda) v(vbp_gm) v(vbn_gm) v(xgm.xum.sa) v(xgm.xtz.sa) v(xgm.xtz.da) v(xgm.xtz.db) v(xgm.xtz.kp3) v(xgm.xtz.ta3)
++ @m.xgm.xum.xmta.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xum.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xgm.xum.xmsa.msky130_fd_pr__nfet_01v8[vdsat] @m.xgm.xtz.xmta3.msky130_fd_pr__pfet_01v8[vdsat]
+* supply current of the transconductors at mid codes
 op
-let idd_ua = -i(vdda)*1e6 - 5
+let idd_ua = -i(vdda)*1e6
 echo "idd_ua = $&idd_ua"
+let i_core_ua = -i(vcore)*1e6
+let ibias_ua = -i(vddb)*1e6
+echo "i_core_ua = $&i_core_ua"
+echo "ibias_ua = $&ibias_ua"
+* HEADROOM
+* Voltage across each device and its margin over vdsat (Gm- unit, Gm0 trim cell; summing nodes at 0.6 V)
+let vsd_tail_v = v(vdda) - v(xgm.xum.sa)
+let vsd_pair_v = v(xgm.xum.sa) - 0.6
+let vds_sink_v = 0.6
+let tail_margin_v = vsd_tail_v - abs(@m.xgm.xum.xmta.msky130_fd_pr__pfet_01v8[vdsat])
+let pair_margin_v = vsd_pair_v - abs(@m.xgm.xum.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sink_margin_v = vds_sink_v - abs(@m.xgm.xum.xmsa.msky130_fd_pr__nfet_01v8[vdsat])
+let vsd_trim_tail_v = v(xgm.xtz.ta3) - v(xgm.xtz.sa)
+let trim_tail_margin_v = vsd_trim_tail_v - abs(@m.xgm.xtz.xmta3.msky130_fd_pr__pfet_01v8[vdsat])
+let vsd_trim_pair_v = v(xgm.xtz.sa) - max(v(xgm.xtz.da), v(xgm.xtz.db))
+let vsd_share_v = min(v(xgm.xtz.da), v(xgm.xtz.db)) - 0.6
+let vds_trim_sink_v = 0.6 - v(xgm.xtz.kp3)
+echo "vsd_tail_v = $&vsd_tail_v"
+echo "tail_margin_v = $&tail_margin_v"
+echo "vsd_pair_v = $&vsd_pair_v"
+echo "pair_margin_v = $&pair_margin_v"
+echo "sink_margin_v = $&sink_margin_v"
+echo "vsd_trim_tail_v = $&vsd_trim_tail_v"
+echo "trim_tail_margin_v = $&trim_tail_margin_v"
+echo "vsd_trim_pair_v = $&vsd_trim_pair_v"
+echo "vsd_share_v = $&vsd_share_v"
+echo "vds_trim_sink_v = $&vds_trim_sink_v"
 * DC current that the Gm block leaves in the summing nodes (tails minus sinks), the TIA absorbs it
 let idc_sum_ua = (i(vop)+i(von))*1e6
 echo "idc_sum_ua = $&idc_sum_ua"

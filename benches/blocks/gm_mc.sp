@@ -8,13 +8,18 @@ NAVPF navpf_gm mismatch deck: each tap's gm from separate units, gm over every t
 
 vdda vdda 0 {vdd}
 
-* BIAS STAND-IN
-* One reference diode of each contract device from a bench current source (2.5 uA), as navpf_bias presents them;
-* its mismatch is common to the three taps and leaves their ratios alone.
-ibp vbp 0 2.5u
-xdp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibn vdda vbn 2.5u
-xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* BIAS
+* navpf_bias from a 10 uA reference, on a supply of its own; its gm lines are this deck's vbp and vbn, and its
+* mismatch is common to the three taps, so it leaves their ratios alone.
+vddb vddb 0 {vdd}
+vrefsup refsup 0 {vdd}
+iref refsup iref 10u
+ven sen 0 {vdd}
+ren sen bias_en 100
+xbias iref bias_en pd vbp_ref vbn_ref vcm vbp vbn vddb 0 navpf_bias
+* the top level's wire estimate on the gm lines
+cwbp vbp 0 0.2p
+cwbn vbn 0 0.2p
 
 * TAP INPUTS
 * 0.5 V common mode, 100 Ohm each, every tap driven differentially (+-0.5)

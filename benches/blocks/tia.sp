@@ -10,13 +10,14 @@ navpf_tia block deck: transimpedance, dominant pole, quiescent current, output c
 vdda vdda 0 {vdd}
 * the TIA's own supply, for its quiescent current
 vddt vddt 0 {vdd}
-* Bias stand-in until navpf_bias is wired: reference diodes of the contract devices fed by bench
-* current sources (2.5 uA each), and vcm from a 0.6 V source (navpf_bias makes it; gates only).
-ibp vbp 0 2.5u
-xdp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibn vdda vbn 2.5u
-xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vcm vcm 0 0.6
+* bias from navpf_bias and a 10 uA reference; the top level's wire estimate on the gm lines
+vrefsup refsup 0 {vdd}
+iref refsup iref 10u
+vbe sbe 0 {vddd}
+rbe sbe bias_en 100
+xbias iref bias_en pd_bias vbp vbn vcm vbp_gm vbn_gm vdda 0 navpf_bias
+cwbp vbp_gm 0 0.2p
+cwbn vbn_gm 0 0.2p
 * control pins through 100 Ohm: cmfb_en high, pd low
 ven sen 0 {vddd}
 ren sen cmfb_en 100
@@ -31,7 +32,7 @@ rt3 tap gn0 100
 rt4 tap gn1 100
 rt5 tap gn2 100
 vhi hi 0 {vddd}
-xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion 0 0 0 0 0 hi 0 0 0 0 0 hi vbp vbn vdda 0 navpf_gm
+xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion 0 0 0 0 0 hi 0 0 0 0 0 hi vbp_gm vbn_gm vdda 0 navpf_gm
 * test current: 1 A (AC) pushed into iop and pulled from ion
 iinp 0 iop dc 0 ac 1
 iinn ion 0 dc 0 ac 1
@@ -58,6 +59,8 @@ meas ac pole_hz when zt=z3 fall=1
 let zt_ohm = zlf
 let pole_mhz = pole_hz/1e6
 echo "zt_ohm = $&zt_ohm"
+let zt_2mhz_ohm = zt_2mhz_ohm
 echo "pole_mhz = $&pole_mhz"
+echo "zt_2mhz_ohm = $&zt_2mhz_ohm"
 .endc
 .end

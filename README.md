@@ -85,28 +85,32 @@ Every row not met, every row not measured in CI and every part not built is in s
 
 Tools the project needs, which this kind of machine provides: **`signoff`** (the project's sign-off command;
 its last line is the verdict, and **only SIGNOFF PASS is signed off**), ngspice, Yosys (with read_slang), the
-sky130A kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy and pytest (installed by `.ci/run`).
+sky130A kit under `$PDK_ROOT`, Icarus Verilog (the sequencer's co-simulation), GNU make, and Python 3 with numpy
+and pytest (installed by `.ci/run`).
 
     make tt      # the main job: the whole circuit at the typical corner (gain bench), printing its figures
     make test    # the tests: what .ci/run calls (pytest, then `signoff run signoff/navpf.toml`, then the pending list)
 
-`make` alone builds what the benches simulate: the sequencer's netlist and a copy of the kit cells that the
-project uses with junction areas on every transistor (build/kit/hd_cells.spice, included ahead of the kit's own
-copies). `make long` runs the benches that CI's budget cannot hold: the trim bench at the three corners in
-parallel and the sequencer's block deck (benches/long.toml). While designing, one bench at one corner:
+`make` alone builds what the benches simulate: the sequencer's netlist, its co-simulation for Icarus, and a copy of
+the kit cells that the project uses with junction areas on every transistor (build/kit/hd_cells.spice, included
+ahead of the kit's own copies). `make long` runs the benches that CI's budget cannot hold: the trim bench at the
+three corners in parallel and the sequencer's block deck (benches/long.toml, which also holds the block mismatch
+decks, run with `--samples 30`). benches/crossed.toml adds the crossed corners for block decks run outside CI. While designing, one bench at one corner:
 `signoff sim signoff/navpf.toml BENCH --corner tt --out build/work/NAME`.
 
 ## Benches
 
 | bench | what | runs per corner |
 |---|---|---|
-| gain | whole circuit, mid codes, 100 mV at 2 MHz, 11 us: gain_db and its drift, iact_ua, phase_errors | 1 |
-| wake | carrier pattern in the bank, power-down of 2 us, en high, 24 us: t_wake_us, t_ready_us, ready_margin_us, final amplitude and its drift, phase_errors | 1 |
+| gain | whole circuit, mid codes, 100 mV at 2 MHz, 11 us, the sequencer as kit cells: gain_db and its drift, iact_ua, hd3_dbc, hd5_dbc, phase_errors | 1 |
+| wake | carrier pattern in the bank, power-down of 2 us, en high, 24 us, the sequencer co-simulated: t_wake_us, t_ready_us, ready_margin_us, final amplitude and its drift, phase_errors | 1 |
 | pd | en low, clk16 running with 1 ns edges: ipd_ua (ff_hot), phase_errors | 1 short |
 | stab | AC loop gains of the summing amplifier (Middlebrook's double injection), biased by navpf_bias, real loads | AC |
 | noise | estimate from .noise (Rin term x 1.053, Gm and TIA referred by the passband gain): vn_nv | AC |
 | blk_* | block decks: what the design review's fixes rest on (R0, R1, R2, R5, R6, S4); signoff runs only those with a row (blk_rin, blk_gm, blk_bank), the others are design decks | small |
-| trim (make long) | block decks at 27 C and 1.8 V, the codes, then 2, 6 and 10 MHz (11 us each) and five tones (28 us) in parallel: hr3_db, hr5_db, bw_khz, rej500_db, each with its drift, phase_errors | 4 whole-circuit |
+| trim (make long) | block decks at 27 C and 1.8 V, the codes, then 2, 6 and 10 MHz (11 us each) and five tones (28 us) in parallel, the sequencer co-simulated: hr3_db, hr5_db, bw_khz, rej500_db, each with its drift, phase_errors | 4 whole-circuit |
+| trim_mc | 30 mismatch samples at tt: each sample's transconductors and bank at 27 C and 1.8 V, the weight codes by the trim procedure: weight_margin_codes | 30 short |
+| blk_gm_mc | 30 mismatch samples at tt: each tap from separate units, gm over every trim code: the largest trim steps | 30 short |
 | blk_seq (make long) | the sequencer as kit cells: the enables' times | 1 |
 
 Figures are read from the simulator's own points (an exact integral of the piecewise-linear record), over the last
@@ -133,12 +137,13 @@ at the edge of its 180 CPU-minute budget: run 4 was 0.8 CPU-minutes over it, wit
 
 ## Where things are
 
-- `spice/` blocks; `rtl/` the sequencer; `benches/` decks, the trim command and the post-processing;
-  `benches/include/` the whole-circuit fixture and the sequencer's two forms (kit-cell transistors, or the
-  co-simulation that no bench uses yet); `meas/` the measurement code with its tests in `tests/`;
+- `spice/` blocks; `rtl/` the sequencer; `benches/` decks, the trim command, the weight-trim coverage command
+  (`mc_blocks.py`) and the post-processing; `benches/include/` the whole-circuit fixture and the sequencer's two
+  forms (kit-cell transistors for the benches that measure supply current, the co-simulation for the wake and
+  trim benches); `meas/` the measurement code with its tests in `tests/`;
   `tools/v2spice.py` the netlister from Yosys's Verilog to SPICE, `tools/kitcells.py` the kit-cell copy with
   junction areas.
 - `signoff/navpf.toml` the configuration (benches, cells, the project's own rows), `signoff/navpf.limits.toml`
   the locked limits (an unchanged copy), `signoff/pending` every row not met or not measured in CI and every part
-  not built yet; `benches/long.toml` the benches outside CI.
+  not built yet; `benches/long.toml` the benches outside CI; `benches/crossed.toml` the crossed corners.
 - `doc/design_review.rst` the review table; `doc/notes/` one note per design failure met, with cause and fix.
