@@ -7,7 +7,7 @@ fixes are carried by the plan; a second review of the plan added cases C1 and C2
 circuit added S1 to S6. This table keeps, for each
 finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
 its result so far. "Result so far" names the run that gave it; a finding whose run has not been made says so.
-CI run 3 and long run 1 are the runs that the README names (2026-12-21).
+CI runs 3 to 5 and long run 1 are the runs that the README names (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -117,23 +117,32 @@ CI run 3 and long run 1 are the runs that the README names (2026-12-21).
      - The first circuit's gain moves -1.77 dB at ff_hot: gm_u is half set by the MOS gm at a fixed current while
        Rf follows poly and temperature.
      - row gain missed
-     - Constant-gm bias for the Gm units (next issue). Meanwhile Rf is 4% longer, which centres tt
-       (doc/notes/gain-tt-centre.md).
-     - gain bench at every corner
-     - CI run 3 (2026-12-21, schematic): +0.284 dB (ss_cold), -0.163 dB (tt), -1.197 dB (ff_hot): row gain still missed at ff_hot (signoff/pending)
+     - The Gm units' and trim cells' tails and sinks run from a constant-gm core in navpf_bias (copies of the pair
+       device over a high_po resistor), so gm follows 1/R; Rf recentred for tt (doc/notes/gain-budget.md).
+     - gain bench at every corner; gm and bias block decks
+     - gain bench on commit d215397's circuit (build/work/bias/gain2_*, 2026-12-21): -0.004 dB (tt), -0.341 dB
+       (ss_cold), -0.310 dB (ff_hot), met everywhere, ss_cold 0.06 dB inside the 0.4 dB goal; CI run 5 in the
+       README
    * - S2
      - The constant-gm core alone leaves ss_cold about 0.6 dB low: part of the gain lies outside gm and Rf, and the
        pair's body effect makes the degeneration n Rs.
      - row gain at the edge
-     - A gain budget per block at each corner first (next issue).
-     - gain budget table from block decks (not made yet)
-     - not run yet: comes with the constant-gm bias
+     - A gain budget per block at each corner: Zt is 2 Rf within 0.1%; the rest (bank sampling, read-out, tap
+       sharing) is -1.09 dB at tt and ff_hot and about 0.15 dB lower at ss_cold once settled; the core's density
+       (16 copies, Rb l = 40 um) balances ss_cold against ff_hot.
+     - gain budget table from block decks (doc/notes/gain-budget.md)
+     - build/work/bias runs, 2026-12-21: about 0.1 dB at ss_cold not assigned (phase widths suspected)
    * - S3
      - Tails moved by the core against sinks on the reference mirror would lift the summing nodes at ff_hot.
      - gain and weight trim at ff_hot
-     - Tails and sinks from the same core (next issue).
-     - operating points at ss_cold and ff_hot; gm block deck
-     - not run yet: comes with the constant-gm bias
+     - Tails and sinks from the same core through one NMOS mirror; the core starts from the reference and is off in
+       power-down (doc/notes/bias-core-leak.md).
+     - operating points at ss_cold and ff_hot (gm deck); bias_start row; ipd row; crossed corners
+     - gm deck: wtc_step 0.140 / 0.144 / 0.134 %, wto_step 0.197 / 0.203 / 0.189 % (tt / ss_cold / ff_hot); core
+       starts 0.56 to 0.70 us after bias_en at every corner; ipd 0.297 uA at ff_hot (build/work/bias); crossed
+       corners (build/work/int/x_*): bias and start-up met at all four, pm_dm missed at two (signoff/pending);
+       under mismatch the trim steps reach 0.46 % (wtc) and 0.80 % (wto) against 0.25 % (blk_gm_mc, 30 samples,
+       build/work/int/gm_mc; pending) while the trim range covers every sample with 26.8 codes to spare (trim_mc)
    * - S4
      - A non-overlap window from one delay element cannot place the tap-reset gap, and the delay line's cascade at
        both gclk edges costs time points.
@@ -149,11 +158,13 @@ CI run 3 and long run 1 are the runs that the README names (2026-12-21).
      - 30 mismatch samples of the block decks and three 11 us gain runs with the transistor sequencer already use
        most of CI's 180 CPU-minutes.
      - CI over its time
-     - Gm units as one instance a tap with m on every device, device bypass, the falling-edge cascade removed;
-       co-simulated sequencer built and measured; the trim bench outside CI (make long) until the cost falls
-       (doc/notes/ci-budget.md).
+     - Gm units as one instance a tap with m on every device, device bypass, the falling-edge cascade removed; the
+       wake and trim benches on the co-simulated sequencer with xtrtol=7 (35% less CPU a microsecond); the trim
+       bench outside CI (make long) after three recorded attempts (doc/notes/ci-budget.md).
      - .ci/run's CPU time in the README
-     - CI runs 3 and 4: 177.9 and 180.8 CPU-minutes (42.9 min on 8 cores), with gain and wake at every corner, at the edge of the budget and 0.8 over it in run 4; the trim bench (about 100 to 114 CPU-minutes a corner) runs outside CI (long run 1 in the README)
+     - CI runs 3 and 4: 177.9 and 180.8 CPU-minutes with gain and wake at every corner; profile and settings in
+       doc/notes/sim-cost-levers.md; the trim bench with every accurate lever is estimated at about 236 CPU-minutes
+       of CI, so it stays outside; CI run 5 in the README
    * - S6
      - At ff_hot the kit flops change state with no clock edge: their netlists carry no junction areas; the
        counter saturates with count != READY_AT, so a passed count wraps.

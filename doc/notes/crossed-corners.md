@@ -78,3 +78,25 @@ ss_cold and ff_hot), 26 at ss_cold_rclow and 5 at ff_hot_rchigh. Every code lies
 
 The bank, the phase generator and the input resistors work at every crossing. The phase generator's least hold
 margin (0.087 ns) is at ff_hot_rchigh.
+
+## Rerun on the constant-gm bias as committed
+
+The blocks that the constant-gm bias changed were run again at the four crossings on commit d215397's blocks
+(build/work/int/x_*, 2026-12-21 12:45 to 12:49, one corner a command, `-j 1`): blk_gm, blk_tia, blk_bias, stab and
+the new start-up deck blk_bias_start. The bank, the phase generator and the input resistors are unchanged since
+the table above.
+
+| corner | gm steps wtc / wto | core current, start | pair / tail margin | sinks minus tails | tia out, sum | pm_dm, pm_cm | met |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 0.146 / 0.206 % | 3.31 uA, starts (1.34 of a reference device) | 0.55 / 0.52 V | 2.0 uA | 0.663, 0.659 V | 67.0, 68.3 deg | yes |
+| ff_hot_lv | 0.134 / 0.190 % | 5.67 uA, starts (2.29) | 0.095 / 0.38 V | 32.2 uA | 0.543, 0.509 V | **56.0**, 65.1 deg | **pm_dm no** |
+| ss_cold_rclow | 0.143 / 0.201 % | 4.00 uA, starts (1.63) | 0.51 / 0.18 V | 28.4 uA | 0.514, 0.487 V | **49.6**, 54.1 deg | **pm_dm no** |
+| ff_hot_rchigh | 0.136 / 0.193 % | 4.57 uA, starts (1.84) | 0.14 / 0.73 V | -2.0 uA | 0.704, 0.703 V | 78.4, 69.6 deg | yes |
+
+The bias's power-down current is now 0.07 to 0.13 nA at every crossing, so that failure is gone. Two remain:
+
+- pm_dm at ss_cold_rclow and ff_hot_lv, as before (signoff/pending, crossed_pm_dm).
+- At the two low-R crossings the units' sinks still draw 28 to 32 uA more than their tails deliver, which the
+  summing amplifier's common-mode loop absorbs with its sum nodes at 0.49 to 0.51 V; the pair's margin at ff_hot_lv
+  is 0.095 V. It does not break a row here, but it is the next thing to trace in the core (tails and sinks should
+  carry one current at every corner).
