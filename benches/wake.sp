@@ -1,7 +1,7 @@
 NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review R4 and R11)
 * Each bank capacitor starts from the voltage that a 100 mV carrier leaves on it, and en is low for 2 us, so the
 * equalisers must empty the bank's differential state before the wake-up. In power-down nothing else holds state.
-* The final amplitude is read over the last 2 us (22 to 24 us); row wake_settled bounds its change from the 2 us before.
+* The final amplitude is read over the last 2 us (26 to 28 us); row wake_settled bounds its change from the 2 us before.
 .include include/fixture.sp
 .include include/seq_cosim.sp
 .param t_en=2u
@@ -15,7 +15,7 @@ NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review
 .ic v(xdut.xbank.cp7)=0.535355 v(xdut.xbank.cn7)=0.464645
 .save v(inp) v(inn) v(outp) v(outn) v(ready)
 .save v(xdut.phase_en) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
-.tran 5n 24u
+.tran 5n 28u
 .control
 * the co-simulated sequencer's event instances would otherwise drop trtol to 1 (three times the time points)
 set xtrtol=7

@@ -30,3 +30,18 @@ and the assist ends about 5% below the final amplitude there.
 
 **Fix.** The wake run goes to 24 us and reads the final amplitude over 22 to 24 us; the row wake_settled holds
 its change within 0.1%. CI run 3 read 0.076% at ss_cold, and t_wake 11.82 us with ready 2.33 us after it.
+
+## Wake bench at ss_cold: 24 us became too short
+
+**What failed.** CI run 5 (commit d215397, 2026-12-21) measured the wake bench's final amplitude at ss_cold still
+rising by 0.1115% from the 20-22 us window to the 22-24 us one, over the 0.1% of row wake_settled.
+
+**Cause.** The new bandwidth law puts 100 kHz near code 4 at ss_cold, so the mid code 15 of the wake bench leaves
+the bandwidth there about a quarter low, and the constant-gm core's bias lines settle later (1.75 us). On the same
+record the change from one 2 us window to the next falls as 0.45, 0.29, 0.18 and 0.11% (16 to 24 us), a ratio of
+0.62 every 2 us (time constant about 4.2 us).
+
+**Fix.** The wake bench runs to 28 us and reads its final amplitude over 26 to 28 us; by the same ratio the change
+there is about 0.04%. The later, better final amplitude also moves t_wake: on CI run 5's ss_cold record, a final
+amplitude 0.11% higher puts t_wake at 13.55 us instead of 13.13 us and the ready margin at 0.60 us instead of 1.02 us
+(ready at 14.15 us after en), so ready_after_settle is thin at ss_cold.
