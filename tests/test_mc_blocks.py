@@ -1,17 +1,11 @@
-import importlib.util
 import math
 import os
 
 import pytest
 
+from test_post import load
+
 HERE = os.path.dirname(os.path.abspath(__file__))
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 mc = load("mc_blocks", os.path.join(HERE, "..", "benches", "mc_blocks.py"))

@@ -98,5 +98,6 @@ The bias's power-down current is now 0.07 to 0.13 nA at every crossing, so that 
 - pm_dm at ss_cold_rclow and ff_hot_lv, as before (signoff/pending, crossed_pm_dm).
 - At the two low-R crossings the units' sinks still draw 28 to 32 uA more than their tails deliver, which the
   summing amplifier's common-mode loop absorbs with its sum nodes at 0.49 to 0.51 V; the pair's margin at ff_hot_lv
-  is 0.095 V. It does not break a row here, but it is the next thing to trace in the core (tails and sinks should
-  carry one current at every corner).
+  is 0.095 V. The same gm deck reads 6.9 uA (tt), 13.9 uA (ss_cold) and 0.3 uA (ff_hot) at the locked corners (CI
+  run 5, blk_gm, idc_sum_ua). It does not break a row, but it is the next thing to trace in the core (tails and
+  sinks should carry one current at every corner).
