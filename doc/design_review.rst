@@ -7,7 +7,7 @@ fixes are carried by the plan; a second review of the plan added cases C1 and C2
 circuit added S1 to S6. This table keeps, for each
 finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
 its result so far. "Result so far" names the run that gave it; a finding whose run has not been made says so.
-CI runs 3 to 5 and long run 1 are the runs that the README names (2026-12-21).
+CI runs 3 to 6 and long runs 1 and 2 are the runs that the README names (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +57,9 @@ CI runs 3 to 5 and long run 1 are the runs that the README names (2026-12-21).
    * - R5
      - Bandwidth trim range and step: the code saturates at ff, and the step at ss exceeds 4%.
      - margin on bw, rej500; step above limit
-     - 5 bits, Rin = Rmid (0.70 + 0.02 code) (drawn 0.66 fixed part, see doc/notes/rin-range-top.md).
+     - 5 bits, now Rin = Rmid (0.67 + 0.025 code) (doc/notes/rin-trim-range.md; before 0.70 + 0.02 code).
      - rin block deck (r_codeN_ohm, step_max_pct) at each corner; trim bench bw
-     - rin block deck: step at most 2.81% (tt), 2.79% (ss_cold), 2.80% (ff_hot); long run 1 chose bwt 3 (ss_cold), 14 (tt), 30 (ff_hot): near the ends of the range, which the next issue recentres
+     - rin block deck (CI run 6): step at most 3.72% (tt), 3.70% (ss_cold), 3.71% (ff_hot); long run 2 chose bwt 13 (tt), 4 (ss_cold), 27 (ff_hot), and the block stage picks 26 and 5 at the crossed passive corners (long run 1 had chosen 14, 3 and 30)
    * - R6
      - Weight trim as a fraction of one unit steps 0.26% on the 12-unit Gm+.
      - step above limit
@@ -112,7 +112,7 @@ CI runs 3 to 5 and long run 1 are the runs that the README names (2026-12-21).
        bandwidth fit uses only the tones at +-62.5 kHz, near the 3 dB points (meas/navpf_meas.py, whose tests refuse
        a fit far from the 3 dB point).
      - trim bench (rej500_low_db, rej500_high_db, rej500_db); tests/test_meas.py
-     - long run 1 (trim bench outside CI): rej500 17.9 (tt), 18.1 (ss_cold), 18.0 dB (ff_hot), the low side worse; bandwidth 103.6, 101.0, 103.0 kHz
+     - long run 2 (trim bench outside CI, circuit of CI run 6): rej500 17.8 (tt), 18.0 (ss_cold), 18.1 dB (ff_hot), the low side worse; bandwidth 104.8, 102.8, 102.0 kHz (long run 1: 17.9, 18.1, 18.0 dB and 103.6, 101.0, 103.0 kHz)
    * - S1
      - The first circuit's gain moves -1.77 dB at ff_hot: gm_u is half set by the MOS gm at a fixed current while
        Rf follows poly and temperature.

@@ -29,32 +29,36 @@ a SPICE subcircuit under build/, which every whole-circuit bench simulates as tr
 
 ## Results
 
-Figures of the schematic: every block as transistors, the sequencer as kit-cell transistors (kit cells with
-junction areas), no block drawn yet, so nothing is extracted, and no model yet. Runs named below:
+Figures of the schematic: every block as transistors, the sequencer as kit-cell transistors in the benches that
+measure supply current and co-simulated from its synthesised netlist in the wake bench, no block drawn yet, so
+nothing is extracted, and no model yet. Runs named below:
 
-- **CI run 3**: the whole `.ci/run` on a clean clone of commit da79a02 with an empty HOME, 2026-12-21 07:59 to
-  08:42 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json of that clone). The
-  figures below come from it; it ended SIGNOFF FAIL only because signoff/pending still held rows for the
-  two stretch rows of the model, which do not fail while unmeasured. Those rows are removed since.
-- **CI run 4**: the same on commit 725d77f, which removed them, 2026-12-21 08:45 to 09:28: exit 0, SIGNOFF OPEN,
-  every figure equal to CI run 3's.
-- **long run 1**: the trim bench at the three corners outside CI (`signoff sim benches/long.toml trim --corner C`,
-  as `make long` does), 2026-12-21 07:03 to 08:12, on the circuit of commit 2bd5ba9 (the same as CI run 3's).
+- **CI run 6**: the whole `.ci/run` on a clean clone of commit 5cb5198 with an empty HOME, 2026-12-21 13:18 to
+  13:50 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json of that clone): exit 0,
+  SIGNOFF OPEN, 32.0 min wall and 155.9 CPU-minutes on 8 cores, with the trim bench of long run 2 running beside it on the same
+  machine (load about 13 on 8 threads). The figures below come from it.
+- **CI run 5**: the same on commit d215397, 12:48 to 13:09: every figure equal to CI run 6's except the wake
+  bench's (then 24 us long), and SIGNOFF FAIL on wake_settled at ss_cold (0.1115%), which moved the wake bench to
+  28 us (doc/notes/bench-length.md); 20.5 min wall and 125.6 CPU-minutes.
+- **long run 1**: the trim bench at the three corners outside CI (`make long`), 2026-12-21 07:03 to 08:12, on the
+  circuit of commit 2bd5ba9: the first bias (before the constant-gm core) and the first bandwidth law.
+- **long run 2**: the same on the circuit of CI run 6 (commit b13c529, a worktree under /tmp), 2026-12-21 13:20 to
+  14:20, the sequencer co-simulated, with CI run 6 running beside it. The trim rows below come from it.
 
 | row (NAVPF specification) | limit | figure | corner | run |
 |---|---|---|---|---|
-| gain_tt: 2 MHz passband gain, mid codes | -0.5 .. +0.5 dB | **-0.163 dB, met** (drift 0.012 dB) | tt | CI run 3, gain bench |
-| gain: passband gain at every corner | -1 .. +1 dB | +0.284 (ss_cold), -0.163 (tt), **-1.197 dB (ff_hot), missed** | all | CI run 3, gain bench |
-| iact: active current | <= 800 uA | 413.9 uA, met | tt | CI run 3, gain bench |
-| ipd: power-down current, clk16 running | <= 1 uA | 0.297 uA, met | ff_hot | CI run 3, pd bench |
-| pm_dm: summing amplifier, differential loop | >= 60 deg | 62.9 (tt), 64.1 (ss_cold), 64.6 deg (ff_hot), met | all | CI run 3, stab bench (biased by navpf_bias) |
-| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 64.6 (tt), 67.3 (ss_cold), 62.4 deg (ff_hot), met | all | CI run 3, stab bench |
-| wake: enable to 1% of final amplitude | <= 25 us | 6.53 (tt), 11.82 (ss_cold), 5.22 us (ff_hot), met | all | CI run 3, wake bench |
-| hr3: 3rd harmonic rejection after trim | >= 50 dB | 75.4 (tt), 61.5 (ss_cold), 69.9 dB (ff_hot), met outside CI | all | long run 1 |
-| hr5: 5th harmonic rejection after trim | >= 50 dB | 72.3 (tt), 68.3 (ss_cold), 77.5 dB (ff_hot), met outside CI | all | long run 1 |
-| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 103.6 (tt), 101.0 (ss_cold), 103.0 kHz (ff_hot), met outside CI | all | long run 1 |
-| rej500: 500 kHz rejection | >= 15 dB | 17.9 (tt), 18.1 (ss_cold), 18.0 dB (ff_hot) on the schematic bank; the row asks for the extracted bank, not drawn yet | all | long run 1 |
-| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 51.8 (tt), 45.9 (ss_cold), 63.5 nV/rtHz (ff_hot), missed | all | CI run 3, noise bench |
+| gain_tt: 2 MHz passband gain, mid codes | -0.5 .. +0.5 dB | -0.004 dB, met (drift 0.019 dB) | tt | CI run 6, gain bench |
+| gain: passband gain at every corner | -1 .. +1 dB | -0.341 (ss_cold), -0.004 (tt), -0.310 dB (ff_hot), met | all | CI run 6, gain bench |
+| iact: active current | <= 800 uA | 581.7 uA, met | tt | CI run 6, gain bench |
+| ipd: power-down current, clk16 running | <= 1 uA | 0.297 uA, met | ff_hot | CI run 6, pd bench |
+| pm_dm: summing amplifier, differential loop | >= 60 deg | 63.0 (tt), 63.7 (ss_cold), 64.0 deg (ff_hot), met with 5 to 7% to spare; missed at two crossed corners (below) | all | CI run 6, stab bench |
+| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 64.1 (tt), 66.7 (ss_cold), 62.8 deg (ff_hot), met | all | CI run 6, stab bench |
+| wake: enable to 1% of final amplitude | <= 25 us | 8.53 (tt), 13.56 (ss_cold), 5.52 us (ff_hot), met | all | CI run 6, wake bench |
+| hr3: 3rd harmonic rejection after trim | >= 50 dB | 74.3 (tt), 61.8 (ss_cold), 70.8 dB (ff_hot), met outside CI as lower bounds (still rising 1.0 to 2.6 dB a us) | all | long run 2 |
+| hr5: 5th harmonic rejection after trim | >= 50 dB | 70.2 (tt), 67.1 (ss_cold), 75.5 dB (ff_hot), met outside CI as lower bounds | all | long run 2 |
+| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 104.8 (tt), 102.8 (ss_cold), 102.0 kHz (ff_hot), met outside CI | all | long run 2 |
+| rej500: 500 kHz rejection | >= 15 dB | 17.8 (tt), 18.0 (ss_cold), 18.1 dB (ff_hot) on the schematic bank, met outside CI with 19% to spare; the row asks for the extracted bank, not drawn yet | all | long run 2 |
+| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 53.4 (tt), 47.7 (ss_cold), 61.4 nV/rtHz (ff_hot), missed; set by the current sinks on the summing nodes (doc/notes/noise-contributors.md) | all | CI run 6, noise bench |
 | agree, hr3_mc, hr5_mc and the stretch raw rows | | the model is not built yet | | |
 | seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet | | |
 
@@ -62,22 +66,26 @@ The project's own rows:
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 7.61 (tt), 2.33 (ss_cold), 8.93 us (ff_hot), met (ready at 14.15 us after en) | all | CI run 3, wake bench |
-| phase_order_gain, _wake, _pd: phase-order errors (S6) | 0 | 0 at every corner | all | CI run 3 |
-| phase_order_trim | 0 | 0 at every corner | all | long run 1 |
-| gain_settled: gain change over the last two 1 us windows | -0.02 .. +0.02 dB | 0.012 (tt), **0.051 dB (ss_cold), missed**, -0.003 (ff_hot) | all | CI run 3, gain bench |
-| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | 0.009 (tt), 0.076 (ss_cold), 0.003 % (ff_hot), met | all | CI run 3, wake bench |
-| bwt_step: bandwidth trim step | <= 4 % | 2.81 % at most, met | all | CI run 3, blk_rin |
-| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.142 % / 0.201 % at most (ss_cold), met | all | CI run 3, blk_gm |
-| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 3, blk_bank |
+| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 5.61 (tt), **0.59 (ss_cold, thin)**, 8.63 us (ff_hot), met (ready at 14.15 us after en) | all | CI run 6, wake bench |
+| phase_order_gain, _wake, _pd: phase-order errors (S6) | 0 | 0 at every corner | all | CI run 6 |
+| phase_order_trim | 0 | 0 at every corner | all | long run 2 |
+| gain_settled: gain change over the last two 1 us windows | -0.02 .. +0.02 dB | 0.019 (tt, met by 0.001), **0.068 dB (ss_cold), missed**, 0.002 (ff_hot) | all | CI run 6, gain bench |
+| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | 0.005 (tt), 0.044 (ss_cold), -0.000 % (ff_hot), met | all | CI run 6, wake bench |
+| bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 6, blk_rin |
+| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.144 % / 0.203 % at most (ss_cold), met; wto with 19% to spare | all | CI run 6, blk_gm |
+| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 6, blk_bank |
+| bias_start: constant-gm core starts (S3) | >= 0.5 | 1.20 (ss_cold) to 2.52 (ff_hot), met | all | CI run 6, blk_bias_start |
+| weight_trim_range: trim range covers every mismatch sample | >= 0 codes | 26.8 codes at least, 30 samples, met | tt | CI run 6, trim_mc |
+| wtc_step_mc / wto_step_mc: weight trim steps under mismatch | <= 0.25 % | **0.459 % / 0.804 %, missed** (20 and 30 of 30 samples over) | tt | CI run 6, blk_gm_mc |
 
-Trim codes chosen by the production procedure (trim bench, block stage at 27 C and 1.8 V, long run 1): wtc/wto/bwt
-= 29/30/14 (tt), 30/30/3 (ss_cold), 29/29/30 (ff_hot); tap loading a = 0.15 to 0.25%. The harmonic residues were
-still falling over the last windows (hr3 and hr5 rising by 0.2 to 2.5 dB a microsecond), so the rejections are
-lower bounds of the settled figures. The bench prints the bandwidth's change against the 8 us before its last 8 us
-window (about -13 kHz at each corner), a window that still holds the start-up transient; read over 8 us windows
-ending at 24, 26 and 28 us, the tt record gives 105.7, 104.2 and 103.6 kHz (the bench's own code on its record), so
-at tt the figure has settled to about 0.5 kHz.
+Trim codes chosen by the production procedure (block stage at 27 C and 1.8 V, long run 2): wtc/wto/bwt = 29/30/13
+(tt), 30/30/4 (ss_cold), 29/29/27 (ff_hot). The bandwidth law
+puts 100 kHz at codes 13 (tt), 4 (ss_cold) and 27 (ff_hot), and 26 and 5 at the crossed passive corners
+(doc/notes/rin-trim-range.md). The harmonic residues are still falling at 11 us, so the rejections are lower bounds
+of the settled figures (doc/notes/hr-residue.md).
+
+Crossed corners (outside CI, benches/crossed.toml, doc/notes/crossed-corners.md): every block works at the four
+crossings; pm_dm is 49.6 deg at ss_cold_rclow and 56.0 deg at ff_hot_lv, missed (signoff/pending).
 
 Every row not met, every row not measured in CI and every part not built is in signoff/pending, which CI prints.
 
@@ -118,22 +126,23 @@ window, with the change from the window before printed beside each.
 
 ### CPU time (design review R9, S5)
 
-A whole-circuit run costs about 80 to 100 s of CPU a simulated microsecond on one thread once the phases run:
-about 1,450 MOSFET instances (sequencer 645, phase generator 462, transconductors merged per tap) and about 2,200
-time points a microsecond at the logic's edges (doc/notes/sim-cost-levers.md, doc/notes/ci-budget.md).
+With the phases running, a whole-circuit run costs about 85 s of CPU a simulated microsecond on one thread with
+the sequencer as kit cells and about 50 s with it co-simulated (`set xtrtol=7`); the analog blocks alone would
+cost under 6 s. The logic's device count sets it (doc/notes/sim-cost-levers.md, doc/notes/ci-budget.md).
 
 | bench | simulated | CPU on one thread | run |
 |---|---|---|---|
-| gain | 11 us | 14.3 min (tt), 16.6 (ss_cold), 18.3 (ff_hot) | build/work/lead, 2026-12-21 (tt before the Rf change) |
-| wake | 24 us | about 115 min over the three corners (ff_hot about 42) | CI run 3 |
-| block decks, stab, noise, pd | - | about 13 min over the three corners | CI run 3 |
-| trim: block stage and four whole-circuit runs | 61 us | 98 min (tt), 101 (ss_cold), 114 (ff_hot), with the machine loaded | long run 1 |
-| whole CI (`.ci/run`) | | 42.9 min wall and 177.9 CPU-min (run 3); 42.8 min wall and 180.8 CPU-min (run 4), on 8 cores | CI runs 3 and 4 |
+| gain (kit-cell sequencer) | 11 us | 16.2 min (tt), 17.2 (ss_cold), 20.2 (ff_hot) in CI run 5; 22.6, 24.5 and 26.0 in CI run 6 beside long run 2 | CI runs 5 and 6 |
+| wake (co-simulated sequencer) | 28 us | 18.4 (tt), 19.8 (ss_cold), 18.7 min (ff_hot) for 24 us in CI run 5; 29.3, 31.7 and 28.2 min for 28 us in CI run 6 beside long run 2 | CI runs 5 and 6 |
+| trim_mc, blk_gm_mc (30 samples each) | - | 5.2 and 5.4 min | CI run 5 |
+| block decks, stab, noise, pd | - | about 4 min over the three corners | CI run 5 |
+| trim: block stage and four whole-circuit runs (co-simulated sequencer) | 61 us | 34 to 36 min for each 11 us run and 57 to 60 min for the 28 us run, beside CI run 6 (load about 13 on 8 threads) | long run 2 |
+| whole CI (`.ci/run`) | | 20.5 min wall and 125.6 CPU-minutes alone on 8 cores (wake 24 us); 32.0 min and 155.9 CPU-minutes beside long run 2 (wake 28 us) | CI runs 5 and 6 |
 
 Each bench's `minutes` in signoff/navpf.toml covers its slowest corner with room for a loaded machine: gain 40,
-wake 60. On a 2-core machine CI takes about half its CPU time in wall time, about 95 minutes. Note that CI sits
-at the edge of its 180 CPU-minute budget: run 4 was 0.8 CPU-minutes over it, with the same work as run 3
-(doc/notes/ci-budget.md).
+wake 60. On a 2-core machine CI takes about half its CPU time in wall time. The trim bench stays outside CI: with
+every lever that keeps the figures it would take CI to about 236 CPU-minutes (three recorded attempts,
+doc/notes/ci-budget.md).
 
 ## Where things are
 
