@@ -33,32 +33,34 @@ Figures of the schematic: every block as transistors, the sequencer as kit-cell 
 measure supply current and co-simulated from its synthesised netlist in the wake bench, no block drawn yet, so
 nothing is extracted, and no model yet. Runs named below:
 
-- **CI run 6**: the whole `.ci/run` on a clean clone of commit 5cb5198 with an empty HOME, 2026-12-21 13:18 to
-  13:50 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json of that clone): exit 0,
-  SIGNOFF OPEN, 32.0 min wall and 155.9 CPU-minutes on 8 cores, with the trim bench of long run 2 running beside it on the same
-  machine (load about 13 on 8 threads). The figures below come from it.
-- **CI run 5**: the same on commit d215397, 12:48 to 13:09: every figure equal to CI run 6's except the wake
+- **CI run 7**: the whole `.ci/run` on a clean clone of commit b13c529 with an empty HOME, 2026-12-21 14:02 to
+  14:28 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json of that clone): exit 0,
+  SIGNOFF OPEN, 26.2 min wall and 142.2 CPU-minutes on 8 cores, with long run 2's three five-tone runs still
+  running beside it for its first 18 minutes. The figures below come from it.
+- **CI run 6**: the same on commit 5cb5198, 13:18 to 13:50, with long run 2 beside it throughout: every figure equal
+  to CI run 7's, 32.0 min wall and 155.9 CPU-minutes.
+- **CI run 5**: the same on commit d215397, 12:48 to 13:09, alone: every figure equal to CI run 7's except the wake
   bench's (then 24 us long), and SIGNOFF FAIL on wake_settled at ss_cold (0.1115%), which moved the wake bench to
   28 us (doc/notes/bench-length.md); 20.5 min wall and 125.6 CPU-minutes.
 - **long run 1**: the trim bench at the three corners outside CI (`make long`), 2026-12-21 07:03 to 08:12, on the
   circuit of commit 2bd5ba9: the first bias (before the constant-gm core) and the first bandwidth law.
-- **long run 2**: the same on the circuit of CI run 6 (commit b13c529, a worktree under /tmp), 2026-12-21 13:20 to
-  14:20, the sequencer co-simulated, with CI run 6 running beside it. The trim rows below come from it.
+- **long run 2**: the same on the circuit of CI run 7 (commit b13c529, a worktree under /tmp), 2026-12-21 13:20 to
+  14:20, the sequencer co-simulated, with CI run 6 running beside it for its first 30 minutes. The trim rows below come from it.
 
 | row (NAVPF specification) | limit | figure | corner | run |
 |---|---|---|---|---|
-| gain_tt: 2 MHz passband gain, mid codes | -0.5 .. +0.5 dB | -0.004 dB, met (drift 0.019 dB) | tt | CI run 6, gain bench |
-| gain: passband gain at every corner | -1 .. +1 dB | -0.341 (ss_cold), -0.004 (tt), -0.310 dB (ff_hot), met | all | CI run 6, gain bench |
-| iact: active current | <= 800 uA | 581.7 uA, met | tt | CI run 6, gain bench |
-| ipd: power-down current, clk16 running | <= 1 uA | 0.297 uA, met | ff_hot | CI run 6, pd bench |
-| pm_dm: summing amplifier, differential loop | >= 60 deg | 63.0 (tt), 63.7 (ss_cold), 64.0 deg (ff_hot), met with 5 to 7% to spare; missed at two crossed corners (below) | all | CI run 6, stab bench |
-| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 64.1 (tt), 66.7 (ss_cold), 62.8 deg (ff_hot), met | all | CI run 6, stab bench |
-| wake: enable to 1% of final amplitude | <= 25 us | 8.53 (tt), 13.56 (ss_cold), 5.52 us (ff_hot), met | all | CI run 6, wake bench |
+| gain_tt: 2 MHz passband gain, mid codes | -0.5 .. +0.5 dB | -0.004 dB, met (drift 0.019 dB) | tt | CI run 7, gain bench |
+| gain: passband gain at every corner | -1 .. +1 dB | -0.341 (ss_cold), -0.004 (tt), -0.310 dB (ff_hot), met | all | CI run 7, gain bench |
+| iact: active current | <= 800 uA | 581.7 uA, met | tt | CI run 7, gain bench |
+| ipd: power-down current, clk16 running | <= 1 uA | 0.297 uA, met | ff_hot | CI run 7, pd bench |
+| pm_dm: summing amplifier, differential loop | >= 60 deg | 63.0 (tt), 63.7 (ss_cold), 64.0 deg (ff_hot), met with 5 to 7% to spare; missed at two crossed corners (below) | all | CI run 7, stab bench |
+| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 64.1 (tt), 66.7 (ss_cold), 62.8 deg (ff_hot), met | all | CI run 7, stab bench |
+| wake: enable to 1% of final amplitude | <= 25 us | 8.53 (tt), 13.56 (ss_cold), 5.52 us (ff_hot), met | all | CI run 7, wake bench |
 | hr3: 3rd harmonic rejection after trim | >= 50 dB | 74.3 (tt), 61.8 (ss_cold), 70.8 dB (ff_hot), met outside CI as lower bounds (still rising 1.0 to 2.6 dB a us) | all | long run 2 |
 | hr5: 5th harmonic rejection after trim | >= 50 dB | 70.2 (tt), 67.1 (ss_cold), 75.5 dB (ff_hot), met outside CI as lower bounds | all | long run 2 |
 | bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 104.8 (tt), 102.8 (ss_cold), 102.0 kHz (ff_hot), met outside CI | all | long run 2 |
 | rej500: 500 kHz rejection | >= 15 dB | 17.8 (tt), 18.0 (ss_cold), 18.1 dB (ff_hot) on the schematic bank, met outside CI with 19% to spare; the row asks for the extracted bank, not drawn yet | all | long run 2 |
-| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 53.4 (tt), 47.7 (ss_cold), 61.4 nV/rtHz (ff_hot), missed; set by the current sinks on the summing nodes (doc/notes/noise-contributors.md) | all | CI run 6, noise bench |
+| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 53.4 (tt), 47.7 (ss_cold), 61.4 nV/rtHz (ff_hot), missed; set by the current sinks on the summing nodes (doc/notes/noise-contributors.md) | all | CI run 7, noise bench |
 | agree, hr3_mc, hr5_mc and the stretch raw rows | | the model is not built yet | | |
 | seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet | | |
 
@@ -66,17 +68,17 @@ The project's own rows:
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 5.61 (tt), **0.59 (ss_cold, thin)**, 8.63 us (ff_hot), met (ready at 14.15 us after en) | all | CI run 6, wake bench |
-| phase_order_gain, _wake, _pd: phase-order errors (S6) | 0 | 0 at every corner | all | CI run 6 |
+| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 5.61 (tt), **0.59 (ss_cold, thin)**, 8.63 us (ff_hot), met (ready at 14.15 us after en) | all | CI run 7, wake bench |
+| phase_order_gain, _wake, _pd: phase-order errors (S6) | 0 | 0 at every corner | all | CI run 7 |
 | phase_order_trim | 0 | 0 at every corner | all | long run 2 |
-| gain_settled: gain change over the last two 1 us windows | -0.02 .. +0.02 dB | 0.019 (tt, met by 0.001), **0.068 dB (ss_cold), missed**, 0.002 (ff_hot) | all | CI run 6, gain bench |
-| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | 0.005 (tt), 0.044 (ss_cold), -0.000 % (ff_hot), met | all | CI run 6, wake bench |
-| bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 6, blk_rin |
-| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.144 % / 0.203 % at most (ss_cold), met; wto with 19% to spare | all | CI run 6, blk_gm |
-| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 6, blk_bank |
-| bias_start: constant-gm core starts (S3) | >= 0.5 | 1.20 (ss_cold) to 2.52 (ff_hot), met | all | CI run 6, blk_bias_start |
-| weight_trim_range: trim range covers every mismatch sample | >= 0 codes | 26.8 codes at least, 30 samples, met | tt | CI run 6, trim_mc |
-| wtc_step_mc / wto_step_mc: weight trim steps under mismatch | <= 0.25 % | **0.459 % / 0.804 %, missed** (20 and 30 of 30 samples over) | tt | CI run 6, blk_gm_mc |
+| gain_settled: gain change over the last two 1 us windows | -0.02 .. +0.02 dB | 0.019 (tt, met by 0.001), **0.068 dB (ss_cold), missed**, 0.002 (ff_hot) | all | CI run 7, gain bench |
+| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | 0.005 (tt), 0.044 (ss_cold), -0.000 % (ff_hot), met | all | CI run 7, wake bench |
+| bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 7, blk_rin |
+| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.144 % / 0.203 % at most (ss_cold), met; wto with 19% to spare | all | CI run 7, blk_gm |
+| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 7, blk_bank |
+| bias_start: constant-gm core starts (S3) | >= 0.5 | 1.20 (ss_cold) to 2.52 (ff_hot), met | all | CI run 7, blk_bias_start |
+| weight_trim_range: trim range covers every mismatch sample | >= 0 codes | 26.8 codes at least, 30 samples, met | tt | CI run 7, trim_mc |
+| wtc_step_mc / wto_step_mc: weight trim steps under mismatch | <= 0.25 % | **0.459 % / 0.804 %, missed** (20 and 30 of 30 samples over) | tt | CI run 7, blk_gm_mc |
 
 Trim codes chosen by the production procedure (block stage at 27 C and 1.8 V, long run 2): wtc/wto/bwt = 29/30/13
 (tt), 30/30/4 (ss_cold), 29/29/27 (ff_hot). The bandwidth law
@@ -132,12 +134,12 @@ cost under 6 s. The logic's device count sets it (doc/notes/sim-cost-levers.md, 
 
 | bench | simulated | CPU on one thread | run |
 |---|---|---|---|
-| gain (kit-cell sequencer) | 11 us | 16.2 min (tt), 17.2 (ss_cold), 20.2 (ff_hot) in CI run 5; 22.6, 24.5 and 26.0 in CI run 6 beside long run 2 | CI runs 5 and 6 |
-| wake (co-simulated sequencer) | 28 us | 18.4 (tt), 19.8 (ss_cold), 18.7 min (ff_hot) for 24 us in CI run 5; 29.3, 31.7 and 28.2 min for 28 us in CI run 6 beside long run 2 | CI runs 5 and 6 |
+| gain (kit-cell sequencer) | 11 us | 16.2 min (tt), 17.2 (ss_cold), 20.2 (ff_hot) alone in CI run 5; 18.6, 18.8 and 21.3 in CI run 7 | CI runs 5 and 7 |
+| wake (co-simulated sequencer) | 28 us | 23.5 (tt), 25.9 (ss_cold), 24.7 min (ff_hot); 18.4, 19.8 and 18.7 min for 24 us alone in CI run 5 | CI runs 7 and 5 |
 | trim_mc, blk_gm_mc (30 samples each) | - | 5.2 and 5.4 min | CI run 5 |
 | block decks, stab, noise, pd | - | about 4 min over the three corners | CI run 5 |
 | trim: block stage and four whole-circuit runs (co-simulated sequencer) | 61 us | 34 to 36 min for each 11 us run and 57 to 60 min for the 28 us run, beside CI run 6 (load about 13 on 8 threads) | long run 2 |
-| whole CI (`.ci/run`) | | 20.5 min wall and 125.6 CPU-minutes alone on 8 cores (wake 24 us); 32.0 min and 155.9 CPU-minutes beside long run 2 (wake 28 us) | CI runs 5 and 6 |
+| whole CI (`.ci/run`) | | 26.2 min wall and 142.2 CPU-minutes on 8 cores (wake 28 us); 20.5 min and 125.6 CPU-minutes alone with the 24 us wake bench | CI runs 7 and 5 |
 
 Each bench's `minutes` in signoff/navpf.toml covers its slowest corner with room for a loaded machine: gain 40,
 wake 60. On a 2-core machine CI takes about half its CPU time in wall time. The trim bench stays outside CI: with
