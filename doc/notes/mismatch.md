@@ -95,3 +95,11 @@ hands over to another. The residue after trim follows, and gm+ stays up to 0.24 
 half a nominal step. Larger shares or shares in strong inversion would cut this. The rows wtc_step and wto_step are
 measured without mismatch. With the working tree's bias the picture is the same (largest step up to 0.46 % on wtc
 and 0.80 % on wto, not monotonic in 19 and 21 of 30 samples).
+
+## In CI
+
+The gm mismatch deck is now biased by navpf_bias's gm lines (commit d215397), and CI runs it and the coverage
+command with 30 samples at tt. CI run 7 (README) reads weight_trim_range 26.8 codes at least (met) and the largest
+steps 0.459 % (wtc_step_mc, 20 of 30 samples over 0.25 %) and 0.804 % (wto_step_mc, 30 of 30 over), missed and
+listed in signoff/pending. The spreads in the tables above were taken on the 2.5 uA stand-in and are still the ones
+to give the model until the decks are rerun for it.
