@@ -173,4 +173,4 @@ CI runs 3 to 6 and long runs 1 and 2 are the runs that the README names (2026-12
        count < READY_AT, held once ready (doc/notes/seq-counter-upset.md); phase-order count in every
        whole-circuit bench.
      - phase_order_gain, _wake, _pd rows at every corner in CI; phase_order_trim by make long
-     - CI run 3: no phase-order error in the gain, wake and pd benches at tt, ss_cold and ff_hot; long run 1: none in the trim bench's twelve whole-circuit runs; the wake bench at ff_hot raises ready at 14.15 us after en, as at tt
+     - CI run 3: no phase-order error in the gain, wake and pd benches at tt, ss_cold and ff_hot; long runs 1 and 2: none in the trim bench's twelve whole-circuit runs each; CI run 7: none in the gain, wake and pd benches on the constant-gm bias; the wake bench at ff_hot raises ready at 14.15 us after en, as at tt
