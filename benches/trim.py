@@ -142,7 +142,7 @@ def whole_circuit(folder, codes, windows):
             params.append(f".param f{k + 1}={f:g} a{k + 1}={amp:g}")
         stop = windows[name][1]
         return [*fixture, *params, f".save v(inp) v(inn) v(outp) v(outn) {PHASES}", f".tran 5n {stop:g}", ".control",
-                "set xtrtol=7", "run", "set wr_singlescale", f"wrdata {name}.txt v(inp)-v(inn) v(outp)-v(outn)", f"wrdata phases.txt {PHASES}",
+                "run", "set wr_singlescale", f"wrdata {name}.txt v(inp)-v(inn) v(outp)-v(outn)", f"wrdata phases.txt {PHASES}",
                 ".endc"]
 
     with concurrent.futures.ThreadPoolExecutor(len(TONES)) as pool:

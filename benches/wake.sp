@@ -17,8 +17,6 @@ NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review
 .save v(xdut.phase_en) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
 .tran 5n 28u
 .control
-* the co-simulated sequencer's event instances would otherwise drop trtol to 1 (three times the time points)
-set xtrtol=7
 run
 set wr_singlescale
 wrdata wake.txt v(inp)-v(inn) v(outp)-v(outn) v(ready)

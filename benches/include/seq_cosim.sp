@@ -1,8 +1,12 @@
 * Sequencer co-simulated for the runs that measure no supply current (wake, trim): the synthesised netlist runs in
-* Icarus and each output reaches the analog blocks through the kit cell that drives it on the chip. A deck that
-* includes this sets xtrtol=7 before run: with event instances present ngspice drops trtol to 1 and takes about
-* three times the time points.
+* Icarus and each output reaches the analog blocks through the kit cell that drives it on the chip.
 .include ../../build/seq/navpf_seq_cosim.spice
+
+* With event instances present ngspice drops trtol to 1 and takes about three times the time points; this control
+* block runs before the including deck's own, so every run with the co-simulation keeps the default 7.
+.control
+set xtrtol=7
+.endc
 
 .subckt navpf_seq clk16 en gclk bias_en cmfb_en phase_en assist ready vddd vss
 * threshold at half the logic supply; 1 ps delays (the cell delays stay with the output cells)

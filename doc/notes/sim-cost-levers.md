@@ -92,8 +92,8 @@ The cause is a setting, not the events. With any XSPICE instance in the circuit,
 shell variable xtrtol, whose default is 1 (its log says "Override trtol to 7 for xspice 'A' devices" once xtrtol is
 set). The profile deck below with an unconnected d_source at 1 MHz and at 16 MHz took exactly the same 16,318
 accepted points (against 5,774 without it, runs e1 and e16); with `set xtrtol=7` before `run` it took 5,774, the
-count of the run without any event instance (e1x). The wake and trim benches now co-simulate the sequencer with
-xtrtol=7 (next section).
+count of the run without any event instance (e1x). The wake and trim benches now co-simulate the sequencer, and
+benches/include/seq_cosim.sp sets xtrtol=7 in a control block of its own, which runs before the including deck's.
 
 ## Where the cost sits (second round)
 
