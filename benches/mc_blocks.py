@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
 
 CODES = 64
-WIRE = 15e-15        # the top level's estimated wire load on each tap net, as in the trim procedure
 SEED_OFFSET = 1000   # the bank deck's own draw: seeds 1001.. never meet the samples' 1..30
 SEED = re.compile(r"^\.option\s+seed\s*=\s*(\d+)\s*$", re.M | re.I)
 NOMINAL = [".temp 27", ".param vdd=1.8", ".param vddd=1.8"]   # the trim procedure's block conditions
@@ -55,16 +54,6 @@ def need(table, key):
     return table[key]
 
 
-def shares(bank, gm):
-    """The tap reset's factors (1-a0), (1-a0)(1-a1), (1-a0)(1-a1)(1-a2), a_i = Ct_i / (C + Ct_i)."""
-    c = need(bank, "c_path_pf") * 1e-12
-    a = []
-    for k, tap in enumerate(("gmp", "gm0", "gmm")):
-        ct = need(bank, f"ct_bank_{tap}_pf") * 1e-12 + need(gm, f"cin_tap{k}_ff") * 1e-15 + WIRE
-        a.append(ct / (c + ct))
-    return a, [1 - a[0], (1 - a[0]) * (1 - a[1]), (1 - a[0]) * (1 - a[1]) * (1 - a[2])]
-
-
 def fit(table, kind, factor, target):
     """The nearest code as the trim procedure picks it, and the fractional code at which the tap meets its target:
     the nearest code moved by the remaining error over the mean step (first to last code), so that a target beyond
@@ -79,7 +68,10 @@ def fit(table, kind, factor, target):
 
 def coverage(gm, bank):
     """The codes that the sample needs and their distance to the nearer end of the range, in codes."""
-    a, share = shares(bank, gm)
+    try:
+        a, share = trim.tap_shares(bank, gm)
+    except trim.TrimError as error:
+        raise CoverageError(str(error)) from error
     target_minus = need(gm, "gm_minus_us") * share[2]
     wto, wto_x, ratio_plus = fit(gm, "plus", share[0], target_minus)
     wtc, wtc_x, ratio_zero = fit(gm, "zero", share[1], math.sqrt(2) * target_minus)

@@ -17,6 +17,7 @@ PERIOD = 500e-9          # carrier period, 2 MHz
 BAND_OFFSET = 62.5e3     # the tones near the 3 dB points (+-50 kHz for 100 kHz)
 TARGET_BW = 100e3
 SOURCE_OHM = 100.0
+TAP_WIRE = 15e-15     # the top level's estimated wire load on each tap net (spice/navpf.spice)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
@@ -88,17 +89,23 @@ def blocks(folder, jobs=None):
     return {name: values(log, name) for name, log in logs.items()}
 
 
+def tap_shares(bank, gm):
+    """The tap reset's factors: a_i = Ct_i / (C + Ct_i), with Ct_i the bank's tap capacitance, the transconductor's
+    input and the top level's wire; returns (a, [(1-a0), (1-a0)(1-a1), (1-a0)(1-a1)(1-a2)])."""
+    c = need(bank, "c_path_pf", "bank") * 1e-12
+    ct_bank = [need(bank, f"ct_bank_{tap}_pf", "bank") * 1e-12 for tap in ("gmp", "gm0", "gmm")]
+    cin = [need(gm, f"cin_tap{k}_ff", "gm") * 1e-15 for k in range(3)]
+    a = [(cb + cg + TAP_WIRE) / (c + cb + cg + TAP_WIRE) for cb, cg in zip(ct_bank, cin)]
+    return a, [1 - a[0], (1 - a[0]) * (1 - a[1]), (1 - a[0]) * (1 - a[1]) * (1 - a[2])]
+
+
 def choose(block):
     """Step 2: the codes, from the block figures. The effective taps are gm+ (1-a0), gm0 (1-a0)(1-a1) and
     gm- (1-a0)(1-a1)(1-a2), a_i = Ct_i / (C + Ct_i); wto and wtc make them 1 : sqrt2 : 1, and bwt brings the
     predicted bandwidth nearest 100 kHz."""
     rin, bank, gm, pg = block["rin"], block["bank"], block["gm"], block["phasegen"]
+    a, share = tap_shares(bank, gm)
     c = need(bank, "c_path_pf", "bank") * 1e-12
-    ct_bank = [need(bank, f"ct_bank_{tap}_pf", "bank") * 1e-12 for tap in ("gmp", "gm0", "gmm")]
-    cin = [need(gm, f"cin_tap{k}_ff", "gm") * 1e-15 for k in range(3)]
-    wire = 15e-15   # the top level's estimated wire load on each tap net (spice/navpf.spice)
-    a = [(cb + cg + wire) / (c + cb + cg + wire) for cb, cg in zip(ct_bank, cin)]
-    share = [1 - a[0], (1 - a[0]) * (1 - a[1]), (1 - a[0]) * (1 - a[1]) * (1 - a[2])]
     gm_minus = need(gm, "gm_minus_us", "gm")
     target_minus = gm_minus * share[2]
     wto = min(range(64), key=lambda k: abs(need(gm, f"gm_plus_code{k}_us", "gm") * share[0] - target_minus))
