@@ -1,14 +1,4 @@
 NAVPF noise bench: input-referred noise density at 2 MHz, an ESTIMATE from .noise
-* ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of this clocked
-* circuit is estimated from two .noise runs (NAVPF architecture plan, section 7; design review R10):
-*  1. the input resistors (navpf_rin at mid code, pins at 0.5 V from noiseless sources, bp/bn open): their
-*     differential noise density at 1 kHz, where it is flat, times 1.053 for the folding of the 8-path sampling;
-*  2. the transconductors (navpf_gm), the summing amplifier (navpf_tia, Rf included) and the bias (navpf_bias): the
-*     differential output noise at 2 MHz with the taps held by noiseless sources, referred to the input by the
-*     passband gain A = A_taps x sinc(pi/8)^2, where A_taps is the AC gain at 2 MHz from the three taps driven as a
-*     2 MHz carrier drives them (tap i lags by 45 (i+1) degrees) and sinc(pi/8)^2 = 0.9497 is the ideal factor of
-*     the bank's sampling and the output staircase.
-* The result is vn_nv = sqrt(vn_rin^2 + vn_gmtia^2), printed with its parts. No KLU here (it breaks .noise).
 .include ../spice/navpf_gm.spice
 
 vdda vdda 0 {vdd}
@@ -18,6 +8,7 @@ iref refsup iref 10u
 xbias iref vddd pd vbp vbn vcm vbp_gm vbn_gm vdda 0 navpf_bias
 
 * part 1: input resistors, mid code 15 (bits 0..3 high), assist off
+* their differential noise density at 1 kHz, where it is flat, times 1.053 for the folding of the 8-path sampling
 vrp inp 0 dc 0.5 ac 1
 vrn inn 0 dc 0.5
 xrin inp inn bp bn vddd vddd vddd vddd 0 0 vdda 0 navpf_rin
@@ -25,6 +16,9 @@ rbp bp 0 1e12
 rbn bn 0 1e12
 
 * part 2: taps held at 0.5 V by noiseless sources, driven as a 2 MHz carrier drives them
+* the output noise at 2 MHz of transconductors, summing amplifier (Rf included) and bias, referred to the input by
+* A = A_taps x sinc(pi/8)^2: A_taps from the taps driven as a carrier drives them (tap i lags 45 (i+1) degrees),
+* sinc(pi/8)^2 = 0.9497 the ideal factor of the bank's sampling and the output staircase
 vt0p gp0 0 dc 0.5 ac 0.5 -45
 vt0n gn0 0 dc 0.5 ac 0.5 135
 vt1p gp1 0 dc 0.5 ac 0.5 -90
@@ -36,6 +30,8 @@ xtia iop ion outp outn vcm vbp vbn vddd pd vdda 0 navpf_tia
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* ngspice has no periodic noise analysis and its devices are silent in transient, so this clocked circuit's noise is
+* estimated from two .noise runs, vn_nv = sqrt(vn_rin^2 + vn_gmtia^2); no KLU here (it breaks .noise)
 .control
 op
 noise v(bp,bn) vrp lin 1 1k 1k

@@ -1,8 +1,4 @@
 NAVPF navpf_bank mismatch deck: C of each path side, tap-node C, Ron of every input and read switch
-* One mismatch sample a run, every switch static. All phases low: an AC current into one path node at a time
-* gives its C at 100 kHz (MIM units, wire estimate, off-switch junctions), and into the P tap nodes the bank's
-* share of Ct. Phase j high: 1 A into bp, bn and the six tap nodes at 1 MHz drives exactly one switch each (input
-* of path j, reads of paths j-1, j-2, j-3), and Ron is the real part of the voltage across it.
 
 .include ../../spice/navpf_bank.spice
 
@@ -100,6 +96,8 @@ let ron_rd = vector(48)
 let w0 = 2*pi*1e5
 
 * PATH CAPACITANCE
+* all phases low: an AC current into one path node at a time gives its C at 100 kHz (MIM units, wire estimate,
+* off-switch junctions), and into the P tap nodes the bank's share of Ct
 * all phases low; side P of path k is entry 2k, side N entry 2k+1
 foreach k 0 1 2 3 4 5 6 7
   alter iicp$k ac = 1
@@ -136,6 +134,8 @@ alter iigp2 ac = 0
 destroy all
 
 * SWITCH RON
+* phase j high: 1 A at 1 MHz into bp, bn and the six tap nodes drives exactly one switch each (input of path j,
+* reads of paths j-1, j-2, j-3); Ron is the real part of the voltage across it
 * phase j high: input switches of path j; tap i reads path j-1-i. Read switch of tap i, side s, path k is entry
 * 16i + 2k + s
 alter iibp ac = 1

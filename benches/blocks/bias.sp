@@ -1,12 +1,4 @@
 navpf_bias block deck: operating point, unit currents, settling after bias_en, power-down current
-* One transient: bias_en low for 3 us (power-down, settled state: ipd_bias_na from 2.5..3 us), rising at
-* 3 us (1 ns edge through 100 ohm), then 5 us active; the operating figures are read at the end (8 us),
-* from the settled transient, not from .op.
-* Loads (equivalent devices): vbp carries the summing amplifier's 69 PMOS W=2 L=2 and vbn its 5 NMOS W=1 L=2;
-* vbp_gm carries the 82 tails of the 41 Gm units and the trim cells' 48 series devices (130 PMOS W=2 L=2),
-* vbn_gm as many NMOS W=1 L=2, each with the top level's 0.2 pF wire estimate. The load devices' drains sit at
-* vdd/2 and are fed from their own source, so vdda carries the block alone. m= is used for these bench loads
-* only (their capacitance and current, not their matching, matter here).
 
 .include ../../spice/navpf_bias.spice
 
@@ -27,7 +19,10 @@ X1 iref bias_en pd vbp vbn vcm vbp_gm vbn_gm vdda 0 navpf_bias
 Cpd pd 0 20f
 Cvcm vcm 0 50f
 
-* line loads (see header)
+* LINE LOADS
+* vbp: the summing amplifier's 69 PMOS W=2 L=2, vbn its 5 NMOS W=1 L=2; vbp_gm: the 82 Gm tails and the trim cells'
+* 48 series devices (130 PMOS W=2 L=2), vbn_gm as many NMOS, each line with the top level's 0.2 pF wire estimate;
+* drains at vdd/2 from their own source, so vdda carries the block alone (m= only on these bench loads)
 XLP vmid vbp vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=69
 XLN vmid vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 XLPG vmid vbp_gm vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=130
@@ -48,6 +43,8 @@ Vmng dng vmid 0
 XUNG dng vbn_gm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .save v(vbp) v(vbn) v(vcm) v(iref) v(pd) v(vbp_gm) v(vbn_gm) i(Vdda) i(Vmp) i(Vmn) i(Vmpg) i(Vmng)
+* bias_en low to 3 us (ipd_bias_na over 2.5 to 3 us), then 1 ns up through 100 ohm; figures at 8 us from the
+* settled transient, not from .op
 .tran 2n 8u
 
 .control

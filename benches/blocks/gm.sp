@@ -1,8 +1,4 @@
 navpf_gm block deck: gm of each tap per trim code, trim step, tap-node input capacitance
-* R6 (trim step <= 0.25% of the tap) and R8 (absolute gm of each tap for the model).
-* Taps at 0.5 V common mode from 100 Ohm sources, summing nodes held at 0.6 V by bench sources
-* (the TIA's virtual grounds); gm from a 1 kHz AC run: current pushed into iop per volt of V(gpN)-V(gnN).
-* Biased by navpf_bias from a 10 uA reference, on a supply of its own so that idd_ua is the transconductors'.
 .include ../../spice/navpf_gm_unit.spice
 .include ../../spice/navpf_gm_trim.spice
 .include ../../spice/navpf_gm.spice
@@ -10,6 +6,7 @@ navpf_gm block deck: gm of each tap per trim code, trim step, tap-node input cap
 vdda vdda 0 {vdd}
 
 * BIAS
+* navpf_bias from a 10 uA reference, on a supply of its own so that idd_ua is the transconductors'
 vddb vddb 0 {vdd}
 vrefsup refsup 0 {vdd}
 iref refsup iref 10u
@@ -69,6 +66,8 @@ rto5 wo5 wto5 100
 
 xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion wtc0 wtc1 wtc2 wtc3 wtc4 wtc5 wto0 wto1 wto2 wto3 wto4 wto5 vbp_gm vbn_gm vdda 0 navpf_gm
 
+* gm at 1 kHz: current into iop per volt of V(gpN)-V(gnN), taps at 0.5 V from 100 ohm, summing nodes held at
+* 0.6 V by bench sources (the summing amplifier's virtual grounds)
 .control
 * result vectors live in the const plot (made before any analysis), scalars in shell variables
 let gz = vector(64)

@@ -1,7 +1,4 @@
 NAVPF navpf_gm mismatch deck: each tap's gm from separate units, gm over every trim code, tap input capacitance
-* One mismatch sample a run. Each tap drives its own pair of summing-node sources at 0.6 V (the TIA's virtual
-* grounds), so one AC run gives the three taps' gm at once; wtc and wto step together through the 64 codes.
-* gm at 1 kHz: current pushed into the tap's iop source per volt of V(gpN)-V(gnN), from 100 Ohm sources.
 
 .include ../../spice/navpf_gm_unit.spice
 .include ../../spice/navpf_gm_trim.spice
@@ -37,6 +34,7 @@ rp2 sp2 gp2 100
 rn2 sn2 gn2 100
 
 * SUMMING NODES
+* each tap into its own 0.6 V sources (the summing amplifier's virtual grounds), so one AC run gives all three gm
 vop0 iop0 0 0.6
 von0 ion0 0 0.6
 vop1 iop1 0 0.6
@@ -142,6 +140,7 @@ set cin1 = $&c1
 set cin2 = $&c2
 
 * GM OVER EVERY CODE
+* gm at 1 kHz: current into the tap's iop source per volt of V(gpN)-V(gnN); wtc and wto step together
 * wtc and wto take the same code; Gm- has no trim and is read at every code as a check of the loop
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   setplot const

@@ -1,11 +1,9 @@
 NAVPF navpf_phasegen mismatch deck: width and edge times of each phase line over one cycle
-* One mismatch sample a run. gclk rises at 20 ns + n x 62.5 ns (edge n); phase_en rises after edge 0, p0 first
-* rises on edge 1, so edges 1 to 8 open p0 to p7. Delays are from gclk's 50% point to the line's 50% points;
-* a line's skew is its rising delay less the mean of the eight.
 
 .include ../../spice/navpf_phasegen.spice
 
 * SUPPLY AND CLOCK
+* gclk rises at 20 ns + n x 62.5 ns (edge n); edges 1 to 8 open p0 to p7
 Vdd vddd 0 {vddd}
 Vck ck_s 0 PULSE(0 {vddd} 20n 1n 1n 30.25n 62.5n 12)
 Rck ck_s gclk 100
@@ -82,6 +80,7 @@ if complete lt 0.5
 end
 
 * FIGURES
+* delays from gclk's 50% point to the line's 50% points; a line's skew is its rising delay less the mean of the eight
 let pw_mean_ns = mean(pw)
 let pw_spread_ns = vecmax(pw) - vecmin(pw)
 let skew = dr - mean(dr)

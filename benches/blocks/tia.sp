@@ -1,7 +1,4 @@
 navpf_tia block deck: transimpedance, dominant pole, quiescent current, output common mode
-* R1 and R8: Zt = (V(outp)-V(outn)) per ampere pushed into iop and pulled from ion (ideally 2 Rf),
-* at 1 kHz and 2 MHz, and its -3 dB frequency, with the real loads: 2 pF on each output and the real
-* navpf_gm (taps at 0.5 V, mid codes) on the summing nodes.
 .include ../../spice/navpf_gm_unit.spice
 .include ../../spice/navpf_gm_trim.spice
 .include ../../spice/navpf_gm.spice
@@ -34,6 +31,8 @@ rt5 tap gn2 100
 vhi hi 0 {vddd}
 xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion 0 0 0 0 0 hi 0 0 0 0 0 hi vbp_gm vbn_gm vdda 0 navpf_gm
 * test current: 1 A (AC) pushed into iop and pulled from ion
+* Zt = (V(outp)-V(outn)) per ampere pushed into iop and pulled from ion (ideally 2 Rf), at 1 kHz and 2 MHz,
+* with 2 pF on each output and the real navpf_gm (taps at 0.5 V, mid codes) on the summing nodes
 iinp 0 iop dc 0 ac 1
 iinn ion 0 dc 0 ac 1
 xtia iop ion outp outn vcm vbp vbn cmfb_en pd vddt 0 navpf_tia
