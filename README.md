@@ -47,7 +47,7 @@ nothing is extracted, and no model yet. Runs named below:
 - **long run 2**: the same on the circuit of CI run 7 (commit b13c529, a worktree under /tmp), 2026-12-21 13:20 to
   14:20, the sequencer co-simulated, with CI run 6 running beside it for its first 30 minutes. The trim rows below come from it.
 
-| row (NAVPF specification) | limit | figure | corner | run |
+| row (NAVPF specification) | limit | figure (schematic; no model or extraction yet) | corner | run |
 |---|---|---|---|---|
 | gain_tt: 2 MHz passband gain, mid codes | -0.5 .. +0.5 dB | -0.004 dB, met (drift 0.019 dB) | tt | CI run 7, gain bench |
 | gain: passband gain at every corner | -1 .. +1 dB | -0.341 (ss_cold), -0.004 (tt), -0.310 dB (ff_hot), met | all | CI run 7, gain bench |
@@ -66,7 +66,7 @@ nothing is extracted, and no model yet. Runs named below:
 
 The project's own rows:
 
-| row | limit | figure | corner | run |
+| row | limit | figure (schematic) | corner | run |
 |---|---|---|---|---|
 | ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 5.61 (tt), **0.59 (ss_cold, thin)**, 8.63 us (ff_hot), met (ready at 14.15 us after en) | all | CI run 7, wake bench |
 | phase_order_gain, _wake, _pd: phase-order errors (S6) | 0 | 0 at every corner | all | CI run 7 |
