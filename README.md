@@ -33,6 +33,11 @@ Figures of the schematic: every block as transistors, the sequencer as kit-cell 
 measure supply current and co-simulated from its synthesised netlist in the wake bench, no block drawn yet, so
 nothing is extracted, and no model yet. Runs named below:
 
+- **CI run 8**: the whole `.ci/run` on a clean clone of commit 7873aaf with an empty HOME, 2026-12-21 14:33 to
+  14:57 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json of that clone): exit 0,
+  SIGNOFF OPEN, 23.6 min wall and 138.4 CPU-minutes on 8 cores, with a few short block decks beside it for about
+  ten minutes. Every figure equals CI run 7's, which the tables below cite; commits after it move deck comments
+  (each deck rerun since) and change documents only.
 - **CI run 7**: the whole `.ci/run` on a clean clone of commit b13c529 with an empty HOME, 2026-12-21 14:02 to
   14:28 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json of that clone): exit 0,
   SIGNOFF OPEN, 26.2 min wall and 142.2 CPU-minutes on 8 cores, with long run 2's three five-tone runs still
@@ -134,12 +139,12 @@ cost under 6 s. The logic's device count sets it (doc/notes/sim-cost-levers.md, 
 
 | bench | simulated | CPU on one thread | run |
 |---|---|---|---|
-| gain (kit-cell sequencer) | 11 us | 16.2 min (tt), 17.2 (ss_cold), 20.2 (ff_hot) alone in CI run 5; 18.6, 18.8 and 21.3 in CI run 7 | CI runs 5 and 7 |
-| wake (co-simulated sequencer) | 28 us | 23.5 (tt), 25.9 (ss_cold), 24.7 min (ff_hot); 18.4, 19.8 and 18.7 min for 24 us alone in CI run 5 | CI runs 7 and 5 |
-| trim_mc, blk_gm_mc (30 samples each) | - | 5.2 and 5.4 min | CI run 5 |
+| gain (kit-cell sequencer) | 11 us | 17.9 min (tt), 18.8 (ss_cold), 20.5 (ff_hot) | CI run 8 |
+| wake (co-simulated sequencer) | 28 us | 21.9 (tt), 23.3 (ss_cold), 21.5 min (ff_hot) | CI run 8 |
+| trim_mc, blk_gm_mc (30 samples each) | - | 7.0 and 6.1 min | CI run 8 |
 | block decks, stab, noise, pd | - | about 4 min over the three corners | CI run 5 |
 | trim: block stage and four whole-circuit runs (co-simulated sequencer) | 61 us | 34 to 36 min for each 11 us run and 57 to 60 min for the 28 us run, beside CI run 6 (load about 13 on 8 threads) | long run 2 |
-| whole CI (`.ci/run`) | | 26.2 min wall and 142.2 CPU-minutes on 8 cores (wake 28 us); 20.5 min and 125.6 CPU-minutes alone with the 24 us wake bench | CI runs 7 and 5 |
+| whole CI (`.ci/run`) | | 23.6 min wall and 138.4 CPU-minutes on 8 cores (wake 28 us); 26.2 min and 142.2 in CI run 7; 20.5 min and 125.6 CPU-minutes with the 24 us wake bench | CI runs 8, 7 and 5 |
 
 Each bench's `minutes` in signoff/navpf.toml covers its slowest corner with room for a loaded machine: gain 40,
 wake 60. On a 2-core machine CI takes about half its CPU time in wall time. The trim bench stays outside CI: with
