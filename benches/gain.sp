@@ -1,6 +1,6 @@
 NAVPF gain bench: 2 MHz passband gain and active current of the whole circuit, mid trim codes
 * From en low through the sequencer, 100 mV peak differential at 2 MHz through 100 ohm a side.
-* The window (10 to 11 us, in the post command) starts one time constant after the assist ends; benches/post.py
+* The window (10 to 11 us, in the post command) starts 4.7 us after the assist ends (5.3 us); benches/post.py
 * prints the gain over it and its change from the microsecond before (row gain_settled).
 .include include/fixture.sp
 .include include/seq_cells.sp

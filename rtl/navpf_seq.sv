@@ -1,9 +1,9 @@
 // NAVPF wake-up sequencer: gates clk16 with en and raises the enables in order, counted in gclk cycles.
 module navpf_seq #(
-    parameter int unsigned CMFB_AT    = 16,   // 1 us of bias settling: the bias lines settle in 0.56 us (bias block deck)
-    parameter int unsigned PHASE_AT   = 24,   // 0.5 us more for the common-mode loop (unity gain near 19 MHz)
-    parameter int unsigned ASSIST_LEN = 72,   // 4.5 us of assist: the bank charges through about 40% of Rin
-    parameter int unsigned READY_AT   = 224   // 14 us: above the settling (about 10 us at tt), below 25 us
+    parameter int unsigned CMFB_AT    = 24,   // 1.5 us of bias settling: the lines settle in 1.07 us at ss_cold (bias block deck)
+    parameter int unsigned PHASE_AT   = 32,   // 0.5 us more for the common-mode loop (unity gain near 19 MHz)
+    parameter int unsigned ASSIST_LEN = 48,   // 3 us of assist through 3.5 units of Rin: ends near the settled amplitude at ss_cold
+    parameter int unsigned READY_AT   = 232   // 14.5 us: the output settles 4.9 to 7.7 us after en (wake bench), below 25 us
 ) (
     input  logic clk16,     // bench clock, 16 MHz
     input  logic en,        // enable, asynchronous, active high

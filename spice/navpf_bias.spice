@@ -42,9 +42,11 @@ XMCE ctop pd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * NMOS mirror: contract devices; the diode is the sink line vbn_gm itself, so sinks and tails carry one current
 XMCN vbn_gm vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCM cg vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail line: a contract PMOS diode fed by a copy of the sink device
-XMCT vbp_gm vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCP vbp_gm vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail line: a contract PMOS diode fed by copies of the sink device
+* m=2 on both, so the line keeps its voltage at twice the current: with one copy the line slewed down through its
+* 130 tail gates from bias_en for 1.75 us at ss_cold (bias block deck), with two it settles in 1.07 us
+XMCT vbp_gm vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XMCP vbp_gm vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
 * CORE START-UP
 * The core also rests at zero current. While its current is below that of the L=8 pull-up (about 0.6 uA from vbp),

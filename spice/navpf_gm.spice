@@ -2,7 +2,8 @@
 * 12 : 17 : 12 units, 17/12 = 1.4167 near sqrt 2; each tap's units as one instance
 * Gm+ on tap 0
 xup gp0 gn0 iop ion vbp_gm vbn_gm vdda vss navpf_gm_unit units=12
-xtp gp0 gn0 iop ion wto0 wto1 wto2 wto3 wto4 wto5 vbp_gm vbn_gm vdda vss navpf_gm_trim
+* its trim with the longer degeneration (0.56 gm_u), so that its step is the centre tap's in percent
+xtp gp0 gn0 iop ion wto0 wto1 wto2 wto3 wto4 wto5 vbp_gm vbn_gm vdda vss navpf_gm_trim ldeg=61
 
 * Gm0 on tap 1
 xuz gp1 gn1 iop ion vbp_gm vbn_gm vdda vss navpf_gm_unit units=17

@@ -32,7 +32,7 @@ xrp1_0 np2 np1 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
 * bit 0: 2 units in parallel
 xrp0_0 np1 np0 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
 xrp0_1 np1 np0 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
-* assist section: 12 units in series, shorted while assist is high
+* assist section: 12 units in series, 9 of them shorted while assist is high
 xrpa_0 np0 pa_1 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
 xrpa_1 pa_1 pa_2 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
 xrpa_2 pa_2 pa_3 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
@@ -72,7 +72,7 @@ xrn1_0 nn2 nn1 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
 * bit 0: 2 units in parallel
 xrn0_0 nn1 nn0 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
 xrn0_1 nn1 nn0 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
-* assist section: 12 units in series, shorted while assist is high
+* assist section: 12 units in series, 9 of them shorted while assist is high
 xrna_0 nn0 na_1 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
 xrna_1 na_1 na_2 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
 xrna_2 na_2 na_3 vss sky130_fd_pr__res_high_po w=2.85 l={ru_l}
@@ -105,8 +105,11 @@ xsn1 nn2 bb1 nn1 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=18.56 as=18.56 p
 xsn0 nn1 bb0 nn0 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 ad=37.12 as=37.12 pd=256.6 ps=256.6 nrd=0.00227 nrs=0.00227
 
 * ASSIST BYPASS
-xspa np0 asb npa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181  $ shorts 12 units (62 % of Rin at tt's code); Ron 75 ohm, 1 % of them
-xsna nn0 asb nna vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181
+* From the pin past the bits and 9 of the 12 assist units, so 3.5 units stay in while assist is high at every code
+* (18 % of Rin at mid code). The bank then charges with the same time constant whatever the trim, about 0.9 us at
+* ss_cold, where shorting the assist section alone left 40 % of Rin at mid code and the bank 7 % short when it ended.
+xspa inp asb pa_9 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181  $ Ron 75 ohm, 4 % of the 3.5 units left in
+xsna inn asb na_9 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181
 
 * GATE DRIVERS
 xip0 bb0 bwt0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345  $ minimum size: the trim pins are static

@@ -38,11 +38,16 @@ xmo1 ap x1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=
 xmo2 an x2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xml1 ap vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml2 an vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller compensation with a nulling resistor: Cc about 0.8 pF (MIM 16 x 25 um at about 2 fF/um2, estimate), Rz about 2 kOhm (high_po)
-xrz1 x1 z1 vss sky130_fd_pr__res_high_po w=1.41 l=7.5
-xcc1 z1 ap sky130_fd_pr__cap_mim_m3_1 w=16 l=25
-xrz2 x2 z2 vss sky130_fd_pr__res_high_po w=1.41 l=7.5
-xcc2 z2 an sky130_fd_pr__cap_mim_m3_1 w=16 l=25
+* Miller compensation with a nulling resistor. The zero 1/(Cc (Rz - 1/gm2)) sits near the output pole gm2/CL (about
+* 60 MHz at tt: gm2 about 0.85 mS, 2 pF and the output's own capacitance). Low poly R and MIM C raise the zero by a
+* quarter and the crossover with 1/Cc: with 2 kOhm and 0.8 pF the differential loop kept only 46 to 50 deg at
+* ss_cold_rclow (doc/notes/tia-crossed-compensation.md).
+* Rz: high_po w=1.41 l=18.75, about 4.6 kOhm (3.9 to 5.2 over the poly corners)
+xrz1 x1 z1 vss sky130_fd_pr__res_high_po w=1.41 l=18.75
+* Cc: MIM 18 x 25 um, about 0.91 pF (0.81 to 1.03 over the MIM corners)
+xcc1 z1 ap sky130_fd_pr__cap_mim_m3_1 w=18 l=25
+xrz2 x2 z2 vss sky130_fd_pr__res_high_po w=1.41 l=18.75
+xcc2 z2 an sky130_fd_pr__cap_mim_m3_1 w=18 l=25
 * CMFB: two LVT PMOS pairs (W=2 L=0.35, 5 uA tail each: 2 contract PMOS, m=2) compare snp and snn with vcm;
 * the output-side drains feed the NMOS diode vcmfb (2 devices W=0.5 L=1, m=2, 5 uA nominal): a rising
 * output common mode lowers the sink current, the folds rise, the output stages pull the outputs down

@@ -75,6 +75,10 @@ let gp = vector(64)
 save i(vop) i(von) i(vdda) i(vp0) i(vp1) i(vp2) i(vcore) i(vddb) v(wc5) v(vdda) v(vbp_gm) v(vbn_gm) v(xgm.xum.sa) v(xgm.xtz.sa) v(xgm.xtz.da) v(xgm.xtz.db) v(xgm.xtz.kp3) v(xgm.xtz.ta3)
 + @m.xgm.xum.xmta.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xum.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xgm.xum.xmsa.msky130_fd_pr__nfet_01v8[vdsat] @m.xgm.xtz.xmta3.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xgm.xtz.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xgm.xtz.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xgm.xtz.xmsp3.msky130_fd_pr__nfet_01v8[vdsat] v(xgm.xtp.sa) v(xgm.xtp.da) v(xgm.xtp.db) v(xgm.xtp.ta3)
++ @m.xgm.xtp.xmta3.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xtp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xgm.xtp.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 * supply current of the transconductors at mid codes
 op
 let idd_ua = -i(vdda)*1e6
@@ -106,6 +110,20 @@ echo "trim_tail_margin_v = $&trim_tail_margin_v"
 echo "vsd_trim_pair_v = $&vsd_trim_pair_v"
 echo "vsd_share_v = $&vsd_share_v"
 echo "vds_trim_sink_v = $&vds_trim_sink_v"
+* margins over vdsat of the trim cells' devices, centre (tz) and outer (tp) cell; the shares may run below
+* vdsat, because their drains sit on the equal summing nodes
+let trim_pair_margin_v = vsd_trim_pair_v - abs(@m.xgm.xtz.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let share_margin_v = vsd_share_v - abs(@m.xgm.xtz.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let trim_sink_margin_v = 0.6 - v(xgm.xtz.kp3) - abs(@m.xgm.xtz.xmsp3.msky130_fd_pr__nfet_01v8[vdsat])
+let outer_tail_margin_v = v(xgm.xtp.ta3) - v(xgm.xtp.sa) - abs(@m.xgm.xtp.xmta3.msky130_fd_pr__pfet_01v8[vdsat])
+let outer_pair_margin_v = v(xgm.xtp.sa) - max(v(xgm.xtp.da), v(xgm.xtp.db)) - abs(@m.xgm.xtp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let outer_share_margin_v = min(v(xgm.xtp.da), v(xgm.xtp.db)) - 0.6 - abs(@m.xgm.xtp.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "trim_pair_margin_v = $&trim_pair_margin_v"
+echo "share_margin_v = $&share_margin_v"
+echo "trim_sink_margin_v = $&trim_sink_margin_v"
+echo "outer_tail_margin_v = $&outer_tail_margin_v"
+echo "outer_pair_margin_v = $&outer_pair_margin_v"
+echo "outer_share_margin_v = $&outer_share_margin_v"
 * DC current that the Gm block leaves in the summing nodes (tails minus sinks), the TIA absorbs it
 let idc_sum_ua = (i(vop)+i(von))*1e6
 echo "idc_sum_ua = $&idc_sum_ua"

@@ -83,7 +83,8 @@ xup8 gp0 gn0 iop0 ion0 vbp vbn vdda 0 navpf_gm_unit
 xup9 gp0 gn0 iop0 ion0 vbp vbn vdda 0 navpf_gm_unit
 xup10 gp0 gn0 iop0 ion0 vbp vbn vdda 0 navpf_gm_unit
 xup11 gp0 gn0 iop0 ion0 vbp vbn vdda 0 navpf_gm_unit
-xtp gp0 gn0 iop0 ion0 wto0 wto1 wto2 wto3 wto4 wto5 vbp vbn vdda 0 navpf_gm_trim
+* the outer trim with navpf_gm's degeneration
+xtp gp0 gn0 iop0 ion0 wto0 wto1 wto2 wto3 wto4 wto5 vbp vbn vdda 0 navpf_gm_trim ldeg=61
 
 * GM0 ON TAP 1
 xuz0 gp1 gn1 iop1 ion1 vbp vbn vdda 0 navpf_gm_unit

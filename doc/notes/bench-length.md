@@ -45,3 +45,28 @@ record the change from one 2 us window to the next falls as 0.45, 0.29, 0.18 and
 there is about 0.04%. The later, better final amplitude also moves t_wake: on CI run 5's ss_cold record, a final
 amplitude 0.11% higher puts t_wake at 13.55 us instead of 13.13 us and the ready margin at 0.60 us instead of 1.02 us
 (ready at 14.15 us after en), so ready_after_settle is thin at ss_cold.
+
+## Gain and wake benches after the stronger assist
+
+**What changed.** The assist now charges the bank through 3.5 units of Rin for 3 us, and the phases start 0.5 us
+later than before (doc/notes/gain-settling.md, doc/notes/bias-wait.md). In the gain bench (en at 0.2 us) the
+assist runs from 2.33 to 5.33 us, so the 10 to 11 us window starts 4.7 us after it ends.
+
+**Why the gain window stays at 10 to 11 us.** At ss_cold the assist ends near the settled amplitude: over 0.5 us
+windows the gain stays within -0.124 to -0.140 dB from 5.0 to 11 us. At tt and ff_hot the assisted state lies
+1.8% and 2.6% above the settled one and decays with the bandwidth's time constant (3.2 and 2.7 us). Gain bench on
+the new circuit, kit-cell sequencer, 2026-12-21:
+
+| corner | gain_db | gain_drift_db | CPU (min) | run |
+|---|---|---|---|---|
+| tt | 0.084 | -0.011 | 18.2 | build/work/startup/gain_tt, 16:07 to 16:25 |
+| ss_cold | -0.127 | 0.006 | 17.5 | build/work/startup/gain_ss, 15:48 to 16:06 |
+| ff_hot | -0.312 | -0.013 | 20.5 | build/work/startup/gain_ff, 16:26 to 16:46 |
+
+The bench keeps its 11 us. The transconductors, the trim cells and the summing amplifier were being changed in the
+same tree during these runs, so the gain itself (not its drift) includes that work in progress.
+
+**Wake bench.** The output now settles within 1% at 4.90 us after en at ss_cold (13.56 us before), 7.70 us at tt
+and 7.63 us at ff_hot, and ready rises at 14.65 us. The final amplitude's change over the last two 2 us windows is
+0.008% (ss_cold), -0.005% (tt) and -0.001% (ff_hot), so the 28 us record is now much longer than the settling
+needs. We left it at 28 us: ready at 16.65 us in the record sets how short it can be while READY_AT stays at 232.

@@ -68,33 +68,32 @@ weight_margin_codes is the smaller distance of the two fractional codes to the n
 not be negative. The bank deck of a sample draws with the seed moved by 1000, so that it does not repeat the gm
 deck's draws.
 
-The trim_mc run (30 samples, 4.7 CPU-minutes in all):
+The trim_mc run on the segmented trim cell (doc/notes/gm-trim-mismatch.md), `signoff sim signoff/navpf.toml
+trim_mc --corner tt --samples 30` of 2026-12-21 15:51 (run folder build/work/trim/f_trim_mc, 6.0 CPU-minutes):
 
 | figure | mean | spread of 30 |
 |---|---|---|
-| correction that gm+ needs at code 32 | -0.32 % | -0.78 .. +0.24 % |
-| correction that gm0 needs at code 32 | -0.36 % | -0.76 .. +0.03 % |
-| wto chosen | 30.1 | 27 .. 32 |
-| wtc chosen | 29.5 | 26 .. 32 |
-| weight_margin_codes | 29.0 | 26.5 .. 31.1 |
-| gm+ (1-a0) over its target after trim | 0.99991 | 0.99759 .. 1.00096 |
-| gm0 (1-a0)(1-a1) over its target after trim | 0.99991 | 0.99877 .. 1.00073 |
+| correction that gm+ needs at code 32 | -0.38 % | -0.67 .. -0.15 % |
+| correction that gm0 needs at code 32 | -0.33 % | -0.63 .. -0.02 % |
+| wto chosen | 29.5 | 27 .. 31 |
+| wtc chosen | 29.7 | 28 .. 32 |
+| weight_margin_codes | 29.2 | 27.5 .. 30.6 |
+| gm+ (1-a0) over its target after trim | 1.0001 | 0.99926 .. 1.00060 |
+| gm0 (1-a0)(1-a1) over its target after trim | 1.0000 | 0.99929 .. 1.00070 |
 
-The range (gm+ -6.5 .. +6.4 %, gm0 -4.6 .. +4.5 % about code 32 in these samples) covers every sample with more than
-26 codes to spare, so the range is not what limits the trim. A scratch copy of the gm deck with the Gm lines biased
-by the working tree's navpf_bias (about 4.5 uA a unit against 2.5 uA) gave a margin of 26.8 .. 31.2 codes, computed
-with the script's own functions from that run's gm figures and the blk_bank_mc run's bank figures.
+The range (at least -4.5 .. +4.4 % for gm+ and -4.6 .. +4.5 % for gm0 about code 32 in the 30 samples of blk_gm_mc)
+covers every sample with more than 27 codes to spare, so the range is not what limits the trim.
 
-The steps limit it. At nominal the steps are 0.192 % (wto) and 0.136 % (wtc) and monotonic. With mismatch the
-largest step reaches 0.67 % on either trim, over the 0.25 % of the specification in 30 of 30 samples for wto and 21
-of 30 for wtc, and the trim is not monotonic in 21 (wto) and 15 (wtc) of 30. The splitter's shares (pfet W=0.42
-L=0.2, sigma of Vth about 20 mV each) work in weak inversion at about 29 nA, where that sigma is about half of n
-kT/q, so each share's current spreads by roughly half its value (an estimate from the kit's parameters). The largest
-steps sit at the major carries (entering codes 32, 16, 8, 48 and 56 in most samples), where one group of shares
-hands over to another. The residue after trim follows, and gm+ stays up to 0.24 % from its target, against 0.1 % for
-half a nominal step. Larger shares or shares in strong inversion would cut this. The rows wtc_step and wto_step are
-measured without mismatch. With the working tree's bias the picture is the same (largest step up to 0.46 % on wtc
-and 0.80 % on wto, not monotonic in 19 and 21 of 30 samples).
+The steps were the limit of the first trim cell: with mismatch its largest step reached 0.459 % (wtc) and 0.804 %
+(wto), over the 0.25 % in 20 and 30 of 30 samples and not monotonic in most (CI run 8). Its shares (pfet W=0.42
+L=0.2) ran in weak inversion, where a share's current spreads by about a third, and the largest steps sat at the
+major carries. The present cell has long LVT shares in moderate inversion and a thermometer-coded top (three
+segments of 16 shares), and the outer tap's trim gm is 0.56 gm_u, so both taps step by 0.15 % at tt. The blk_gm_mc
+run of 2026-12-21 15:45 (build/work/trim/f_mc, 5.9 CPU-minutes) reads a largest step of 0.189 % (wtc) and 0.192 %
+(wto), none of the 30 samples over 0.20 %, and every step positive (at least 0.106 % and 0.076 %). The largest steps
+still sit at carries (entering codes 16, 32, 56 or 8 in most samples) but are now within half a step of the rest.
+The residue after trim follows: gm+ and gm0 stay within 0.074 % of their targets, against 0.24 % with the first
+cell. The rows wtc_step and wto_step are measured without mismatch at the corners.
 
 ## In CI
 
