@@ -104,7 +104,8 @@ CI runs 3 to 6 and long runs 1 and 2 are the runs that the README names (2026-12
      - Ready count set above the longest settling over the corners; the wake bench prints ready_margin_us, and the
        project's own row ready_after_settle requires it to be at least 0.
      - wake bench, row ready_after_settle, at every corner
-     - CI run 3: ready 7.61 (tt), 2.33 (ss_cold), 8.93 us (ff_hot) after the output settled: met
+     - CI run 3: ready 7.61 (tt), 2.33 (ss_cold), 8.93 us (ff_hot) after the output settled: met. CI run 9 (bias
+       wait 1.5 us, assist through 3.5 units for 3 us): 6.95 (tt), 9.74 (ss_cold), 7.02 us (ff_hot)
    * - C2
      - A first-order fit overstates the 500 kHz rejection and can hide a miss.
      - rej500 could pass falsely
@@ -122,7 +123,8 @@ CI runs 3 to 6 and long runs 1 and 2 are the runs that the README names (2026-12
      - gain bench at every corner; gm and bias block decks
      - gain bench on commit d215397's circuit (build/work/bias/gain2_*, 2026-12-21): -0.004 dB (tt), -0.341 dB
        (ss_cold), -0.310 dB (ff_hot), met everywhere, ss_cold 0.06 dB inside the 0.4 dB goal; CI run 5 in the
-       README
+       README. CI run 9, with the assist that leaves the bank settled by 11 us (doc/notes/gain-settling.md):
+       +0.084 (tt), -0.127 (ss_cold), -0.312 dB (ff_hot), drift 0.013 dB at most
    * - S2
      - The constant-gm core alone leaves ss_cold about 0.6 dB low: part of the gain lies outside gm and Rf, and the
        pair's body effect makes the degeneration n Rs.
@@ -142,7 +144,11 @@ CI runs 3 to 6 and long runs 1 and 2 are the runs that the README names (2026-12
        starts 0.56 to 0.70 us after bias_en at every corner; ipd 0.297 uA at ff_hot (build/work/bias); crossed
        corners (build/work/int/x_*): bias and start-up met at all four, pm_dm missed at two (signoff/pending);
        under mismatch the trim steps reach 0.46 % (wtc) and 0.80 % (wto) against 0.25 % (blk_gm_mc, 30 samples,
-       build/work/int/gm_mc; pending) while the trim range covers every sample with 26.8 codes to spare (trim_mc)
+       build/work/int/gm_mc; pending) while the trim range covers every sample with 26.8 codes to spare (trim_mc).
+       Trim cells with long LVT shares and a segmented top (doc/notes/gm-trim-mismatch.md): 0.189 % (wtc) and
+       0.192 % (wto) at most over 30 samples, met, range 27.5 codes to spare (CI run 9); bias lines settle in
+       1.07 us at ss_cold against the 1.5 us wait (doc/notes/bias-wait.md); pm_dm 71.2 deg at least at the
+       crossed corners after the compensation change (doc/notes/tia-crossed-compensation.md)
    * - S4
      - A non-overlap window from one delay element cannot place the tap-reset gap, and the delay line's cascade at
        both gclk edges costs time points.

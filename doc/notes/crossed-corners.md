@@ -101,3 +101,29 @@ The bias's power-down current is now 0.07 to 0.13 nA at every crossing, so that 
   is 0.095 V. The same gm deck reads 6.9 uA (tt), 13.9 uA (ss_cold) and 0.3 uA (ff_hot) at the locked corners (CI
   run 5, blk_gm, idc_sum_ua). It does not break a row, but it is the next thing to trace in the core (tails and
   sinks should carry one current at every corner).
+
+## Rerun on the second round of fixes
+
+The summing amplifier's compensation (doc/notes/tia-crossed-compensation.md), the trim cells with long shares and a
+segmented top (doc/notes/gm-trim-mismatch.md) and the tail line at twice the current (doc/notes/bias-wait.md) were
+run again at the four crossings and the three locked corners, on commit 6ef8643's blocks. stab, blk_tia and blk_gm
+ran one corner a command (`signoff sim ... stab blk_tia blk_gm --corner C -j 1`, build/work/lead/s4_*, 2026-12-21
+16:38 to 16:40), and blk_bias in build/work/startup/bias_* (16:15).
+
+| corner | pm_dm, pm_cm | gm steps wtc / wto | trim pair / share margin | sinks minus tails | bias settles | met |
+|---|---|---|---|---|---|---|
+| tt | 86.2, 80.1 deg | 0.148 / 0.146 % | 0.096 / 0.045 V | 6.8 uA | 0.88 us | yes |
+| ss_cold | 90.2, 86.1 deg | 0.155 / 0.153 % | 0.173 / 0.217 V | 14.1 uA | 1.07 us | yes |
+| ff_hot | 82.5, 74.2 deg | 0.135 / 0.133 % | -0.011 / -0.112 V | -0.1 uA | 0.74 us | rows yes, shares in triode |
+| ss_cold_hv | 93.0, 89.0 deg | 0.153 / 0.149 % | 0.165 / 0.274 V | 1.9 uA | 0.98 us | yes |
+| ff_hot_lv | 74.4, 73.6 deg | 0.136 / 0.135 % | -0.021 / -0.167 V | 32.9 uA | 0.75 us | rows yes, shares in triode |
+| ss_cold_rclow | 71.2, 69.2 deg | 0.154 / 0.153 % | 0.161 / 0.220 V | 29.0 uA | 0.90 us | yes |
+| ff_hot_rchigh | 92.2, 84.2 deg | 0.139 / 0.137 % | 0.012 / -0.114 V | -2.5 uA | 0.84 us | rows yes, shares in triode |
+
+The bias lines now settle inside the sequencer's 1.5 us wait at every crossing. pm_dm holds at every crossing with
+11 deg to spare at the least (ss_cold_rclow), so nothing at the crossed corners misses a row.
+
+At the fast corners the trim pair sits at the edge of saturation and the splitter's shares run in triode. Their
+drains all sit on the summing nodes, which the summing amplifier holds at one voltage, so the current still divides
+by the share count (the steps above are uniform). The sinks still exceed the tails by about 30 uA at the two
+low-R crossings, as before; it breaks no row, and the common-mode loop absorbs it.

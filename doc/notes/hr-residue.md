@@ -28,3 +28,6 @@ Because every residue falls monotonically from 7 us on, the printed figures are 
 rejection, and ss_cold is lowest because its transient is slowest (mid-code bandwidth about 21% low, time constant
 near 4.5 us, and the trim's bwt 3 there). A settled figure needs runs several time constants longer, which CI's
 budget does not hold (ci-budget.md); the rows hold with 11 dB or more to spare as lower bounds.
+
+Later change: the assist now ends about 0.9 us earlier and leaves the bank within 3% of its settled amplitude at
+every corner (doc/notes/gain-settling.md); long run 3 (README) measures the trim bench on that circuit.

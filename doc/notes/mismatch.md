@@ -97,8 +97,9 @@ cell. The rows wtc_step and wto_step are measured without mismatch at the corner
 
 ## In CI
 
-The gm mismatch deck is now biased by navpf_bias's gm lines (commit d215397), and CI runs it and the coverage
-command with 30 samples at tt. CI run 7 (README) reads weight_trim_range 26.8 codes at least (met) and the largest
-steps 0.459 % (wtc_step_mc, 20 of 30 samples over 0.25 %) and 0.804 % (wto_step_mc, 30 of 30 over), missed and
-listed in signoff/pending. The spreads in the tables above were taken on the 2.5 uA stand-in and are still the ones
-to give the model until the decks are rerun for it.
+The gm mismatch deck is biased by navpf_bias's gm lines, and CI runs it and the coverage command with 30 samples at
+tt. CI run 7 (README) read the largest steps 0.459 % (wtc_step_mc) and 0.804 % (wto_step_mc), missed, on the first
+trim cell. CI run 9, on the trim cells with long shares and a segmented top (doc/notes/gm-trim-mismatch.md), reads
+0.189 % and 0.192 % at most, met in all 30 samples, and weight_trim_range 27.5 codes at least. The spreads in the
+tables above were taken on the 2.5 uA stand-in and are still the ones to give the model until the decks are rerun
+for it.

@@ -24,3 +24,7 @@ devices at lower overdrive or source degeneration by a high_po resistor (a facto
 lower it without changing the gain, at the cost of headroom at the summing nodes (0.6 V, sink margin 0.29 V at the
 worst crossed corner, doc/notes/crossed-corners.md). The common-mode sinks could carry less of the fold current.
 Neither has been tried yet, and no binding row may be traded for it.
+
+Later figures: CI run 9 (trim cells at twice the tail current, summing amplifier compensation changed) reads 53.7
+(tt), 47.8 (ss_cold) and 65.3 nV/rtHz (ff_hot) against 53.4, 47.7 and 61.4 in CI run 7. The per-device summary was
+not rerun, so the part of the ff_hot rise that the trim cells' sinks carry is an expectation, not a measurement.

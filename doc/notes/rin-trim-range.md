@@ -33,3 +33,6 @@ A wider margin than about 1.1 codes beyond code 3 and code 28 would need a step 
 The mid code 15 that the gain and wake benches use now gives 11.49 kOhm at tt instead of 11.29 kOhm (1.7% more R,
 so about 2% longer settling). The assist shorts 12 units, 59% of Rin at code 15, and the bank's RC with assist
 falls to 0.424 of normal at tt (0.400 before).
+
+Later change: the assist's bypass now runs from the pin to the ninth assist unit, so 3.5 units stay in while assist
+is high at every code (doc/notes/gain-settling.md). The bandwidth law with assist low is unchanged.

@@ -32,3 +32,7 @@ and 502 s at ff_hot for 16.5 us.
 Note that the deck in its earlier form, with .meas lines and a .control block that calls `run`, printed no figure
 when run here with the shorter stimulus (build/work/phase/seq_tt): the .control block could not see the .meas
 results, and the transient ran twice. The measures now sit in the .control block after one `tran`.
+
+Later change: the counts moved to CMFB_AT 24, PHASE_AT 32, ASSIST_LEN 48 and READY_AT 232 (doc/notes/bias-wait.md,
+doc/notes/gain-settling.md), so the times in the table above are those of the earlier counts. The counter's compare
+and hold are unchanged.
