@@ -38,7 +38,7 @@ nothing is extracted, and no model yet. Runs named below:
   SIGNOFF OPEN, 28.9 min wall and 160.8 CPU-minutes on 8 cores, alone. The figures below come from it. Its circuit
   has the second round of fixes: the summing amplifier's compensation for the crossed corners, the trim cells with
   long shares and a segmented top, the tail line at twice the current with a 1.5 us bias wait, and the assist
-  through 3.5 units for 3 us.
+  through 3.5 units for 3 us. Commits after it change documents and the wording of signoff/pending only.
 - **CI run 8**: the same on commit 7873aaf, 14:33 to 14:57: exit 0, SIGNOFF OPEN, 23.6 min wall and 138.4
   CPU-minutes, on the circuit before the second round of fixes (every figure equal to CI run 7's).
 - **CI run 7**: the same on commit b13c529, 14:02 to 14:28: 26.2 min wall and 142.2 CPU-minutes, with long run 2's

@@ -2,7 +2,7 @@
 
 **What was seen.** With a clean 2 MHz input (its own harmonics at -92 dBc or below) the gain bench's output carries a
 3rd and a 5th harmonic of the carrier. The gain bench prints them now (hd3_dbc, hd5_dbc); read from the gain
-bench's records of the previous session (build/work/lead/gain_tt, gain_ss_cold, gain_ff_hot, mid codes, kit-cell
+bench's records of the earlier gain runs (build/work/lead/gain_tt, gain_ss_cold, gain_ff_hot, mid codes, kit-cell
 sequencer) they are -52.6, -46.6 and -60.7 dBc (3rd) and -53.4, -48.7 and -51.7 dBc (5th) at tt, ss_cold and ff_hot:
 about as large as what the rejection rows allow for an interferer at 6 or 10 MHz.
 

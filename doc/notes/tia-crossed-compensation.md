@@ -1,6 +1,6 @@
 # TIA: compensation for low poly R and MIM C
 
-**What failed (attempt 1).** The previous session's crossed-corner runs (build/work/int/x_*, 2026-12-21 12:45 to
+**What failed (attempt 1).** The first crossed-corner runs on the constant-gm bias (build/work/int/x_*, 2026-12-21 12:45 to
 12:49, blocks of commit d215397) read pm_dm at 49.6 deg at ss_cold_rclow and 56.0 deg at ff_hot_lv, against at
 least 60 deg. The locked corners met with 5 to 7% to spare (63.0, 63.7 and 64.0 deg at tt, ss_cold and ff_hot,
 CI run 8). The compensation was Cc = 0.8 pF (MIM 16 x 25 um) with Rz = 2 kOhm (high_po w=1.41 l=7.5).
