@@ -52,12 +52,13 @@ build/seq/navpf_seq_cosim.spice: build/seq/navpf_seq.vvp
 tt: all
 	signoff sim signoff/navpf.toml gain --corner tt --out build/work/tt
 
-# Benches too long for CI's budget (benches/long.toml): the trim bench at every corner, in parallel, and the
-# sequencer's block deck at tt. Their figures are recorded in the README with the run.
+# Benches too long for CI's budget (benches/long.toml): the two bandwidth methods side by side at every corner, in
+# parallel, and the sequencer's block deck at tt. Their figures are recorded in the README with the run.
 long: all
+	mkdir -p build/long
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim benches/long.toml trim --corner $$corner --out build/long/trim_$$corner > build/long_trim_$$corner.log 2>&1 & \
-	done; wait; tail -n 40 build/long_trim_*.log
+	  signoff sim benches/long.toml band5 --corner $$corner --out build/long/band5_$$corner > build/long/band5_$$corner.log 2>&1 & \
+	done; wait; tail -n 30 build/long/band5_*.log
 	signoff sim benches/long.toml blk_seq --corner tt --out build/long/blk_seq
 
 pytest:

@@ -1,7 +1,7 @@
-NAVPF gain bench: 2 MHz passband gain and active current of the whole circuit, mid trim codes
+NAVPF gain bench: active current of the whole circuit while filtering, mid trim codes, sequencer as kit cells
 * From en low through the sequencer, 100 mV peak differential at 2 MHz through 100 ohm a side.
 * The window (10 to 11 us, in the post command) starts 4.7 us after the assist ends (5.3 us); benches/post.py
-* prints the gain over it and its change from the microsecond before (row gain_settled).
+* prints the current and the mid-code gain over it. The gain rows are read after trim, in the production bench.
 .include include/fixture.sp
 .include include/seq_cells.sp
 .save v(inp) v(inn) v(outp) v(outn) i(vdda) i(vddd)

@@ -56,44 +56,21 @@ def pd(args):
     phase_figures(args, enabled=False)
 
 
-def wake(args):
-    """wake.txt: vin, vout, ready. Enable to the output's amplitude staying within 1% of its final value, the
-    amplitude over the last `final` seconds, whose drift against the window before it is printed in percent."""
-    time, (vin, vout, ready) = record("wake.txt", 3)
-    t0, t1 = m.whole_window([args.freq], args.stop - args.final, args.stop)
-    before, final = (abs(m.tones(time, vout, [args.freq], a, b)[args.freq]) for a, b in m.windows(t0, t1))
-    ends, amps = m.envelope(time, vout, args.freq, args.en, args.stop)
-    settled = m.settle_time(ends, amps, final, 0.01, args.en + 1.0 / args.freq)
-    rising = m.rises(time[time > args.en], ready[time > args.en], 0.5 * max(ready.max(), 1e-9))
-    if ready.max() < 0.5 or not rising:
-        raise m.MeasureError("ready never rose after en")
-    t_ready = rising[0]
-    print(f"t_wake_us = {(settled - args.en) * 1e6:.3f}")
-    print(f"t_ready_us = {(t_ready - args.en) * 1e6:.3f}")
-    # positive when ready rises only after the output stays within 1%
-    print(f"ready_margin_us = {(t_ready - settled) * 1e6:.3f}")
-    print(f"amp_final_mv = {final * 1e3:.4f}")
-    print(f"amp_final_drift_pct = {(final - before) / final * 100:.4f}")
-    phase_figures(args)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="NAVPF bench figures")
-    parser.add_argument("what", choices=["gain", "pd", "wake"])
+    parser.add_argument("what", choices=["gain", "pd"])
     parser.add_argument("--freq", type=float, default=2e6)
     parser.add_argument("--start", type=float)
     parser.add_argument("--stop", type=float)
-    parser.add_argument("--en", type=float)
-    parser.add_argument("--final", type=float, default=2e-6, help="window of the final amplitude (wake)")
     parser.add_argument("--slot", type=float, default=62.5e-9, help="gclk period, one phase slot")
     parser.add_argument("--vddd", type=float, help="digital supply (default: SIGNOFF_VDDD)")
     args = parser.parse_args(argv)
-    needed = {"gain": ("start", "stop"), "pd": ("start", "stop"), "wake": ("en", "stop")}[args.what]
+    needed = ("start", "stop")
     missing = [name for name in needed if getattr(args, name) is None]
     if missing:
         parser.error(f"{args.what} needs --{' and --'.join(missing)}")
     try:
-        {"gain": gain, "pd": pd, "wake": wake}[args.what](args)
+        {"gain": gain, "pd": pd}[args.what](args)
     except m.MeasureError as error:
         print(f"post.py {args.what}: cannot measure: {error}", file=sys.stderr)
         return 1

@@ -126,34 +126,48 @@ def choose(block):
             "ratio_plus": ratio_plus, "ratio_zero": ratio_zero}
 
 
+# One run a set of tones: (frequency, differential peak amplitude, start time); the last window and the window of equal
+# length before it. The wake run is benches/wake.sp at the chosen codes.
+CARRIER_STEP = 5.5e-6    # band run: the carrier starts 0.2 us after the assist ends, at phase 0
 TONES = {
-    # name: [(frequency, differential peak amplitude)]
-    "f2": [(2e6, 0.1)],
-    "f6": [(6e6, 0.1)],
-    "f10": [(10e6, 0.1)],
-    "band": [(1.5e6, 0.02), (2e6 - BAND_OFFSET, 0.02), (2.0e6, 0.02), (2e6 + BAND_OFFSET, 0.02), (2.5e6, 0.02)],
+    "f6": [(6e6, 0.1, 0.0)],
+    "f10": [(10e6, 0.1, 0.0)],
+    "band": [(1.5e6, 0.05, 0.0), (2.5e6, 0.05, 0.0), (2e6, 0.1, CARRIER_STEP)],
+    # make long: the five tones in steady state, near the 3 dB points and 500 kHz off
+    "band5": [(1.5e6, 0.02, 0.0), (2e6 - BAND_OFFSET, 0.02, 0.0), (2e6, 0.02, 0.0), (2e6 + BAND_OFFSET, 0.02, 0.0),
+              (2.5e6, 0.02, 0.0)],
 }
+STOP = {"wake": 28e-6, "f6": 11e-6, "f10": 11e-6, "band": 11e-6, "band5": 44e-6}
+WINDOW = {"f6": (10e-6, 11e-6), "f10": (10e-6, 11e-6), "band5": (36e-6, 44e-6)}
+WAKE_EN = 2e-6           # en rises after 2 us of power-down (benches/wake.sp)
+FINAL = 2e-6             # the wake run's final amplitude: its last 2 us
+BAND_FIT = (6e-6, 11e-6)          # the step's fit, from one carrier period after the step
+BAND_FIT_LATE = (7.5e-6, 11e-6)   # the same fit started 1.5 us later: a second, faster component would move it
+CI_RUNS = ("wake", "f6", "f10", "band")
+LONG_RUNS = ("band", "band5")
 PHASES = "v(xdut.phase_en) " + " ".join(f"v(xdut.p{k})" for k in range(8))
 
 
-def whole_circuit(folder, codes, windows):
-    """Step 3: one deck per tone set, at the corner's supply and temperature, run in parallel."""
+def deck_body(name, codes):
+    codes_line = f".param bwt={codes['bwt']} wtc={codes['wtc']} wto={codes['wto']}"
+    if name == "wake":
+        return [*inline(ROOT / "benches" / "wake.sp"), codes_line]
     fixture = inline(ROOT / "benches" / "include" / "fixture.sp", (Path("top"),))
     # the sequencer co-simulated: these runs measure no supply current
     fixture += inline(ROOT / "benches" / "include" / "seq_cosim.sp", (Path("top"),))
+    params = [codes_line]
+    for k in range(5):
+        f, amp, delay = TONES[name][k] if k < len(TONES[name]) else (1e6, 0.0, 0.0)
+        params.append(f".param f{k + 1}={f:g} a{k + 1}={amp:g} d{k + 1}={delay:g}")
+    return [*fixture, *params, f".save v(inp) v(inn) v(outp) v(outn) {PHASES}", f".tran 5n {STOP[name]:g}", ".control",
+            "run", "set wr_singlescale", f"wrdata {name}.txt v(inp)-v(inn) v(outp)-v(outn)", f"wrdata phases.txt {PHASES}",
+            ".endc"]
 
-    def body(name):
-        params = [f".param bwt={codes['bwt']} wtc={codes['wtc']} wto={codes['wto']}"]
-        for k in range(5):
-            f, amp = TONES[name][k] if k < len(TONES[name]) else (1e6, 0.0)
-            params.append(f".param f{k + 1}={f:g} a{k + 1}={amp:g}")
-        stop = windows[name][1]
-        return [*fixture, *params, f".save v(inp) v(inn) v(outp) v(outn) {PHASES}", f".tran 5n {stop:g}", ".control",
-                "run", "set wr_singlescale", f"wrdata {name}.txt v(inp)-v(inn) v(outp)-v(outn)", f"wrdata phases.txt {PHASES}",
-                ".endc"]
 
-    with concurrent.futures.ThreadPoolExecutor(len(TONES)) as pool:
-        list(pool.map(lambda name: run_deck(name, body(name), folder / name, []), TONES))
+def whole_circuit(folder, codes, names):
+    """Step 3: one deck a run, at the corner's supply and temperature, all in parallel."""
+    with concurrent.futures.ThreadPoolExecutor(len(names)) as pool:
+        list(pool.map(lambda name: run_deck(name, deck_body(name, codes), folder / name, []), names))
 
 
 def gains(folder, name, window):
@@ -162,7 +176,7 @@ def gains(folder, name, window):
     start, stop = window
     if abs(time[-1] - stop) > 1e-9:
         raise m.MeasureError(f"{name}: the record ends at {time[-1]:.6g} s, not at {stop:.6g} s")
-    before, last = m.tone_gains(time, vin, vout, [f for f, _ in TONES[name]], start, stop)
+    before, last = m.tone_gains(time, vin, vout, [f for f, _, _ in TONES[name]], start, stop)
     return last, before
 
 
@@ -174,46 +188,100 @@ def phase_count(folder, name):
     return sum(m.phase_errors(time, lines[0], lines[1:], 0.5 * float(vddd), PERIOD / 8).values())
 
 
-def report(runs):
-    """Step 4: the figures over each run's last window, with their drift against the window before it."""
-    one = {name: (runs[name][0][f], runs[name][1][f]) for name, f in (("f2", 2e6), ("f6", 6e6), ("f10", 10e6))}
-    for name, (now, then) in one.items():
-        print(f"gain{name[1:]}_db = {now:.4f}")
-        print(f"gain{name[1:]}_drift_db = {now - then:.4f}")
-    for row, name in (("hr3", "f6"), ("hr5", "f10")):
-        now, then = m.rejection_db(one["f2"][0], one[name][0]), m.rejection_db(one["f2"][1], one[name][1])
-        print(f"{row}_db = {now:.3f}")
-        print(f"{row}_drift_db = {now - then:.3f}")
-    last, before = runs["band"]
-    for tag, f in (("1500", 1.5e6), ("1938", 2e6 - BAND_OFFSET), ("2000", 2e6), ("2062", 2e6 + BAND_OFFSET), ("2500", 2.5e6)):
-        print(f"band{tag}_db = {last[f]:.4f}")
-        print(f"band{tag}_drift_db = {last[f] - before[f]:.4f}")
+def wake_figures(folder, freq=2e6, en=WAKE_EN, stop=STOP["wake"], final=FINAL):
+    """The wake run: enable to the output's amplitude staying within 1% of its final value, ready against that,
+    and the final amplitude, gain and carrier harmonics over the last `final` seconds, each with its drift against
+    the window before it."""
+    time, (vin, vout, ready) = m.read_table(folder / "wake" / "wake.txt", 3)
+    if abs(time[-1] - stop) > 1e-9:
+        raise m.MeasureError(f"wake: the record ends at {time[-1]:.6g} s, not at {stop:.6g} s")
+    t0, t1 = m.whole_window([freq], stop - final, stop)
+    (before, last), (out_before, out_last) = (
+        [abs(m.tones(time, v, [freq], a, b)[freq]) for a, b in m.windows(t0, t1)] for v in (vin, vout))
+    ends, amps = m.envelope(time, vout, freq, en, stop)
+    settled = m.settle_time(ends, amps, out_last, 0.01, en + 1.0 / freq)
+    after = time > en
+    rising = m.rises(time[after], ready[after], 0.5 * max(ready.max(), 1e-9))
+    if ready.max() < 0.5 or not rising:
+        raise m.MeasureError("ready never rose after en")
+    harmonics = m.tones(time, vout, [freq, 3 * freq, 5 * freq], t0, t1)
+    return {"t_wake_us": (settled - en) * 1e6,
+            "t_ready_us": (rising[0] - en) * 1e6,
+            # positive when ready rises only after the output stays within 1%
+            "ready_margin_us": (rising[0] - settled) * 1e6,
+            "amp_final_mv": out_last * 1e3,
+            "amp_final_drift_pct": (out_last - out_before) / out_last * 100,
+            "gain_db": m.gain_db(out_last, last),
+            "gain_drift_db": m.gain_db(out_last, last) - m.gain_db(out_before, before),
+            "hd3_dbc": m.gain_db(abs(harmonics[3 * freq]), abs(harmonics[freq])),
+            "hd5_dbc": m.gain_db(abs(harmonics[5 * freq]), abs(harmonics[freq]))}
+
+
+def band_figures(folder, fit=BAND_FIT, late=BAND_FIT_LATE):
+    """The band run: the bandwidth from the time constant of the carrier's envelope after its step, and the gains at
+    1.5 and 2.5 MHz, each from the step fit over `fit` and, as its drift, the change with the fit over `late`."""
+    time, (vin, vout) = m.read_table(folder / "band" / "band.txt", 2)
+    if abs(time[-1] - STOP["band"]) > 1e-9:
+        raise m.MeasureError(f"band: the record ends at {time[-1]:.6g} s, not at {STOP['band']:.6g} s")
+    sides = [f for f, _, delay in TONES["band"] if delay == 0]
+    carrier = next(f for f, _, delay in TONES["band"] if delay > 0)
+    # input amplitudes over the fit's last 2 us (whole periods of every tone)
+    t0, t1 = m.whole_window([*sides, carrier], fit[0], fit[1])
+    inputs = m.tones(time, vin, [*sides, carrier], t0, t1)
+    found = []
+    for window in (fit, late):
+        step = m.step_fit(time, vout, carrier, sides, CARRIER_STEP, *window)
+        gains = {f: m.gain_db(abs(step["steady"][f]), abs(inputs[f])) for f in (*sides, carrier)}
+        found.append((step["bw_hz"] / 1e3, gains))
+    (bw, now), (bw_late, later) = found
+    return {"bw_khz": bw, "bw_drift_khz": bw_late - bw, "gains": now, "gains_late": later}
+
+
+def report(folder, names):
+    """Step 4: every figure of the runs made, with its drift."""
     figures = {}
-    for when, g in (("", last), ("_before", before)):
-        centre, low, high = g[2e6], g[2e6 - BAND_OFFSET], g[2e6 + BAND_OFFSET]
-        figures["bw" + when] = m.bandwidth(centre, low, high, BAND_OFFSET) / 1e3
-        figures["rej500" + when] = m.rej500_db(centre, g[1.5e6], g[2.5e6])
-    print(f"bw_khz = {figures['bw']:.3f}")
-    print(f"bw_drift_khz = {figures['bw'] - figures['bw_before']:.3f}")
-    print(f"rej500_low_db = {m.rejection_db(last[2e6], last[1.5e6]):.3f}")
-    print(f"rej500_high_db = {m.rejection_db(last[2e6], last[2.5e6]):.3f}")
-    print(f"rej500_db = {figures['rej500']:.3f}")
-    print(f"rej500_drift_db = {figures['rej500'] - figures['rej500_before']:.3f}")
+    if "wake" in names:
+        figures.update(wake_figures(folder))
+    ones = {name: gains(folder, name, WINDOW[name]) for name in ("f6", "f10") if name in names}
+    for name, (last, before) in ones.items():
+        f = TONES[name][0][0]
+        figures[f"gain{name[1:]}_db"] = last[f]
+        figures[f"gain{name[1:]}_drift_db"] = last[f] - before[f]
+    for row, name in (("hr3", "f6"), ("hr5", "f10")):
+        if name in ones and "wake" in names:
+            figures[f"{row}_db"] = m.rejection_db(figures["gain_db"], figures[f"gain{name[1:]}_db"])
+            figures[f"{row}_drift_db"] = figures[f"{row}_db"] - m.rejection_db(
+                figures["gain_db"] - figures["gain_drift_db"], ones[name][1][TONES[name][0][0]])
+    if "band" in names:
+        band = band_figures(folder)
+        figures["bw_khz"], figures["bw_drift_khz"] = band["bw_khz"], band["bw_drift_khz"]
+        for f, g in band["gains"].items():
+            figures[f"band{f / 1e3:.0f}_db"] = g
+        if "wake" in names:
+            passband = figures["gain_db"]
+            now = [m.rejection_db(passband, band["gains"][f]) for f in (1.5e6, 2.5e6)]
+            later = [m.rejection_db(passband, band["gains_late"][f]) for f in (1.5e6, 2.5e6)]
+            figures["rej500_low_db"], figures["rej500_high_db"] = now
+            figures["rej500_db"] = min(now)
+            figures["rej500_drift_db"] = min(later) - min(now)
+    if "band5" in names:
+        last, before = gains(folder, "band5", WINDOW["band5"])
+        steady, steady_before = (m.bandwidth(g[2e6], g[2e6 - BAND_OFFSET], g[2e6 + BAND_OFFSET], BAND_OFFSET) / 1e3
+                                 for g in (last, before))
+        figures["bw_steady_khz"], figures["bw_steady_drift_khz"] = steady, steady - steady_before
+        if "band" in names:
+            figures["bw_agree_pct"] = (figures["bw_khz"] / steady - 1) * 100
+    for key, value in figures.items():
+        print(f"{key} = {value:.4f}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="NAVPF trim bench")
-    # en at 0.2 us, the assist ends near 6.4 us, then one 3.2 us time constant (doc/notes/bench-length.md)
-    parser.add_argument("--start", type=float, default=10e-6, help="last window of the one-tone runs")
-    parser.add_argument("--stop", type=float, default=11e-6)
-    # the five-tone run: a fit of the five tones over each 8 us half of the 16 us common period
-    parser.add_argument("--band-start", type=float, default=20e-6, help="last window of the five-tone run")
-    parser.add_argument("--band-stop", type=float, default=28e-6)
+    parser = argparse.ArgumentParser(description="NAVPF production bench")
     parser.add_argument("--blocks-only", action="store_true", help="print the codes and stop before the whole circuit")
+    parser.add_argument("--long", action="store_true", help="the step run beside the five-tone steady-state run")
     parser.add_argument("--jobs", type=int, default=None, help="block decks at a time")
     args = parser.parse_args(argv)
-    windows = {"f2": (args.start, args.stop), "f6": (args.start, args.stop), "f10": (args.start, args.stop),
-               "band": (args.band_start, args.band_stop)}
+    names = LONG_RUNS if args.long else CI_RUNS
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         codes = choose(blocks(folder, args.jobs))
@@ -229,12 +297,12 @@ def main(argv=None):
         sys.stdout.flush()
         if args.blocks_only:
             return 0
-        whole_circuit(folder, codes, windows)
-        counts = {name: phase_count(folder, name) for name in TONES}
+        whole_circuit(folder, codes, names)
+        counts = {name: phase_count(folder, name) for name in names}
         for name, count in counts.items():
             print(f"phase_errors_{name} = {count}")
         print(f"phase_errors = {sum(counts.values())}")
-        report({name: gains(folder, name, windows[name]) for name in TONES})
+        report(folder, names)
     except (TrimError, m.MeasureError, OSError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

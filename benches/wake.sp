@@ -1,7 +1,7 @@
-NAVPF wake bench: carrier on, a power-down of 2 us, en high again (design review R4 and R11)
+NAVPF wake run of the production bench: carrier on, a power-down of 2 us, en high again, trimmed codes
 * Each bank capacitor starts from the voltage that a 100 mV carrier leaves on it, and en is low for 2 us, so the
 * equalisers must empty the bank's differential state before the wake-up. In power-down nothing else holds state.
-* The final amplitude is read over the last 2 us (26 to 28 us); row wake_settled bounds its change from the 2 us before.
+* benches/trim.py adds the chosen codes and reads the final amplitude and gain over the last 2 us (26 to 28 us).
 .include include/fixture.sp
 .include include/seq_cosim.sp
 .param t_en=2u

@@ -69,9 +69,13 @@ def windows(start, stop, count=2):
 def _segment_weights(theta):
     """For one segment of a piecewise-linear record, the integrals over u in [0, 1] of (1 - u) exp(-j theta u)
     and of u exp(-j theta u): the weights of its start and end values."""
-    theta = np.asarray(theta, dtype=float)
-    k = -1j * theta
-    small = np.abs(theta) < 0.05
+    return _exp_weights(-1j * np.asarray(theta, dtype=float))
+
+
+def _exp_weights(k):
+    """The integrals over u in [0, 1] of (1 - u) exp(k u) and of u exp(k u), k complex."""
+    k = np.asarray(k, dtype=complex)
+    small = np.abs(k) < 0.05
     safe = np.where(small, 1.0, k)
     total = np.where(small, 0, (np.exp(safe) - 1) / safe)
     end = np.where(small, 0, (np.exp(safe) * (safe - 1) + 1) / safe ** 2)
@@ -254,6 +258,98 @@ def envelope(time, value, freq, t0, t1):
         ends.append(0.5 * (a + b))
         amps.append(amplitude(time, value, freq, a, b))
     return np.array(ends), np.array(amps)
+
+
+# BANDWIDTH FROM A STEP
+
+def step_fit(time, value, carrier, others, t_step, t0, t1, shortest=0.25e-6, longest=25e-6):
+    """The bandwidth from the time constant of the carrier's envelope after a step at t_step, read over [t0, t1].
+
+    The carrier's complex amplitude is taken over a window of one common period of every tone (`tone`, exact over
+    the record's points), slid from t0 to t1 one carrier period at a time. A steady tone adds a constant to it, and
+    anything at a harmonic of the carrier whose envelope decays as exp(-(t - t_step) / tau) adds a term in
+    exp(-(s - t_step) / tau) of the window's start s; the staircase's images and the side tones' own transients,
+    which ring at the carrier, are of that kind. So c(s) = S + B exp(-(s - t_step) / tau), linear for each
+    tau, and tau is the one of least residual from `shortest` to `longest` (a log grid, then golden section).
+    The side tones' steady amplitudes come from the same form at the same tau.
+
+    Returns {"tau", "bw_hz": 1 / (pi tau), "steady": {freq: complex amplitude, the carrier included, as from
+    `tone`}, "transient": the carrier's decaying amplitude at t_step, "rms_residual"}. Refused besides bad input:
+    a transient under half the steady carrier (too small a step), or a best tau at either end of the range."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the step record holds nan or inf, or its values do not match its time")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the step record's time does not increase")
+    freqs = [float(carrier)] + [float(f) for f in others]
+    if not (np.all(np.isfinite(freqs)) and min(freqs) > 0 and len(set(freqs)) == len(freqs)):
+        raise MeasureError(f"a step fit needs distinct positive frequencies, not carrier {carrier!r} and {others!r}")
+    if not (np.all(np.isfinite([t_step, t0, t1, shortest, longest])) and 0 < shortest < longest):
+        raise MeasureError(f"bad times: step {t_step!r}, window {t0!r}..{t1!r}, tau range {shortest!r}..{longest!r}")
+    if t0 < t_step:
+        raise MeasureError(f"the window starts at {t0:.4g} s, before the step at {t_step:.4g} s")
+    _clip(time, value, t0, t1)
+    width = 1.0 / _common_frequency(freqs)
+    # slide by whole carrier periods: a decaying harmonic's phase then repeats from one window to the next
+    hop = 1.0 / freqs[0]
+    starts = t0 + hop * np.arange(math.floor((t1 - t0 - width) / hop * (1 + 1e-12)) + 1)
+    if starts.size < 4:
+        raise MeasureError(f"the window {t0:.4g}..{t1:.4g} s holds too few slides of a {width:.4g} s window")
+    found = np.array([[tone(time, value, f, s, s + width) for s in starts] for f in freqs])
+    carrier_found = found[0]
+
+    def solve(tau):
+        basis = np.column_stack([np.ones(starts.size), np.exp(-(starts - t_step) / tau)])
+        coef = np.linalg.lstsq(basis, carrier_found, rcond=None)[0]
+        return coef, float(np.sum(np.abs(basis @ coef - carrier_found) ** 2))
+
+    def misfit(log_tau):
+        return solve(math.exp(log_tau))[1]
+
+    level = mean(time, value, t0, t1)
+    power = mean(time, (value - level) ** 2, t0, t1)
+    if not np.mean(np.abs(carrier_found - carrier_found.mean()) ** 2) > 1e-8 * power:
+        raise MeasureError("no decay to fit: the carrier's amplitude does not move over the window")
+    grid = np.linspace(math.log(shortest), math.log(longest), 61)
+    errors = [misfit(x) for x in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = high - ratio * (high - low), low + ratio * (high - low)
+    fa, fb = misfit(a), misfit(b)
+    while high - low > 1e-7:
+        if fa < fb:
+            high, b, fb = b, a, fa
+            a = high - ratio * (high - low)
+            fa = misfit(a)
+        else:
+            low, a, fa = a, b, fb
+            b = low + ratio * (high - low)
+            fb = misfit(b)
+    tau = math.exp(0.5 * (low + high))
+    (steady, decay), residual = solve(tau)
+
+    # B is the decaying envelope over a window: T times its mean, plus the conjugate's share at twice the carrier,
+    # B = T f1 + conj(T) f2, solved for T
+    omega = 2 * np.pi * freqs[0]
+    f1 = tau / width * -math.expm1(-width / tau)
+    f2 = np.exp(-2j * omega * t0) * -math.expm1(-width / tau) / (width * (1 / tau + 2j * omega))
+    system = np.array([[f1 + f2.real, f2.imag], [f2.imag, f1 - f2.real]])
+    transient = complex(*np.linalg.solve(system, [decay.real, decay.imag]))
+    if not abs(transient) >= 0.5 * abs(steady):
+        raise MeasureError(f"the step is too small to fit: its transient {abs(transient):.3g} is under half the "
+                           f"steady carrier {abs(steady):.3g} (a residue, not a defined step)")
+    if best in (0, grid.size - 1):
+        raise MeasureError(f"the best tau lies at the edge of {shortest:.3g}..{longest:.3g} s: no decay to fit, "
+                           "or one far outside the range")
+
+    # side tones: a decaying harmonic of the carrier turns by -2 pi f hop from one window to the next
+    amplitudes = {freqs[0]: steady}
+    for f, row in zip(freqs[1:], found[1:]):
+        basis = np.column_stack([np.ones(starts.size), np.exp(-(starts - t_step) / tau - 2j * np.pi * f * starts)])
+        amplitudes[f] = np.linalg.lstsq(basis, row, rcond=None)[0][0]
+    return {"tau": tau, "bw_hz": 1.0 / (math.pi * tau), "steady": amplitudes, "transient": transient,
+            "rms_residual": math.sqrt(residual / starts.size)}
 
 
 # PHASE ORDER

@@ -214,3 +214,106 @@ def test_phase_errors_refuse_garbled_input():
         m.phase_errors(time, np.zeros_like(time), lines, 0.9, SLOT)   # phase_en never rose
     with pytest.raises(m.MeasureError):
         m.phase_errors(time, enable, lines, 0.9, 0.0)
+
+
+STEP_AT = 5.5e-6
+CARRIER = 2e6
+SIDE_TONES = {1.5e6: 0.012 * np.exp(0.7j), 2.5e6: 0.007 * np.exp(-2.1j)}
+STEP_CARRIER = 0.1 * np.exp(-1.1j)
+BAND_FIT = (6e-6, 11e-6)
+
+
+def cosine(time, freq, amplitude):
+    return abs(amplitude) * np.cos(2 * np.pi * freq * time + np.angle(amplitude))
+
+
+def step_record(tau, envelope="on", carrier=STEP_CARRIER, seed_name="step", points=12000):
+    """The band run's output: steady tones at 1.5 and 2.5 MHz, and the 2 MHz carrier with its staircase content
+    (-50 dBc at 6 and 10 MHz, a seventh and a ninth of it at 14 and 18 MHz), all scaled by an envelope that steps
+    at STEP_AT with time constant tau: on, off, a 2% residue, or still (no step)."""
+    time = uneven_time(11e-6, points, seed_name)
+    decay = np.exp(-np.maximum(time - STEP_AT, 0) / tau)
+    scale = {"on": np.where(time < STEP_AT, 0.0, 1 - decay), "off": decay, "residue": 1 - 0.02 * decay,
+             "still": np.ones_like(time)}[envelope]
+    harmonic = 10 ** (-50 / 20)
+    value = 0.9 + sum(cosine(time, f, a) for f, a in SIDE_TONES.items())
+    value += scale * (cosine(time, CARRIER, carrier)
+                      + cosine(time, 3 * CARRIER, harmonic * carrier * np.exp(0.4j))
+                      + cosine(time, 5 * CARRIER, harmonic * carrier * np.exp(-1.2j))
+                      + cosine(time, 7 * CARRIER, carrier / 7 * np.exp(0.3j))
+                      + cosine(time, 9 * CARRIER, carrier / 9 * np.exp(2.0j)))
+    return time, value
+
+
+def fit(record, window=BAND_FIT):
+    return m.step_fit(*record, CARRIER, list(SIDE_TONES), STEP_AT, *window)
+
+
+def test_step_fit_known_tau_amplitudes_and_phases():
+    tau = 3.2e-6
+    record = step_record(tau)
+    found = fit(record)
+    assert abs(found["tau"] / tau - 1) < 3e-3
+    assert abs(found["bw_hz"] * math.pi * tau - 1) < 3e-3           # 1 / (pi tau), not 1 / (2 pi tau)
+    for f, a in SIDE_TONES.items():
+        assert abs(found["steady"][f] - a) < 3e-3 * abs(a)          # amplitude and phase (sign of the sine)
+    assert abs(found["steady"][CARRIER] - STEP_CARRIER) < 3e-3 * abs(STEP_CARRIER)
+    assert abs(found["transient"] + STEP_CARRIER) < 1e-2 * abs(STEP_CARRIER)
+    assert found["rms_residual"] < 1e-4 * abs(STEP_CARRIER)        # the staircase's images fit the same form
+    late = fit(record, (7.5e-6, 11e-6))                             # the transient extrapolates back to the step
+    assert abs(late["tau"] / tau - 1) < 3e-3
+    assert abs(late["transient"] + STEP_CARRIER) < 1e-2 * abs(STEP_CARRIER)
+
+
+def test_step_fit_step_down():
+    tau = 3.2e-6
+    found = fit(step_record(tau, "off", seed_name="down"), (6.13e-6, 10.9e-6))   # no whole number of periods
+    assert abs(found["tau"] / tau - 1) < 3e-3
+    assert abs(found["steady"][CARRIER]) < 1e-3 * abs(STEP_CARRIER)
+    assert abs(found["transient"] - STEP_CARRIER) < 1e-2 * abs(STEP_CARRIER)
+
+
+def test_step_fit_follows_tau_across_the_band():
+    for tau in (2.5e-6, 4.5e-6, 1 / (math.pi * 300e3), 1 / (math.pi * 40e3)):
+        found = fit(step_record(tau, seed_name=f"tau {tau:.3g}"))
+        assert abs(found["tau"] / tau - 1) < 3e-3, tau
+
+
+def test_step_fit_exact_over_the_records_points():
+    time, value = step_record(3.2e-6, points=2200)                   # about 5 ns apart
+    middle = 0.5 * (time[:-1] + time[1:])
+    finer = np.sort(np.concatenate([time, middle]))                   # the same piecewise-linear record
+    coarse, fine = fit((time, value)), fit((finer, np.interp(finer, time, value)))
+    assert abs(coarse["tau"] / fine["tau"] - 1) < 1e-5                # the least-squares solve's rounding
+    assert abs(coarse["steady"][CARRIER] - fine["steady"][CARRIER]) < 1e-6 * abs(STEP_CARRIER)
+
+
+def test_step_fit_refuses_a_residue_and_no_decay():
+    with pytest.raises(m.MeasureError, match="too small"):
+        fit(step_record(3.2e-6, "residue", seed_name="residue"))
+    with pytest.raises(m.MeasureError, match="no decay"):
+        fit(step_record(3.2e-6, "still", seed_name="still"))        # steady tones, carrier included
+    with pytest.raises(m.MeasureError, match="no decay"):
+        fit(step_record(3.2e-6, "still", carrier=0.0, seed_name="still"))
+    with pytest.raises(m.MeasureError, match="edge"):
+        fit(step_record(100e-6, seed_name="slow"))                  # far outside the range
+
+
+def test_step_fit_refuses_garbled_input():
+    time, value = step_record(3.2e-6, points=4000)
+    for garble in (np.nan, np.inf):
+        bad = value.copy()
+        bad[1234] = garble
+        with pytest.raises(m.MeasureError, match="nan or inf"):
+            fit((time, bad))
+    with pytest.raises(m.MeasureError, match="do not match"):
+        fit((time, value[:-1]))
+    with pytest.raises(m.MeasureError, match="outside the record"):
+        fit((time, value), (6e-6, 12e-6))
+    with pytest.raises(m.MeasureError, match="before the step"):
+        fit((time, value), (5e-6, 11e-6))
+    with pytest.raises(m.MeasureError, match="empty"):
+        fit((time, value), (8e-6, 8e-6))
+    for carrier, others in ((CARRIER, [1.5e6, CARRIER]), (-CARRIER, [1.5e6]), (CARRIER, [0.0]), (np.nan, [])):
+        with pytest.raises(m.MeasureError, match="distinct positive"):
+            m.step_fit(time, value, carrier, others, STEP_AT, *BAND_FIT)

@@ -114,63 +114,55 @@ def test_pd_sums_supplies_and_counts_any_phase(tmp_path):
     assert run_post(tmp_path, "pd", "--start", "1e-6", "--stop", "3e-6")[1]["phase_errors"] == 1
 
 
-def wake_record(folder, ready_at):
-    """Amplitude 0.1 (1 - 0.3 exp(-(t - 1 us)/2 us)) after en at 1 us: within 1% from 1 + 2 ln 30 = 7.80 us."""
-    time = np.linspace(0, 30e-6, 30001)
+def wake_record(folder, ready_at, stop=30e-6):
+    """After en at 1 us the output's amplitude is 0.1 (1 - 0.3 exp(-(t - 1 us)/2 us)), within 1% from
+    1 + 2 ln 30 = 7.80 us, with a 3rd harmonic at -50 dBc and a 5th at -60 dBc; 0.1 V in."""
+    time = np.linspace(0, stop, int(stop / 1e-9) + 1)
     amp = np.where(time < 1e-6, 0.0, 0.1 * (1 - 0.3 * np.exp(-(time - 1e-6) / 2e-6)))
     ready = np.where(time >= ready_at, 1.8, 0.0)
-    write(folder / "wake.txt", [0.1 * np.sin(2 * np.pi * 2e6 * time), amp * np.sin(2 * np.pi * 2e6 * time), ready], time)
-    write_phases(folder, [k % 8 for k in range(40)], enable_at=1.5e-6, end=30e-6)
+    carrier = 2 * np.pi * 2e6 * time
+    vout = amp * (np.sin(carrier) + 10 ** (-50 / 20) * np.sin(3 * carrier + 0.3) + 10 ** (-60 / 20) * np.sin(5 * carrier))
+    (folder / "wake").mkdir(exist_ok=True)
+    write(folder / "wake" / "wake.txt", [0.1 * np.sin(carrier), vout, ready], time)
 
 
-def test_wake_settling_ready_margin_and_final_drift(tmp_path):
-    wake_record(tmp_path, 12e-6)
-    code, late, _ = run_post(tmp_path, "wake", "--en", "1e-6", "--stop", "14e-6")
-    assert code == 0
+def test_wake_settling_ready_margin_gain_and_final_drift(tmp_path):
+    wake_record(tmp_path, 12e-6, stop=14e-6)
+    late = trim.wake_figures(tmp_path, en=1e-6, stop=14e-6)
     assert abs(late["t_wake_us"] - 2 * math.log(30)) < 0.3        # period resolution 0.5 us
     assert abs(late["t_ready_us"] - 11.0) < 0.01 and late["ready_margin_us"] > 0
     # the final amplitude still rises: the mean amplitudes over [10, 12] and [12, 14] us
     before, final = (1 - 0.3 * (math.exp(-a / 2) - math.exp(-a / 2 - 1)) for a in (9, 11))
     assert abs(late["amp_final_mv"] - 100 * final) < 5e-3
     assert abs(late["amp_final_drift_pct"] - 100 * (final - before) / final) < 2e-3
-    assert late["phase_errors"] > 0                                # the ring stops after 40 slots
+    assert abs(late["gain_db"] - 20 * math.log10(final)) < 1e-3
+    assert abs(late["gain_drift_db"] - 20 * math.log10(final / before)) < 1e-3
+    assert abs(late["hd3_dbc"] + 50) < 0.01 and abs(late["hd5_dbc"] + 60) < 0.01
     wake_record(tmp_path, 4e-6)
-    code, early, _ = run_post(tmp_path, "wake", "--en", "1e-6", "--stop", "30e-6")
-    assert code == 0 and early["ready_margin_us"] < 0
+    early = trim.wake_figures(tmp_path, en=1e-6, stop=30e-6)
+    assert early["ready_margin_us"] < 0
     wake_record(tmp_path, 99e-6)
-    assert run_post(tmp_path, "wake", "--en", "1e-6", "--stop", "30e-6")[0] == 1
+    with pytest.raises(trim.m.MeasureError):
+        trim.wake_figures(tmp_path, en=1e-6, stop=30e-6)
+    # a record cut short is refused
+    wake_record(tmp_path, 12e-6, stop=14e-6)
+    with pytest.raises(trim.m.MeasureError):
+        trim.wake_figures(tmp_path, en=1e-6, stop=16e-6)
 
 
-def test_trim_band_gains_over_the_last_window_and_drift(tmp_path):
-    time = np.linspace(0, 28e-6, 56001)
-    tones = [f for f, _ in trim.TONES["band"]]
+def test_trim_band5_gains_over_the_last_window_and_drift(tmp_path):
+    time = np.linspace(0, 44e-6, 88001)
+    tones = [f for f, _, _ in trim.TONES["band5"]]
     vin = sum(0.01 * np.cos(2 * np.pi * f * time) for f in tones)
-    late = np.where(time < 20e-6, 0.5, 1.0)
+    late = np.where(time < 36e-6, 0.5, 1.0)
     vout = sum(0.01 * g * late * np.cos(2 * np.pi * f * time + 0.2) for f, g in zip(tones, (0.1, 0.7, 1.0, 0.6, 0.12)))
-    (tmp_path / "band").mkdir()
-    write(tmp_path / "band" / "band.txt", [vin, vout], time)
-    last, before = trim.gains(tmp_path, "band", (20e-6, 28e-6))
+    (tmp_path / "band5").mkdir()
+    write(tmp_path / "band5" / "band5.txt", [vin, vout], time)
+    last, before = trim.gains(tmp_path, "band5", (36e-6, 44e-6))
     assert abs(last[2e6]) < 1e-3 and abs(last[1.5e6] - 20 * math.log10(0.1)) < 1e-3
     assert abs(last[2.0625e6] - before[2.0625e6] - 20 * math.log10(2)) < 1e-2
     with pytest.raises(trim.m.MeasureError):
-        trim.gains(tmp_path, "band", (21e-6, 29e-6))
-
-
-def band_gains(half_bandwidth, low, high):
-    drop = 10 * math.log10(1 + (62.5e3 / half_bandwidth) ** 2)
-    return {1.5e6: low, 1.9375e6: -drop, 2e6: 0.0, 2.0625e6: -drop, 2.5e6: high}
-
-
-def test_trim_report_figures_and_drift_signs(capsys):
-    runs = {"f2": ({2e6: -0.4}, {2e6: -0.5}), "f6": ({6e6: -80.0}, {6e6: -79.0}), "f10": ({10e6: -70.0}, {10e6: -71.0}),
-            "band": (band_gains(50e3, -18.0, -20.0), band_gains(45e3, -21.0, -19.0))}
-    trim.report(runs)
-    figures = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    assert math.isclose(figures["hr3_db"], 79.6) and math.isclose(figures["hr3_drift_db"], 1.1)
-    assert math.isclose(figures["hr5_db"], 69.6) and math.isclose(figures["hr5_drift_db"], -0.9)
-    assert math.isclose(figures["gain2_drift_db"], 0.1)
-    assert abs(figures["bw_khz"] - 100.0) < 1e-3 and abs(figures["bw_drift_khz"] - 10.0) < 1e-3
-    assert figures["rej500_db"] == 18.0 and figures["rej500_drift_db"] == -1.0   # the worse side, each window
+        trim.gains(tmp_path, "band5", (37e-6, 45e-6))
 
 
 def block_figures(a_plus_gain=1.0):
@@ -208,3 +200,55 @@ def test_trim_refuses_missing_figures():
     del figures["gm"]["gm_plus_code17_us"]
     with pytest.raises(trim.TrimError):
         trim.choose(figures)
+
+
+def production_records(folder, low_db, high_db, tau=3.2e-6, g6_db=-70.0, g10_db=-75.0):
+    """The production bench's four records: the wake run settles at 0 dB; one tone at 6 and 10 MHz; the band run
+    with 1.5 and 2.5 MHz at low_db and high_db and the carrier switched on at the step, rising with tau."""
+    wake_record(folder, 20e-6, stop=28e-6)
+    write_phases(folder / "wake", [k % 8 for k in range(40)], enable_at=1.5e-6, end=28e-6)
+    time = np.linspace(0, 11e-6, 22001)
+    for name, f, g in (("f6", 6e6, g6_db), ("f10", 10e6, g10_db)):
+        (folder / name).mkdir()
+        vin = 0.1 * np.cos(2 * np.pi * f * time)
+        write(folder / name / f"{name}.txt", [vin, 10 ** (g / 20) * vin], time)
+    step = trim.CARRIER_STEP
+    on = time >= step
+    carrier = np.where(on, 0.1 * np.sin(2 * np.pi * 2e6 * (time - step)), 0.0)
+    rise = np.where(on, 1 - np.exp(-(time - step) / tau), 0.0)
+    sides = [(1.5e6, 0.05, low_db), (2.5e6, 0.05, high_db)]
+    vin = carrier + sum(a * np.cos(2 * np.pi * f * time) for f, a, _ in sides)
+    vout = rise * carrier + sum(a * 10 ** (g / 20) * np.cos(2 * np.pi * f * time + 0.4) for f, a, g in sides)
+    (folder / "band").mkdir()
+    write(folder / "band" / "band.txt", [vin, vout], time)
+
+
+def printed(capsys):
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("low_db, high_db", [(-18.0, -20.0), (-21.0, -17.5)])
+def test_production_report_known_answer(tmp_path, capsys, low_db, high_db):
+    production_records(tmp_path, low_db, high_db)
+    trim.report(tmp_path, trim.CI_RUNS)
+    figures = printed(capsys)
+    gain = figures["gain_db"]                                     # the wake run's settled gain is the passband
+    assert abs(figures["hr3_db"] - (gain + 70.0)) < 1e-3 and abs(figures["hr5_db"] - (gain + 75.0)) < 1e-3
+    assert abs(figures["bw_khz"] - 1e-3 / (math.pi * 3.2e-6)) < 0.3 and abs(figures["bw_drift_khz"]) < 0.3
+    assert abs(figures["rej500_low_db"] - (gain - low_db)) < 0.02
+    assert abs(figures["rej500_high_db"] - (gain - high_db)) < 0.02
+    assert figures["rej500_db"] == min(figures["rej500_low_db"], figures["rej500_high_db"])
+    assert abs(figures["band2000_db"]) < 0.02
+
+
+def test_production_report_follows_the_time_constant(tmp_path, capsys):
+    production_records(tmp_path, -18.0, -20.0, tau=2.0e-6)
+    trim.report(tmp_path, trim.CI_RUNS)
+    assert abs(printed(capsys)["bw_khz"] - 1e-3 / (math.pi * 2.0e-6)) < 0.5
+
+
+def test_production_report_fails_on_a_missing_run(tmp_path):
+    production_records(tmp_path, -18.0, -20.0)
+    (tmp_path / "f10" / "f10.txt").unlink()
+    with pytest.raises(trim.m.MeasureError):
+        trim.report(tmp_path, trim.CI_RUNS)

@@ -9,8 +9,9 @@
 * PARAMETERS (a bench sets its own after this include; the last .param wins)
 * en rises at t_en, falls at t_off and rises again at t_on; trim codes at mid
 .param t_en=0.2u t_off=10 t_on=20 bwt=15 wtc=32 wto=32
-* tones: differential peak amplitude aN (V) at fN (Hz), off at amplitude 0
+* tones: differential peak amplitude aN (V) at fN (Hz), off at amplitude 0, starting at dN (s) from phase 0
 .param f1=2e6 a1=0.1 f2=1e6 a2=0 f3=1e6 a3=0 f4=1e6 a4=0 f5=1e6 a5=0
+.param d1=0 d2=0 d3=0 d4=0 d5=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -26,16 +27,16 @@ iref refsup iref 10u
 * Differential input: half of each tone on each side, opposite in sign, about 0.5 V, through 100 ohm.
 * One source a tone, in series (a source has one transient function). The 0.5 V common mode is the first source's
 * sine offset: a transient takes a SIN source's offset, not its dc value (doc/notes/bench-input-common-mode.md).
-vinp1 sp1 0 dc 0.5 sin(0.5 {a1/2} {f1})
-vinp2 sp2 sp1 sin(0 {a2/2} {f2})
-vinp3 sp3 sp2 sin(0 {a3/2} {f3})
-vinp4 sp4 sp3 sin(0 {a4/2} {f4})
-vinp5 sp sp4 sin(0 {a5/2} {f5})
-vinn1 sn1 0 dc 0.5 sin(0.5 {-a1/2} {f1})
-vinn2 sn2 sn1 sin(0 {-a2/2} {f2})
-vinn3 sn3 sn2 sin(0 {-a3/2} {f3})
-vinn4 sn4 sn3 sin(0 {-a4/2} {f4})
-vinn5 sn sn4 sin(0 {-a5/2} {f5})
+vinp1 sp1 0 dc 0.5 sin(0.5 {a1/2} {f1} {d1})
+vinp2 sp2 sp1 sin(0 {a2/2} {f2} {d2})
+vinp3 sp3 sp2 sin(0 {a3/2} {f3} {d3})
+vinp4 sp4 sp3 sin(0 {a4/2} {f4} {d4})
+vinp5 sp sp4 sin(0 {a5/2} {f5} {d5})
+vinn1 sn1 0 dc 0.5 sin(0.5 {-a1/2} {f1} {d1})
+vinn2 sn2 sn1 sin(0 {-a2/2} {f2} {d2})
+vinn3 sn3 sn2 sin(0 {-a3/2} {f3} {d3})
+vinn4 sn4 sn3 sin(0 {-a4/2} {f4} {d4})
+vinn5 sn sn4 sin(0 {-a5/2} {f5} {d5})
 rinp sp inp 100
 rinn sn inn 100
 

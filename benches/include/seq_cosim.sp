@@ -1,5 +1,5 @@
-* Sequencer co-simulated for the runs that measure no supply current (wake, trim): the synthesised netlist runs in
-* Icarus and each output reaches the analog blocks through the kit cell that drives it on the chip.
+* Sequencer co-simulated for the runs that measure no supply current (the production bench): the synthesised
+* netlist runs in Icarus and each output reaches the analog blocks through the kit cell that drives it on the chip.
 .include ../../build/seq/navpf_seq_cosim.spice
 
 * With event instances present ngspice drops trtol to 1 and takes about three times the time points; this control

@@ -1,0 +1,40 @@
+# Runs before the production bench
+
+The README names only the runs whose figures it shows. These are the earlier runs that other notes and the review
+table cite, each on a clean clone with an empty HOME unless it says otherwise, all on 2026-12-21 and on the machine
+of that day's sessions.
+
+| run | commit | when | result | what it was |
+|---|---|---|---|---|
+| CI run 5 | d215397 | 12:48 to 13:09, alone | exit 0, SIGNOFF FAIL on wake_settled at ss_cold (0.1115%), 20.5 min wall, 125.6 CPU-minutes | the constant-gm bias; the failure moved the wake bench to 28 us (bench-length.md) |
+| CI run 6 | 5cb5198 | 13:18 to 13:50, long run 2 beside it | exit 0, SIGNOFF OPEN, 32.0 min wall, 155.9 CPU-minutes | the 28 us wake bench; every figure equal to CI run 7's |
+| CI run 7 | b13c529 | 14:02 to 14:28, long run 2 beside it for 18 minutes | exit 0, SIGNOFF OPEN, 26.2 min wall, 142.2 CPU-minutes | the final circuit of the first round of corner fixes |
+| CI run 8 | 7873aaf | 14:33 to 14:57 | exit 0, SIGNOFF OPEN, 23.6 min wall, 138.4 CPU-minutes | xtrtol set once in the co-simulation's include; every figure equal to CI run 7's |
+| CI run 9 | 6ef8643 | 17:14 to 17:43, alone | exit 0, SIGNOFF OPEN, 28.9 min wall, 160.8 CPU-minutes | the second round of fixes (summing amplifier compensation for the crossed corners, trim cells with long shares and a segmented top, tail line at twice the current with a 1.5 us bias wait, assist through 3.5 units for 3 us) |
+| long run 1 | 2bd5ba9 | 07:03 to 08:12 | | the trim bench at the three corners outside CI (`make long`) on the first bias and the first bandwidth law |
+| long run 2 | b13c529 (a clone under /tmp) | 13:20 to 14:20, CI run 6 beside it for 30 minutes | | the same on the circuit of CI run 7, sequencer co-simulated |
+| long run 3 | 6ef8643 (a clone under /tmp) | 17:48 to 18:24, alone | | the same on the circuit of CI run 9 |
+
+## Figures of CI run 9 and long run 3
+
+These were the README's figures until the production bench moved the gain, wake and trim rows into CI. Gain and
+wake were then read at mid codes (15/32/32) in their own benches, the trim rows from the five-tone and one-tone runs
+of the trim bench outside CI.
+
+| row | figure (schematic) | run |
+|---|---|---|
+| gain_tt, gain | +0.084 (tt), -0.127 (ss_cold), -0.312 dB (ff_hot), mid codes | CI run 9, gain bench |
+| iact | 597.4 uA | CI run 9, gain bench |
+| ipd | 0.300 uA (ff_hot) | CI run 9, pd bench |
+| pm_dm | 86.2 (tt), 90.2 (ss_cold), 82.5 deg (ff_hot) | CI run 9, stab bench |
+| pm_cm | 80.1 (tt), 86.1 (ss_cold), 74.2 deg (ff_hot) | CI run 9, stab bench |
+| wake | 7.70 (tt), 4.90 (ss_cold), 7.63 us (ff_hot), mid codes | CI run 9, wake bench |
+| hr3 | 67.4 (tt), 63.2 (ss_cold), 70.6 dB (ff_hot), lower bounds | long run 3 |
+| hr5 | 81.9 (tt), 68.2 (ss_cold), 70.9 dB (ff_hot), lower bounds | long run 3 |
+| bw | 105.1 (tt), 103.0 (ss_cold), 102.3 kHz (ff_hot), five tones over 20 to 28 us, still falling | long run 3 |
+| rej500 | 17.8 (tt), 18.0 (ss_cold), 18.0 dB (ff_hot), schematic bank | long run 3 |
+| noise (stretch) | 53.7 (tt), 47.8 (ss_cold), 65.3 nV/rtHz (ff_hot) | CI run 9, noise bench |
+
+CPU of CI run 9 by bench (one thread a run): gain 19.6 (tt), 19.5 (ss_cold), 22.9 min (ff_hot); wake 26.4, 28.6,
+26.1 min; trim_mc and blk_gm_mc 6.5 and 6.4 min. Long run 3 took 15.6 to 17.0 min of wall for each 11 us run and
+31 to 35 min for the 28 us five-tone run, the three corners' twelve runs at once on 8 cores.
