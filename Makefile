@@ -1,5 +1,3 @@
-# NAVPF build and runs. `make` builds what the benches simulate; `make tt` runs the whole circuit at the
-# typical corner; `make test` runs the project's tests (what .ci/run calls) and the sign-off.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
@@ -48,9 +46,10 @@ build/seq/navpf_seq.vvp: tools/navpf_seq_cosim.v build/seq/navpf_seq.v
 build/seq/navpf_seq_cosim.spice: build/seq/navpf_seq.vvp
 	echo '.model navpf_seq_logic d_cosim simulation="ivlng" delay=1p sim_args=["$(abspath $<)"]' > $@
 
-# The main job: the whole circuit at the typical corner (gain bench), printing its figures.
+# The main job: the whole circuit at the typical corner as production leaves it (production bench), printing its
+# codes and figures.
 tt: all
-	signoff sim signoff/navpf.toml gain --corner tt --out build/work/tt
+	signoff sim signoff/navpf.toml trim --corner tt --out build/work/tt
 
 # Benches too long for CI's budget (benches/long.toml): the two bandwidth methods side by side at every corner, in
 # parallel, and the sequencer's block deck at tt. Their figures are recorded in the README with the run.
