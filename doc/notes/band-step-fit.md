@@ -46,3 +46,19 @@ takes its first charge within the first period, so the discrete rise leads the c
 the band trial it is 1.28, because the side tones' start-up transients ring at the carrier too. Neither moves tau.
 The fit refuses a transient under half the steady carrier, so it never reads tau from the 1 to 3% residue that the
 assist leaves.
+
+## Against the five tones in steady state
+
+`make long` runs the band run beside the five-tone run (1.5 MHz, 2 MHz -+62.5 kHz, 2 MHz and 2.5 MHz at 20 mV each,
+44 us, read over 36 to 44 us, nine time constants after the assist) at the same codes. Long run 4 (README):
+
+| corner | step fit | five tones | five tones, change from 28-36 us | step over five tones |
+|---|---|---|---|---|
+| tt | 103.60 kHz | 104.59 kHz | +0.06 kHz | -0.95% |
+| ss_cold | 101.60 kHz | 102.61 kHz | +0.12 kHz | -0.98% |
+| ff_hot | 100.87 kHz | 101.68 kHz | -0.41 kHz | -0.80% |
+
+The two methods agree within 1% at every corner, inside the 2% the plan asks. The side tones pass at full amplitude
+while the assist widens the band and then decay with tau, so the five-tone figure needs the long record. The old
+28 us run (long run 3, doc/notes/run-history.md) read 105.1, 103.0 and 102.3 kHz over 20 to 28 us, 0.4 to 0.6 kHz
+above the settled figures here; the README of that run had estimated 2 to 4 kHz.

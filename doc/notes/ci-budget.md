@@ -43,3 +43,32 @@ The trim bench at tt on the co-simulated sequencer (build/work/lead/trim_tt, aga
 (29/30/14), gain at 2 MHz -0.1742 dB (-0.173), bw 103.617 kHz (103.643), rej500 17.923 dB (17.924), hr3 75.0 dB
 (75.4) and hr5 72.8 dB (72.3). The rejections still rise by 1.5 to 1.9 dB a microsecond at 11 us, so they are lower
 bounds and move with any small change of the transient.
+
+## The production bench in CI: over the budget
+
+**What failed.** With the production bench in CI (the wake, 6 MHz, 10 MHz and band runs at the chosen codes, 61 us a
+corner) and the gain bench at tt only, CI run 11 took 226.8 CPU-minutes and 36.4 minutes of wall time on this
+session's 8-core machine (CI run 10, on commit 54b8a7c, 230.4 and 37.3). Commit e3949c6, the last before the
+production bench, took 133.3 CPU-minutes and 23.0 minutes on the same machine just before (README, CI baseline),
+against 160.8 in CI run 9 on another machine.
+
+| job (CI run 11, each ngspice run's CPU read from /proc) | CPU-minutes |
+|---|---|
+| production bench, tt / ss_cold / ff_hot | 60.5 / 65.3 / 59.8 |
+| of which the wake run (28 us) | 22.8 / 24.2 / 22.4 |
+| of which each 11 us run (6 MHz, 10 MHz, band) | 11.0 to 12.5 |
+| of which the block stage | 3.8 to 4.1 |
+| gain bench at tt (sequencer as kit cells, 11 us) | 19.5 |
+| trim_mc and blk_gm_mc (30 samples each) | 6.6 and 6.7 |
+| pd, stab, noise and block decks, three corners | 6.4 |
+| ngspice in all / the whole .ci/run | 224.8 / 226.8 |
+
+**Cause.** The production bench simulates 61 us a corner at 50 to 55 CPU-s a microsecond with the sequencer
+co-simulated, which is the rate the plan measured before the phase generator is rebuilt. The plan's budget of 144
+CPU-minutes (NAVPF architecture plan, section 10) assumes 20 CPU-s a microsecond. The corner ratios here are
+1.08 (ss_cold) and 0.99 (ff_hot) against tt, below the plan's 1.16 and 1.28.
+
+**What follows.** No bench was shortened to fit: the production bench runs as the plan defines it, at every corner.
+The overrun stands in signoff/pending (ci_budget), and by the plan's order the lean phase generator comes before the
+drawn bank. On a 2-core machine the same CI would need about 115 minutes or more of its 120, so this must be closed
+before a session lands on one.
