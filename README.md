@@ -38,7 +38,7 @@ named below:
 - **CI run 11**: the whole `.ci/run` on a clean clone of commit 6f3afde with an empty HOME and a copy of shared/
   beside it, 2026-12-21 22:21 to 22:58 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json
   of that clone): exit 0, SIGNOFF OPEN, 36.4 min wall and 226.8 CPU-minutes on 8 cores, alone. The figures below
-  come from it. Commits after it change documents only.
+  come from it. Commits after it change documents and the wording of signoff/pending only.
 - **CI run 10**: the same on commit 54b8a7c, 21:42 to 22:19, alone: exit 2, SIGNOFF FAIL on one item, the pending
   row of rej500, under which nothing failed (rej500 is met on the schematic bank, so the drawn bank's pending row
   now carries it); 37.3 min wall and 230.4 CPU-minutes. Every figure equal to CI run 11's.
