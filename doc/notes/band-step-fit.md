@@ -62,3 +62,7 @@ The two methods agree within 1% at every corner, inside the 2% the plan asks. Th
 while the assist widens the band and then decay with tau, so the five-tone figure needs the long record. The old
 28 us run (long run 3, doc/notes/run-history.md) read 105.1, 103.0 and 102.3 kHz over 20 to 28 us, 0.4 to 0.6 kHz
 above the settled figures here; the README of that run had estimated 2 to 4 kHz.
+
+The synthetic tests of step_fit (tests/test_meas.py) cover a step on, a step off, the carrier's harmonics and
+images, a residue and garbled records. An earlier ringing at the carrier before the step, as the side tones leave
+in the band run, is not among them yet; the fit's form covers it, and the band trial above shows it in a real record.
