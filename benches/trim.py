@@ -231,8 +231,8 @@ def band_figures(folder, fit=BAND_FIT, late=BAND_FIT_LATE):
     found = []
     for window in (fit, late):
         step = m.step_fit(time, vout, carrier, sides, CARRIER_STEP, *window)
-        gains = {f: m.gain_db(abs(step["steady"][f]), abs(inputs[f])) for f in (*sides, carrier)}
-        found.append((step["bw_hz"] / 1e3, gains))
+        band_gains = {f: m.gain_db(abs(step["steady"][f]), abs(inputs[f])) for f in (*sides, carrier)}
+        found.append((step["bw_hz"] / 1e3, band_gains))
     (bw, now), (bw_late, later) = found
     return {"bw_khz": bw, "bw_drift_khz": bw_late - bw, "gains": now, "gains_late": later}
 
@@ -250,20 +250,18 @@ def report(folder, names):
     for row, name in (("hr3", "f6"), ("hr5", "f10")):
         if name in ones and "wake" in names:
             figures[f"{row}_db"] = m.rejection_db(figures["gain_db"], figures[f"gain{name[1:]}_db"])
-            figures[f"{row}_drift_db"] = figures[f"{row}_db"] - m.rejection_db(
-                figures["gain_db"] - figures["gain_drift_db"], ones[name][1][TONES[name][0][0]])
+            figures[f"{row}_drift_db"] = figures["gain_drift_db"] - figures[f"gain{name[1:]}_drift_db"]
     if "band" in names:
         band = band_figures(folder)
         figures["bw_khz"], figures["bw_drift_khz"] = band["bw_khz"], band["bw_drift_khz"]
         for f, g in band["gains"].items():
             figures[f"band{f / 1e3:.0f}_db"] = g
         if "wake" in names:
-            passband = figures["gain_db"]
-            now = [m.rejection_db(passband, band["gains"][f]) for f in (1.5e6, 2.5e6)]
-            later = [m.rejection_db(passband, band["gains_late"][f]) for f in (1.5e6, 2.5e6)]
-            figures["rej500_low_db"], figures["rej500_high_db"] = now
-            figures["rej500_db"] = min(now)
-            figures["rej500_drift_db"] = min(later) - min(now)
+            passband, now, later = figures["gain_db"], band["gains"], band["gains_late"]
+            figures["rej500_low_db"] = m.rejection_db(passband, now[1.5e6])
+            figures["rej500_high_db"] = m.rejection_db(passband, now[2.5e6])
+            figures["rej500_db"] = m.rej500_db(passband, now[1.5e6], now[2.5e6])
+            figures["rej500_drift_db"] = m.rej500_db(passband, later[1.5e6], later[2.5e6]) - figures["rej500_db"]
     if "band5" in names:
         last, before = gains(folder, "band5", WINDOW["band5"])
         steady, steady_before = (m.bandwidth(g[2e6], g[2e6 - BAND_OFFSET], g[2e6 + BAND_OFFSET], BAND_OFFSET) / 1e3

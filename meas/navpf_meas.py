@@ -69,13 +69,9 @@ def windows(start, stop, count=2):
 def _segment_weights(theta):
     """For one segment of a piecewise-linear record, the integrals over u in [0, 1] of (1 - u) exp(-j theta u)
     and of u exp(-j theta u): the weights of its start and end values."""
-    return _exp_weights(-1j * np.asarray(theta, dtype=float))
-
-
-def _exp_weights(k):
-    """The integrals over u in [0, 1] of (1 - u) exp(k u) and of u exp(k u), k complex."""
-    k = np.asarray(k, dtype=complex)
-    small = np.abs(k) < 0.05
+    theta = np.asarray(theta, dtype=float)
+    k = -1j * theta
+    small = np.abs(theta) < 0.05
     safe = np.where(small, 1.0, k)
     total = np.where(small, 0, (np.exp(safe) - 1) / safe)
     end = np.where(small, 0, (np.exp(safe) * (safe - 1) + 1) / safe ** 2)

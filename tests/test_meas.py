@@ -317,3 +317,15 @@ def test_step_fit_refuses_garbled_input():
     for carrier, others in ((CARRIER, [1.5e6, CARRIER]), (-CARRIER, [1.5e6]), (CARRIER, [0.0]), (np.nan, [])):
         with pytest.raises(m.MeasureError, match="distinct positive"):
             m.step_fit(time, value, carrier, others, STEP_AT, *BAND_FIT)
+
+
+def test_step_fit_takes_an_earlier_ringing_at_the_carrier_into_the_transient():
+    tau = 3.2e-6
+    time, value = step_record(tau, seed_name="ringing")
+    ringing = 0.03 * np.exp(0.9j) * np.exp(STEP_AT / tau)              # 30 mV at the step, of another phase
+    value = value + np.exp(-time / tau) * cosine(time, CARRIER, ringing)
+    found = fit((time, value))
+    assert abs(found["tau"] / tau - 1) < 3e-3
+    assert abs(found["steady"][CARRIER] - STEP_CARRIER) < 3e-3 * abs(STEP_CARRIER)
+    expected = -STEP_CARRIER + 0.03 * np.exp(0.9j)
+    assert abs(found["transient"] - expected) < 1e-2 * abs(STEP_CARRIER)
