@@ -8,7 +8,7 @@ circuit added S1 to S6, and the review of the production bench T1 to T5 (T2 and 
 generator, not built yet). This table keeps, for each
 finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
 its result so far. "Result so far" names the run that gave it; a finding whose run has not been made says so.
-CI runs 10 and 11 and long run 4 are named in the README; the earlier runs in doc/notes/run-history.md (2026-12-21).
+CI runs 10 to 12 and long run 4 are named in the README; the earlier runs in doc/notes/run-history.md (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ CI runs 10 and 11 and long run 4 are named in the README; the earlier runs in do
      - margin on bw
      - The trim bench predicts the bandwidth from R, C, a and the phase width, and picks bwt nearest 100 kHz.
      - trim bench (bw_pred_khz beside bw_khz) at every corner
-     - long run 1: predicted 99.9 (tt), 99.4 (ss_cold), 100.7 kHz (ff_hot) at the chosen codes, measured 103.6, 101.0, 103.0 kHz; CI run 11: predicted 101.1, 101.0, 100.0 kHz, measured 103.6, 101.6, 100.9 kHz (production bench, in CI)
+     - long run 1: predicted 99.9 (tt), 99.4 (ss_cold), 100.7 kHz (ff_hot) at the chosen codes, measured 103.6, 101.0, 103.0 kHz; CI run 12: predicted 101.1, 101.0, 100.0 kHz, measured 103.6, 101.6, 100.9 kHz (production bench, in CI)
    * - R8
      - The model's passband gain had no block-simulated absolute gm or TIA gain.
      - agree measures nothing
@@ -106,7 +106,7 @@ CI runs 10 and 11 and long run 4 are named in the README; the earlier runs in do
        project's own row ready_after_settle requires it to be at least 0.
      - wake bench, row ready_after_settle, at every corner
      - CI run 3: ready 7.61 (tt), 2.33 (ss_cold), 8.93 us (ff_hot) after the output settled: met. CI run 9 (bias
-       wait 1.5 us, assist through 3.5 units for 3 us): 6.95 (tt), 9.74 (ss_cold), 7.02 us (ff_hot). CI run 11, at
+       wait 1.5 us, assist through 3.5 units for 3 us): 6.95 (tt), 9.74 (ss_cold), 7.02 us (ff_hot). CI run 12, at
        trimmed codes in the production bench: 7.35 (tt), 9.48 (ss_cold), 5.17 us (ff_hot)
    * - C2
      - A first-order fit overstates the 500 kHz rejection and can hide a miss.
@@ -116,7 +116,7 @@ CI runs 10 and 11 and long run 4 are named in the README; the earlier runs in do
        run of the production bench), checked against the five tones near the 3 dB points in steady state
        (`make long`; meas/navpf_meas.py, whose tests refuse a fit far from the 3 dB point or to a small step).
      - production bench (rej500_low_db, rej500_high_db, rej500_db, bw_khz); band5 in make long; tests/test_meas.py
-     - long run 2 (trim bench outside CI, circuit of CI run 6): rej500 17.8 (tt), 18.0 (ss_cold), 18.1 dB (ff_hot), the low side worse; bandwidth 104.8, 102.8, 102.0 kHz (long run 1: 17.9, 18.1, 18.0 dB and 103.6, 101.0, 103.0 kHz). CI run 11: rej500 17.86, 18.08, 18.07 dB, the low side worse; bandwidth 103.6, 101.6, 100.9 kHz from the step, and 104.6, 102.6, 101.7 kHz from the five tones in steady state (long run 4, within 1.0%)
+     - long run 2 (trim bench outside CI, circuit of CI run 6): rej500 17.8 (tt), 18.0 (ss_cold), 18.1 dB (ff_hot), the low side worse; bandwidth 104.8, 102.8, 102.0 kHz (long run 1: 17.9, 18.1, 18.0 dB and 103.6, 101.0, 103.0 kHz). CI run 12: rej500 17.86, 18.08, 18.07 dB, the low side worse; bandwidth 103.6, 101.6, 100.9 kHz from the step, and 104.6, 102.6, 101.7 kHz from the five tones in steady state (long run 4, within 1.0%)
    * - S1
      - The first circuit's gain moves -1.77 dB at ff_hot: gm_u is half set by the MOS gm at a fixed current while
        Rf follows poly and temperature.
@@ -191,8 +191,8 @@ CI runs 10 and 11 and long run 4 are named in the README; the earlier runs in do
        in CI with a band run of 11 us (bandwidth from the carrier step, five tones in steady state only in
        `make long`); the lean phase generator (20 CPU-s a simulated microsecond) next if CI passes 180.
      - .ci/run's CPU time and each bench's in the README
-     - CI run 11 (commit 6f3afde, 8 cores): 226.8 CPU-minutes, of which the production bench takes 185.6 (60.5,
-       65.3 and 59.8 a corner at 50 to 55 CPU-s a simulated microsecond); commit e3949c6 took 133.3 on the same
+     - CI run 12 (commit 0e90792, 8 cores): 217.0 CPU-minutes, of which the production bench takes 178.2 (58.0,
+       62.7 and 57.5 a corner at 50 to 55 CPU-s a simulated microsecond); commit e3949c6 took 133.3 on the same
        machine (CI baseline). Over 180: row ci_budget in signoff/pending, and the lean phase generator comes next
    * - T4
      - Moving rows to the production bench inside the project's copy of the limits breaks the lock comparison.
@@ -200,7 +200,7 @@ CI runs 10 and 11 and long run 4 are named in the README; the earlier runs in do
      - The limits file was reissued with gain_tt, gain and wake on trim.gain_db and trim.t_wake_us and agree on
        trim.dgain_db; the project copied it in the change that builds the bench (commit 55f6382).
      - signoff's lock check
-     - CI runs 10 and 11: lock PASS, 2 of 2 items
+     - CI runs 10 to 12: lock PASS, 2 of 2 items
    * - T5
      - gain_tt at mid codes beside the other corners at trimmed codes: trim moves the gain by about +0.25 dB at
        ss_cold and -0.21 dB at ff_hot against the mid-code figures.
@@ -208,5 +208,5 @@ CI runs 10 and 11 and long run 4 are named in the README; the earlier runs in do
      - Every gain row is read at the codes that the production procedure chooses, from the wake run's settled
        2 MHz amplitude (26 to 28 us); the gain bench keeps only iact, at tt.
      - production bench gain_db at every corner
-     - CI run 11: +0.041 (tt), -0.007 (ss_cold), -0.479 dB (ff_hot) at codes 30/29/13, 30/30/4, 29/29/27, against
+     - CI run 12: +0.041 (tt), -0.007 (ss_cold), -0.479 dB (ff_hot) at codes 30/29/13, 30/30/4, 29/29/27, against
        +0.084, -0.127 and -0.312 dB at mid codes (CI run 9): trim moved them by -0.04, +0.12 and -0.17 dB

@@ -35,35 +35,37 @@ from them, then four whole-circuit runs at those codes with the sequencer co-sim
 netlist. The gain and pd benches simulate the sequencer as kit-cell transistors, for the supply currents. Runs
 named below:
 
-- **CI run 11**: the whole `.ci/run` on a clean clone of commit 6f3afde with an empty HOME and a copy of shared/
-  beside it, 2026-12-21 22:21 to 22:58 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json
-  of that clone): exit 0, SIGNOFF OPEN, 36.4 min wall and 226.8 CPU-minutes on 8 cores, alone. The figures below
+- **CI run 12**: the whole `.ci/run` on a clean clone of commit 0e90792 with an empty HOME and a copy of shared/
+  beside it, 2026-12-21 23:05 to 23:40 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json
+  of that clone): exit 0, SIGNOFF OPEN, 35.2 min wall and 217.0 CPU-minutes on 8 cores, alone. The figures below
   come from it. Commits after it change documents and the wording of signoff/pending only.
+- **CI run 11**: the same on commit 6f3afde, 22:21 to 22:58, before the review's mends to the measurement code:
+  exit 0, SIGNOFF OPEN, 36.4 min wall and 226.8 CPU-minutes; every figure equal to CI run 12's.
 - **CI run 10**: the same on commit 54b8a7c, 21:42 to 22:19, alone: exit 2, SIGNOFF FAIL on one item, the pending
   row of rej500, under which nothing failed (rej500 is met on the schematic bank, so the drawn bank's pending row
-  now carries it); 37.3 min wall and 230.4 CPU-minutes. Every figure equal to CI run 11's.
+  now carries it); 37.3 min wall and 230.4 CPU-minutes. Every figure equal to CI run 12's.
 - **CI baseline**: the same on commit e3949c6 (the last before the production bench, with the lock it was made
   for), on the same machine just before, 21:19 to 21:42, alone: exit 0, SIGNOFF OPEN, 23.0 min wall and 133.3
   CPU-minutes. Its worst figures equal CI run 9's (doc/notes/run-history.md).
-- **long run 4**: `make long` on the circuit of CI run 11 (blocks unchanged since commit 6ef8643) with the bench code
+- **long run 4**: `make long` on the circuit of CI run 12 (blocks unchanged since commit 6ef8643) with the bench code
   of commit 55f6382, 2026-12-21 20:37 to 21:10,
   the three corners' step and five-tone runs at once on 8 cores, with the production bench's wake run at tt beside
   them for their first 4 minutes: the two bandwidth methods side by side.
 
 | row (NAVPF specification) | limit | figure (schematic; no model or extraction yet) | corner | run |
 |---|---|---|---|---|
-| gain_tt: 2 MHz passband gain after trim | -0.5 .. +0.5 dB | +0.041 dB, met (drift -0.0002 dB over the last two 2 us windows) | tt | CI run 11, production bench |
-| gain: passband gain after trim, every corner | -1 .. +1 dB | +0.041 (tt), -0.007 (ss_cold), -0.479 dB (ff_hot), met | all | CI run 11, production bench |
-| iact: active current | <= 800 uA | 597.4 uA, met with 25% to spare | tt | CI run 11, gain bench |
-| ipd: power-down current, clk16 running | <= 1 uA | 0.300 uA, met | ff_hot | CI run 11, pd bench |
-| pm_dm: summing amplifier, differential loop | >= 60 deg | 86.2 (tt), 90.2 (ss_cold), 82.5 deg (ff_hot), met; 71.2 deg at least at the crossed corners (doc/notes/crossed-corners.md) | all | CI run 11, stab bench |
-| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 80.1 (tt), 86.1 (ss_cold), 74.2 deg (ff_hot), met | all | CI run 11, stab bench |
-| wake: enable to 1% of final amplitude | <= 25 us | 7.30 (tt), 5.17 (ss_cold), 9.47 us (ff_hot), met | all | CI run 11, production bench |
-| hr3: 3rd harmonic rejection after trim | >= 50 dB | 67.4 (tt), 63.3 (ss_cold), 70.6 dB (ff_hot), met as lower bounds (still rising 2.25, 0.10 and 0.42 dB over the last microsecond, doc/notes/hr-residue.md) | all | CI run 11, production bench |
-| hr5: 5th harmonic rejection after trim | >= 50 dB | 81.8 (tt), 68.2 (ss_cold), 70.8 dB (ff_hot), met as lower bounds (still rising 5.02, 0.85 and 2.37 dB) | all | CI run 11, production bench |
-| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 103.6 (tt), 101.6 (ss_cold), 100.9 kHz (ff_hot), met; from the carrier step's time constant | all | CI run 11, production bench |
-| rej500: 500 kHz rejection | >= 15 dB | 17.86 (tt), 18.08 (ss_cold), 18.07 dB (ff_hot) on the schematic bank, the low side worse; the row asks for the extracted bank, not drawn yet (signoff/pending) | all | CI run 11, production bench |
-| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 53.7 (tt), 47.8 (ss_cold), 65.3 nV/rtHz (ff_hot), missed; set by the current sinks on the summing nodes (doc/notes/noise-contributors.md) | all | CI run 11, noise bench |
+| gain_tt: 2 MHz passband gain after trim | -0.5 .. +0.5 dB | +0.041 dB, met (drift -0.0002 dB over the last two 2 us windows) | tt | CI run 12, production bench |
+| gain: passband gain after trim, every corner | -1 .. +1 dB | +0.041 (tt), -0.007 (ss_cold), -0.479 dB (ff_hot), met | all | CI run 12, production bench |
+| iact: active current | <= 800 uA | 597.4 uA, met with 25% to spare | tt | CI run 12, gain bench |
+| ipd: power-down current, clk16 running | <= 1 uA | 0.300 uA, met | ff_hot | CI run 12, pd bench |
+| pm_dm: summing amplifier, differential loop | >= 60 deg | 86.2 (tt), 90.2 (ss_cold), 82.5 deg (ff_hot), met; 71.2 deg at least at the crossed corners (doc/notes/crossed-corners.md) | all | CI run 12, stab bench |
+| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 80.1 (tt), 86.1 (ss_cold), 74.2 deg (ff_hot), met | all | CI run 12, stab bench |
+| wake: enable to 1% of final amplitude | <= 25 us | 7.30 (tt), 5.17 (ss_cold), 9.47 us (ff_hot), met | all | CI run 12, production bench |
+| hr3: 3rd harmonic rejection after trim | >= 50 dB | 67.4 (tt), 63.3 (ss_cold), 70.6 dB (ff_hot), met as lower bounds (still rising 2.25, 0.10 and 0.42 dB over the last microsecond, doc/notes/hr-residue.md) | all | CI run 12, production bench |
+| hr5: 5th harmonic rejection after trim | >= 50 dB | 81.8 (tt), 68.2 (ss_cold), 70.8 dB (ff_hot), met as lower bounds (still rising 5.02, 0.85 and 2.37 dB) | all | CI run 12, production bench |
+| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 103.6 (tt), 101.6 (ss_cold), 100.9 kHz (ff_hot), met; from the carrier step's time constant | all | CI run 12, production bench |
+| rej500: 500 kHz rejection | >= 15 dB | 17.86 (tt), 18.08 (ss_cold), 18.07 dB (ff_hot) on the schematic bank, the low side worse; the row asks for the extracted bank, not drawn yet (signoff/pending) | all | CI run 12, production bench |
+| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 53.7 (tt), 47.8 (ss_cold), 65.3 nV/rtHz (ff_hot), missed; set by the current sinks on the summing nodes (doc/notes/noise-contributors.md) | all | CI run 12, noise bench |
 | agree, hr3_mc, hr5_mc and the stretch raw rows | | the model is not built yet | | |
 | seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet | | |
 
@@ -71,24 +73,24 @@ The project's own rows:
 
 | row | limit | figure (schematic) | corner | run |
 |---|---|---|---|---|
-| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 7.35 (tt), 9.48 (ss_cold), 5.17 us (ff_hot), met (ready at 14.65 us after en) | all | CI run 11, production bench |
-| phase_order_trim: phase-order errors over the four runs (S6) | 0 | 0 at every corner | all | CI run 11, production bench |
-| phase_order_gain, phase_order_pd | 0 | 0 (gain, tt); 0 (pd, every corner) | tt; all | CI run 11 |
-| gain_settled: gain change over the last two 2 us windows | -0.02 .. +0.02 dB | -0.0002 (tt), +0.0003 (ss_cold), -0.0006 dB (ff_hot), met | all | CI run 11, production bench |
-| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | -0.003 (tt), +0.004 (ss_cold), -0.007 % (ff_hot), met | all | CI run 11, production bench |
-| bw_settled: step fit from 7.5 us against from 6 us | -2 .. +2 kHz | +0.05 (tt), -1.75 (ss_cold), -0.17 kHz (ff_hot), met; ss_cold with 12% to spare | all | CI run 11, production bench |
+| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 7.35 (tt), 9.48 (ss_cold), 5.17 us (ff_hot), met (ready at 14.65 us after en) | all | CI run 12, production bench |
+| phase_order_trim: phase-order errors over the four runs (S6) | 0 | 0 at every corner | all | CI run 12, production bench |
+| phase_order_gain, phase_order_pd | 0 | 0 (gain, tt); 0 (pd, every corner) | tt; all | CI run 12 |
+| gain_settled: gain change over the last two 2 us windows | -0.02 .. +0.02 dB | -0.0002 (tt), +0.0003 (ss_cold), -0.0006 dB (ff_hot), met | all | CI run 12, production bench |
+| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | -0.003 (tt), +0.004 (ss_cold), -0.007 % (ff_hot), met | all | CI run 12, production bench |
+| bw_settled: step fit from 7.5 us against from 6 us | -2 .. +2 kHz | +0.05 (tt), -1.75 (ss_cold), -0.17 kHz (ff_hot), met; ss_cold with 12% to spare | all | CI run 12, production bench |
 | bw_methods_agree (make long): step fit against five tones in steady state | -2 .. +2 % | -0.95 (tt), -0.98 (ss_cold), -0.80 % (ff_hot), met (five tones: 104.59, 102.61, 101.68 kHz, settled within 0.41 kHz) | all | long run 4 |
-| bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 11, blk_rin |
-| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.155 % / 0.153 % at most (ss_cold), met | all | CI run 11, blk_gm |
-| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 11, blk_bank |
-| bias_start: constant-gm core starts (S3) | >= 0.5 | 1.20 (ss_cold) to 2.52 (ff_hot), met | all | CI run 11, blk_bias_start |
-| weight_trim_range: trim range covers every mismatch sample | >= 0 codes | 27.5 codes at least, 30 samples, met | tt | CI run 11, trim_mc |
-| wtc_step_mc / wto_step_mc: weight trim steps under mismatch | <= 0.25 % | 0.189 % / 0.192 % at most over 30 samples, met with 23% to spare | tt | CI run 11, blk_gm_mc |
+| bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 12, blk_rin |
+| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.155 % / 0.153 % at most (ss_cold), met | all | CI run 12, blk_gm |
+| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 12, blk_bank |
+| bias_start: constant-gm core starts (S3) | >= 0.5 | 1.20 (ss_cold) to 2.52 (ff_hot), met | all | CI run 12, blk_bias_start |
+| weight_trim_range: trim range covers every mismatch sample | >= 0 codes | 27.5 codes at least, 30 samples, met | tt | CI run 12, trim_mc |
+| wtc_step_mc / wto_step_mc: weight trim steps under mismatch | <= 0.25 % | 0.189 % / 0.192 % at most over 30 samples, met with 23% to spare | tt | CI run 12, blk_gm_mc |
 
-Trim codes chosen by the production procedure (block stage at 27 C and 1.8 V, CI run 11): wtc/wto/bwt = 30/29/13
+Trim codes chosen by the production procedure (block stage at 27 C and 1.8 V, CI run 12): wtc/wto/bwt = 30/29/13
 (tt), 30/30/4 (ss_cold), 29/29/27 (ff_hot), each with a predicted bandwidth of 100.0 to 101.1 kHz.
 
-The carrier's own harmonics at the output (wake run, last 2 us, 100 mV in, CI run 11): hd3 -54.7 (tt), -48.9
+The carrier's own harmonics at the output (wake run, last 2 us, 100 mV in, CI run 12): hd3 -54.7 (tt), -48.9
 (ss_cold) and -58.3 dBc (ff_hot), hd5 -53.3, -50.1 and -52.2 dBc. The review of commit e3949c6 traced them to the
 shapes within the staircase's steps, not to the step levels; finding their source is the lean phase generator's
 work.
@@ -140,26 +142,26 @@ window, with the change from the window before printed beside each.
 ### CPU time (design review R9, S5, T1)
 
 With the phases running, a whole-circuit run costs 50 to 55 CPU-s a simulated microsecond on one thread with the
-sequencer co-simulated (production bench) and about 106 with it as kit cells (gain bench, beside the rest of CI); the analog blocks alone
+sequencer co-simulated (production bench) and about 100 with it as kit cells (gain bench, beside the rest of CI); the analog blocks alone
 would cost under 6. The logic's device count sets it (doc/notes/sim-cost-levers.md, doc/notes/ci-budget.md).
 
 | bench | simulated | CPU on one thread | run |
 |---|---|---|---|
-| trim, whole corner (production bench) | 61 us | 60.5 (tt), 65.3 (ss_cold), 59.8 min (ff_hot) | CI run 11 |
-| trim: wake run | 28 us | 22.8, 24.2, 22.4 min | CI run 11 |
-| trim: 6 MHz, 10 MHz and band runs | 11 us each | 11.0 to 12.5 min each | CI run 11 |
-| trim: block stage | - | 3.8 to 4.1 min | CI run 11 |
-| gain (kit-cell sequencer, tt) | 11 us | 19.5 min | CI run 11 |
-| trim_mc, blk_gm_mc (30 samples each) | - | 6.6 and 6.7 min | CI run 11 |
-| pd, stab, noise and block decks | - | 6.4 min over the three corners | CI run 11 |
+| trim, whole corner (production bench) | 61 us | 58.0 (tt), 62.7 (ss_cold), 57.5 min (ff_hot) | CI run 12 |
+| trim: wake run | 28 us | 22.4, 23.7, 22.0 min | CI run 12 |
+| trim: 6 MHz, 10 MHz and band runs | 11 us each | 10.4 to 11.8 min each | CI run 12 |
+| trim: block stage | - | 3.5 to 3.8 min | CI run 12 |
+| gain (kit-cell sequencer, tt) | 11 us | 18.5 min | CI run 12 |
+| trim_mc, blk_gm_mc (30 samples each) | - | 6.3 and 6.5 min | CI run 12 |
+| pd, stab, noise and block decks | - | 5.4 min over the three corners | CI run 12 |
 | band5 (make long): step run and five tones | 11 + 44 us | 116 CPU-minutes over the three corners, 32 min wall | long run 4 |
-| whole CI (`.ci/run`) | | 36.4 min wall and 226.8 CPU-minutes on 8 cores (230.4 in CI run 10); commit e3949c6 on the same machine: 23.0 min and 133.3 CPU-minutes | CI runs 11 and 10, CI baseline |
+| whole CI (`.ci/run`) | | 35.2 min wall and 217.0 CPU-minutes on 8 cores (226.8 and 230.4 in CI runs 11 and 10); commit e3949c6 on the same machine: 23.0 min and 133.3 CPU-minutes | CI runs 12, 11 and 10, CI baseline |
 
 The CPU of each ngspice run was read from /proc while CI ran. Each bench's `minutes` in signoff/navpf.toml covers its
 slowest corner with room for a loaded machine: trim 150, gain 40. **CI is over its budget of 180 CPU-minutes**:
-the production bench alone takes 185.6 (signoff/pending, ci_budget). By the NAVPF architecture plan (section 10) the
+the production bench alone takes 178.2 (signoff/pending, ci_budget). By the NAVPF architecture plan (section 10) the
 lean phase generator, aimed at 20 CPU-s a simulated microsecond, comes next. On a 2-core machine this CI would need
-about 115 minutes or more of CI's 120.
+about 110 minutes or more of CI's 120.
 
 ## Where things are
 

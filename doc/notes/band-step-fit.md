@@ -64,5 +64,5 @@ while the assist widens the band and then decay with tau, so the five-tone figur
 above the settled figures here; the README of that run had estimated 2 to 4 kHz.
 
 The synthetic tests of step_fit (tests/test_meas.py) cover a step on, a step off, the carrier's harmonics and
-images, a residue and garbled records. An earlier ringing at the carrier before the step, as the side tones leave
-in the band run, is not among them yet; the fit's form covers it, and the band trial above shows it in a real record.
+images, an earlier ringing at the carrier before the step (as the side tones leave in the band run), a residue and
+garbled records.

@@ -47,21 +47,21 @@ bounds and move with any small change of the transient.
 ## The production bench in CI: over the budget
 
 **What failed.** With the production bench in CI (the wake, 6 MHz, 10 MHz and band runs at the chosen codes, 61 us a
-corner) and the gain bench at tt only, CI run 11 took 226.8 CPU-minutes and 36.4 minutes of wall time on this
-session's 8-core machine (CI run 10, on commit 54b8a7c, 230.4 and 37.3). Commit e3949c6, the last before the
+corner) and the gain bench at tt only, CI run 12 took 217.0 CPU-minutes and 35.2 minutes of wall time on this
+session's 8-core machine (CI runs 11 and 10, on commits 6f3afde and 54b8a7c: 226.8 and 230.4). Commit e3949c6, the last before the
 production bench, took 133.3 CPU-minutes and 23.0 minutes on the same machine just before (README, CI baseline),
 against 160.8 in CI run 9 on another machine.
 
-| job (CI run 11, each ngspice run's CPU read from /proc) | CPU-minutes |
+| job (CI run 12, each ngspice run's CPU read from /proc) | CPU-minutes |
 |---|---|
-| production bench, tt / ss_cold / ff_hot | 60.5 / 65.3 / 59.8 |
-| of which the wake run (28 us) | 22.8 / 24.2 / 22.4 |
-| of which each 11 us run (6 MHz, 10 MHz, band) | 11.0 to 12.5 |
-| of which the block stage | 3.8 to 4.1 |
-| gain bench at tt (sequencer as kit cells, 11 us) | 19.5 |
-| trim_mc and blk_gm_mc (30 samples each) | 6.6 and 6.7 |
-| pd, stab, noise and block decks, three corners | 6.4 |
-| ngspice in all / the whole .ci/run | 224.8 / 226.8 |
+| production bench, tt / ss_cold / ff_hot | 58.0 / 62.7 / 57.5 |
+| of which the wake run (28 us) | 22.4 / 23.7 / 22.0 |
+| of which each 11 us run (6 MHz, 10 MHz, band) | 10.4 to 11.8 |
+| of which the block stage | 3.5 to 3.8 |
+| gain bench at tt (sequencer as kit cells, 11 us) | 18.5 |
+| trim_mc and blk_gm_mc (30 samples each) | 6.3 and 6.5 |
+| pd, stab, noise and block decks, three corners | 5.4 |
+| ngspice in all / the whole .ci/run | 214.9 / 217.0 |
 
 **Cause.** The production bench simulates 61 us a corner at 50 to 55 CPU-s a microsecond with the sequencer
 co-simulated, which is the rate the plan measured before the phase generator is rebuilt. The plan's budget of 144
@@ -70,5 +70,5 @@ CPU-minutes (NAVPF architecture plan, section 10) assumes 20 CPU-s a microsecond
 
 **What follows.** No bench was shortened to fit: the production bench runs as the plan defines it, at every corner.
 The overrun stands in signoff/pending (ci_budget), and by the plan's order the lean phase generator comes before the
-drawn bank. On a 2-core machine the same CI would need about 115 minutes or more of its 120, so this must be closed
+drawn bank. On a 2-core machine the same CI would need about 110 minutes or more of its 120, so this must be closed
 before a session lands on one.
