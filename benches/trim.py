@@ -19,6 +19,9 @@ TARGET_BW = 100e3
 SOURCE_OHM = 100.0
 TAP_WIRE = 15e-15     # the top level's estimated wire load on each tap net (spice/navpf.spice)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open", re.M)
+# d_cosim's Icarus shim prints this, and goes on, where the analog solver backs up behind a time the logic has
+# already reached (ngspice cannot roll the logic back).
+REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
@@ -59,8 +62,9 @@ def run_deck(name, body, folder, settings):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        bad = ERROR.search(log)
+    # a reversal is judged by cosim_reversals() once the run has ended; any other error line fails here
+    bad = ERROR.search(REVERSAL.sub("", log))
+    if done.returncode != 0 or bad:
         raise TrimError(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(done.returncode)}); see {folder / name}.log")
     return log
 
@@ -162,6 +166,60 @@ def deck_body(name, codes):
     return [*fixture, *params, f".save v(inp) v(inn) v(outp) v(outn) {PHASES}", f".tran 5n {STOP[name]:g}", ".control",
             "run", "set wr_singlescale", f"wrdata {name}.txt v(inp)-v(inn) v(outp)-v(outn)", f"wrdata phases.txt {PHASES}",
             ".endc"]
+
+
+UNIT_DELAY = 0.3e-9      # each functional cell's delay in the co-simulated sequencer (the Makefile's UNIT_DELAY)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text.strip())
+    if not match:
+        raise TrimError(f"not a number: {text!r}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def logic_edges(deck, stop):
+    """Times at which the co-simulated sequencer's inputs cross their threshold: clk16 at half its edges, from the
+    deck's clock source, and en's edges, from the deck's last t_en, t_off and t_on."""
+    clock = re.search(r"(?im)^vclk\s+\S+\s+\S+\s+pulse\(\s*\S+\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*\)", deck)
+    if not clock:
+        raise TrimError("the deck has no clock source vclk to judge a co-simulation reversal by")
+    delay, rise, fall, width, period = (number(clock[k]) for k in range(1, 6))
+    edges = []
+    start = delay
+    while start < stop:
+        edges += [start + rise / 2, start + rise + width + fall / 2]
+        start += period
+    params = {}
+    for line in re.findall(r"(?im)^\.param\s+(.*)$", deck):
+        params.update((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line))
+    for key in ("t_en", "t_off", "t_on"):
+        if key not in params:
+            raise TrimError(f"the deck sets no {key}")
+        edges += [number(params[key]), number(params[key]) + 1e-9]
+    return sorted(edges)
+
+
+def cosim_reversals(log, edges, unit=UNIT_DELAY, depth=4, guard=5e-12, longest=1e-9):
+    """The co-simulation's time reversals in a finished run's log. Each leaves the logic ahead of the analog solver
+    by its span, so an input edge inside it would reach the logic late, and an output event inside it could be lost
+    with the rejected step. Every logic event lies `unit` times 0 to `depth` after an input edge (each cell of the
+    functional models delays by `unit`), so a reversal whose span, widened by `guard`, holds such a time fails the
+    run, and so does one longer than `longest`. Returns their number."""
+    events = [edge + k * unit for edge in edges for k in range(depth + 1)]
+    lines = [line for line in log.splitlines() if "time reversal" in line]
+    for line in lines:
+        match = REVERSAL.match(line)
+        if not match:
+            raise TrimError(f"unparsed co-simulation message: {line.strip()!r}")
+        ahead, back = float(match[1]), float(match[2])
+        if not back < ahead or ahead - back > longest:
+            raise TrimError(f"co-simulation time reversal from {ahead:.6g} to {back:.6g} s: longer than {longest:g} s or not backwards")
+        near = [event for event in events if back - guard <= event <= ahead + guard]
+        if near:
+            raise TrimError(f"co-simulation time reversal from {ahead:.10g} to {back:.10g} s over a logic event at {near[0]:.10g} s")
+    return len(lines)
 
 
 def whole_circuit(folder, codes, names):
@@ -296,6 +354,10 @@ def main(argv=None):
         if args.blocks_only:
             return 0
         whole_circuit(folder, codes, names)
+        for name in names:
+            deck = (folder / name / f"{name}.sp").read_text()
+            log = (folder / name / f"{name}.log").read_text()
+            print(f"cosim_reversals_{name} = {cosim_reversals(log, logic_edges(deck, STOP[name]))}")
         counts = {name: phase_count(folder, name) for name in names}
         for name, count in counts.items():
             print(f"phase_errors_{name} = {count}")

@@ -252,3 +252,68 @@ def test_production_report_fails_on_a_missing_run(tmp_path):
     (tmp_path / "f10" / "f10.txt").unlink()
     with pytest.raises(trim.m.MeasureError):
         trim.report(tmp_path, trim.CI_RUNS)
+
+
+DECK = """* a production bench deck, cut to the lines that set the logic's inputs
+vclk clk_s 0 pulse(0 {vddd} 20n 1n 1n 30.25n 62.5n)
+.param t_en=0.2u t_off=10 t_on=20 bwt=15 wtc=32 wto=32
+.param t_en=2u
+"""
+
+
+def reversal(ahead, back):
+    return f"Error: time reversal ({ahead:.10g}->{back:.10g}) in Icarus Shim VPI!"
+
+
+def test_logic_edges_from_the_clock_and_the_last_t_en():
+    edges = trim.logic_edges(DECK, 200e-9)
+    # clk16 crosses half its swing in the middle of each 1 ns edge: rising at 20.5 ns, falling at 51.75 ns
+    assert edges[:4] == pytest.approx([20.5e-9, 51.75e-9, 83.0e-9, 114.25e-9], abs=1e-15)
+    # the wake deck's t_en overrides the fixture's, so en's edge is at 2 us, not 0.2 us
+    assert 2e-6 in edges and 0.2e-6 not in edges
+    with pytest.raises(trim.TrimError):
+        trim.logic_edges(DECK.replace("vclk", "vclock"), 200e-9)
+    with pytest.raises(trim.TrimError):
+        trim.logic_edges(DECK.replace("t_en=2u", "t_en=2x").replace("t_en=0.2u", "t_en=0.2x"), 200e-9)
+
+
+def test_cosim_reversal_clear_of_every_logic_event_is_counted():
+    edges = trim.logic_edges(DECK, 6e-6)
+    # rising clk16 at 5333.0 ns: events at 5333.0, .3, .6, .9 and 5334.2 ns; this reversal lies between two
+    log = "ok\n" + reversal(5.333442e-06, 5.333425631e-06) + "\nok\n"
+    assert trim.cosim_reversals(log, edges) == 1
+    assert trim.cosim_reversals("no reversal\n", edges) == 0
+
+
+def test_cosim_reversal_over_a_logic_event_fails():
+    edges = trim.logic_edges(DECK, 6e-6)
+    # over the clock edge itself, over gclk 0.6 ns after it, and over en's edge
+    for ahead, back in ((5.3330100e-06, 5.3329900e-06), (5.3336100e-06, 5.3335950e-06), (2.0000001e-06, 1.9999999e-06)):
+        with pytest.raises(trim.TrimError):
+            trim.cosim_reversals(reversal(ahead, back), edges)
+    # the same span 0.1 ns clear of gclk passes, and so does one that starts 20 ps after the NAND's event at
+    # 5333.3 ns, so the window is not wider than asked
+    assert trim.cosim_reversals(reversal(5.3337100e-06, 5.3336950e-06), edges) == 1
+    assert trim.cosim_reversals(reversal(5.3333360e-06, 5.3333200e-06), edges) == 1
+
+
+def test_cosim_reversal_too_long_forward_or_garbled_fails():
+    edges = trim.logic_edges(DECK, 6e-6)
+    for text in (reversal(5.3345e-06, 5.3334e-06),          # 1.1 ns
+                 reversal(5.333425631e-06, 5.333442e-06),    # forwards
+                 "Error: time reversal (5.3e-06->) in Icarus Shim VPI!"):
+        with pytest.raises(trim.TrimError):
+            trim.cosim_reversals(text, edges)
+
+
+def test_unit_delay_matches_the_makefile():
+    makefile = open(os.path.join(HERE, "..", "Makefile")).read()
+    assert f"-DUNIT_DELAY=#{trim.UNIT_DELAY * 1e9:g}" in makefile
+
+
+def test_run_errors_other_than_a_reversal_still_fail():
+    only = "x\n" + reversal(5.333442e-06, 5.333425631e-06) + "\n"
+    assert trim.ERROR.search(trim.REVERSAL.sub("", only)) is None
+    assert trim.ERROR.search(trim.REVERSAL.sub("", only + "Error: no such vector v(x)\n"))
+    # a reversal message that does not read as one is not removed, so the run fails on it
+    assert trim.ERROR.search(trim.REVERSAL.sub("", "Error: time reversal (5.3e-06->) in Icarus Shim VPI!\n"))

@@ -42,7 +42,7 @@ XUB x1.q5 gb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 XUD x1.d0 gb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(gap) v(eq) v(vddd) i(Vdd)
-.save v(x1.ckr) v(x1.q0) v(x1.q1) v(x1.q2) v(x1.q3) v(x1.q4) v(x1.q5) v(x1.q6) v(x1.q7) v(x1.d0)
+.save v(x1.ckr) v(x1.ckrb) v(x1.q0) v(x1.q1) v(x1.q2) v(x1.q3) v(x1.q4) v(x1.q5) v(x1.q6) v(x1.q7) v(x1.d0)
 
 .control
 * LOGIC RUN
@@ -132,6 +132,8 @@ echo "overlap_count = $&overlap_count"
 echo "idle_high_count = $&idle_high_count"
 echo "recover_two_cycles = $&recover_two"
 echo "recover_zero_cycles = $&recover_zero"
+let recover_max = (recover_two + recover_zero + abs(recover_two - recover_zero))/2
+echo "recover_max_cycles = $&recover_max"
 echo "i_leak_na = $&i_leak_na"
 echo "info: $&points_per_us time points a microsecond with the ring running"
 echo "info: eq with phase_en high $&eq_lo V, low $&eq_hi V"
@@ -307,35 +309,59 @@ let edge = (edge + egr + abs(edge - egr))/2
 let edge = (edge + egf + abs(edge - egf))/2
 
 * RING HOLD MARGIN: edges 10 to 17
-* At edge 10 + k the one moves from q(k-1) to qk. Every Q and d0 is a D input of the ring, so the margin is the
-* first D change after the ring clock's 50% point, less 0.08 ns, the largest hold time of dfrtp_1 in the kit's
-* tt, ss and ff tables for clock and data slews up to 0.5 ns.
-meas tran ck10 when v(x1.ckr)=$&v50 rise=11 > /dev/null
-meas tran ck11 when v(x1.ckr)=$&v50 rise=12 > /dev/null
-meas tran ck12 when v(x1.ckr)=$&v50 rise=13 > /dev/null
-meas tran ck13 when v(x1.ckr)=$&v50 rise=14 > /dev/null
-meas tran ck14 when v(x1.ckr)=$&v50 rise=15 > /dev/null
-meas tran ck15 when v(x1.ckr)=$&v50 rise=16 > /dev/null
-meas tran ck16 when v(x1.ckr)=$&v50 rise=17 > /dev/null
-meas tran ck17 when v(x1.ckr)=$&v50 rise=18 > /dev/null
-meas tran qr10 when v(x1.q0)=$&v50 rise=1 td=$&ck10 > /dev/null
-meas tran qf10 when v(x1.q7)=$&v50 fall=1 td=$&ck10 > /dev/null
-meas tran df10 when v(x1.d0)=$&v50 fall=1 td=$&ck10 > /dev/null
-meas tran qr11 when v(x1.q1)=$&v50 rise=1 td=$&ck11 > /dev/null
-meas tran qf11 when v(x1.q0)=$&v50 fall=1 td=$&ck11 > /dev/null
-meas tran qr12 when v(x1.q2)=$&v50 rise=1 td=$&ck12 > /dev/null
-meas tran qf12 when v(x1.q1)=$&v50 fall=1 td=$&ck12 > /dev/null
-meas tran qr13 when v(x1.q3)=$&v50 rise=1 td=$&ck13 > /dev/null
-meas tran qf13 when v(x1.q2)=$&v50 fall=1 td=$&ck13 > /dev/null
-meas tran qr14 when v(x1.q4)=$&v50 rise=1 td=$&ck14 > /dev/null
-meas tran qf14 when v(x1.q3)=$&v50 fall=1 td=$&ck14 > /dev/null
-meas tran qr15 when v(x1.q5)=$&v50 rise=1 td=$&ck15 > /dev/null
-meas tran qf15 when v(x1.q4)=$&v50 fall=1 td=$&ck15 > /dev/null
-meas tran qr16 when v(x1.q6)=$&v50 rise=1 td=$&ck16 > /dev/null
-meas tran qf16 when v(x1.q5)=$&v50 fall=1 td=$&ck16 > /dev/null
-meas tran qr17 when v(x1.q7)=$&v50 rise=1 td=$&ck17 > /dev/null
-meas tran qf17 when v(x1.q6)=$&v50 fall=1 td=$&ck17 > /dev/null
-meas tran dr17 when v(x1.d0)=$&v50 rise=1 td=$&ck17 > /dev/null
+* At edge 10 + k the one moves from q(k-1) to qk. Every Q and d0 is a D input of the ring, and a master's pass gate
+* is shut once ckr is above 90% and ckrb below 10%, so the margin is the first D change after the edge starts
+* (ckrb below 90%) less the later of those two times.
+meas tran cs10 when v(x1.ckrb)=$&v90 fall=11 > /dev/null
+meas tran ca10 when v(x1.ckr)=$&v90 rise=11 > /dev/null
+meas tran cb10 when v(x1.ckrb)=$&v10 fall=11 > /dev/null
+let ck10 = (ca10 + cb10 + abs(ca10 - cb10))/2
+meas tran cs11 when v(x1.ckrb)=$&v90 fall=12 > /dev/null
+meas tran ca11 when v(x1.ckr)=$&v90 rise=12 > /dev/null
+meas tran cb11 when v(x1.ckrb)=$&v10 fall=12 > /dev/null
+let ck11 = (ca11 + cb11 + abs(ca11 - cb11))/2
+meas tran cs12 when v(x1.ckrb)=$&v90 fall=13 > /dev/null
+meas tran ca12 when v(x1.ckr)=$&v90 rise=13 > /dev/null
+meas tran cb12 when v(x1.ckrb)=$&v10 fall=13 > /dev/null
+let ck12 = (ca12 + cb12 + abs(ca12 - cb12))/2
+meas tran cs13 when v(x1.ckrb)=$&v90 fall=14 > /dev/null
+meas tran ca13 when v(x1.ckr)=$&v90 rise=14 > /dev/null
+meas tran cb13 when v(x1.ckrb)=$&v10 fall=14 > /dev/null
+let ck13 = (ca13 + cb13 + abs(ca13 - cb13))/2
+meas tran cs14 when v(x1.ckrb)=$&v90 fall=15 > /dev/null
+meas tran ca14 when v(x1.ckr)=$&v90 rise=15 > /dev/null
+meas tran cb14 when v(x1.ckrb)=$&v10 fall=15 > /dev/null
+let ck14 = (ca14 + cb14 + abs(ca14 - cb14))/2
+meas tran cs15 when v(x1.ckrb)=$&v90 fall=16 > /dev/null
+meas tran ca15 when v(x1.ckr)=$&v90 rise=16 > /dev/null
+meas tran cb15 when v(x1.ckrb)=$&v10 fall=16 > /dev/null
+let ck15 = (ca15 + cb15 + abs(ca15 - cb15))/2
+meas tran cs16 when v(x1.ckrb)=$&v90 fall=17 > /dev/null
+meas tran ca16 when v(x1.ckr)=$&v90 rise=17 > /dev/null
+meas tran cb16 when v(x1.ckrb)=$&v10 fall=17 > /dev/null
+let ck16 = (ca16 + cb16 + abs(ca16 - cb16))/2
+meas tran cs17 when v(x1.ckrb)=$&v90 fall=18 > /dev/null
+meas tran ca17 when v(x1.ckr)=$&v90 rise=18 > /dev/null
+meas tran cb17 when v(x1.ckrb)=$&v10 fall=18 > /dev/null
+let ck17 = (ca17 + cb17 + abs(ca17 - cb17))/2
+meas tran qr10 when v(x1.q0)=$&v50 rise=1 td=$&cs10 > /dev/null
+meas tran qf10 when v(x1.q7)=$&v50 fall=1 td=$&cs10 > /dev/null
+meas tran df10 when v(x1.d0)=$&v50 fall=1 td=$&cs10 > /dev/null
+meas tran qr11 when v(x1.q1)=$&v50 rise=1 td=$&cs11 > /dev/null
+meas tran qf11 when v(x1.q0)=$&v50 fall=1 td=$&cs11 > /dev/null
+meas tran qr12 when v(x1.q2)=$&v50 rise=1 td=$&cs12 > /dev/null
+meas tran qf12 when v(x1.q1)=$&v50 fall=1 td=$&cs12 > /dev/null
+meas tran qr13 when v(x1.q3)=$&v50 rise=1 td=$&cs13 > /dev/null
+meas tran qf13 when v(x1.q2)=$&v50 fall=1 td=$&cs13 > /dev/null
+meas tran qr14 when v(x1.q4)=$&v50 rise=1 td=$&cs14 > /dev/null
+meas tran qf14 when v(x1.q3)=$&v50 fall=1 td=$&cs14 > /dev/null
+meas tran qr15 when v(x1.q5)=$&v50 rise=1 td=$&cs15 > /dev/null
+meas tran qf15 when v(x1.q4)=$&v50 fall=1 td=$&cs15 > /dev/null
+meas tran qr16 when v(x1.q6)=$&v50 rise=1 td=$&cs16 > /dev/null
+meas tran qf16 when v(x1.q5)=$&v50 fall=1 td=$&cs16 > /dev/null
+meas tran qr17 when v(x1.q7)=$&v50 rise=1 td=$&cs17 > /dev/null
+meas tran qf17 when v(x1.q6)=$&v50 fall=1 td=$&cs17 > /dev/null
+meas tran dr17 when v(x1.d0)=$&v50 rise=1 td=$&cs17 > /dev/null
 let dmin = df10 - ck10
 let dmin = (dmin + qr10 - ck10 - abs(dmin - qr10 + ck10))/2
 let dmin = (dmin + qf10 - ck10 - abs(dmin - qf10 + ck10))/2
@@ -354,7 +380,7 @@ let dmin = (dmin + qf16 - ck16 - abs(dmin - qf16 + ck16))/2
 let dmin = (dmin + qr17 - ck17 - abs(dmin - qr17 + ck17))/2
 let dmin = (dmin + qf17 - ck17 - abs(dmin - qf17 + ck17))/2
 let dmin = (dmin + dr17 - ck17 - abs(dmin - dr17 + ck17))/2
-let hold = dmin - 0.08n
+let hold = dmin
 
 meas tran iact avg i(Vdd) from=645n to=1145n > /dev/null
 
@@ -366,7 +392,6 @@ let gap_margin_before_ns = gma*1e9
 let gap_margin_after_ns = gmb*1e9
 let t_edge_max_ns = edge*1e9
 let hold_margin_ns = hold*1e9
-let d_arrival_min_ns = dmin*1e9
 let i_active_ua = -iact*1e6
 if complete lt 0.5
   echo "error: the timing run stopped early"
@@ -374,6 +399,8 @@ if complete lt 0.5
 end
 echo "pw_min_ns = $&pw_min_ns"
 echo "pw_max_ns = $&pw_max_ns"
+let pw_spread_ns = pw_max_ns - pw_min_ns
+echo "pw_spread_ns = $&pw_spread_ns"
 echo "nonov_min_ns = $&nonov_min_ns"
 echo "gap_w_ns = $&gap_w_ns"
 echo "gap_margin_before_ns = $&gap_margin_before_ns"
@@ -381,6 +408,5 @@ echo "gap_margin_after_ns = $&gap_margin_after_ns"
 echo "hold_margin_ns = $&hold_margin_ns"
 echo "t_edge_max_ns = $&t_edge_max_ns"
 echo "i_active_ua = $&i_active_ua"
-echo "info: first D change $&d_arrival_min_ns ns after the ring clock"
 .endc
 .end
