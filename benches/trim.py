@@ -179,21 +179,34 @@ def number(text):
     return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
+def deck_params(deck):
+    """The deck's .param values as text, the last of each name winning as in ngspice."""
+    params = {}
+    for line in re.findall(r"(?im)^\.param\s+(.*)$", deck):
+        params.update((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line))
+    return params
+
+
 def logic_edges(deck, stop):
     """Times at which the co-simulated sequencer's inputs cross their threshold: clk16 at half its edges, from the
     deck's clock source, and en's edges, from the deck's last t_en, t_off and t_on."""
+    params = deck_params(deck)
+
+    def value(token):
+        name = re.fullmatch(r"\{(\w+)\}", token)
+        if name and name[1].lower() not in params:
+            raise TrimError(f"the deck sets no {name[1]}")
+        return number(params[name[1].lower()] if name else token)
+
     clock = re.search(r"(?im)^vclk\s+\S+\s+\S+\s+pulse\(\s*\S+\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*\)", deck)
     if not clock:
         raise TrimError("the deck has no clock source vclk to judge a co-simulation reversal by")
-    delay, rise, fall, width, period = (number(clock[k]) for k in range(1, 6))
+    delay, rise, fall, width, period = (value(clock[k]) for k in range(1, 6))
     edges = []
     start = delay
     while start < stop:
         edges += [start + rise / 2, start + rise + width + fall / 2]
         start += period
-    params = {}
-    for line in re.findall(r"(?im)^\.param\s+(.*)$", deck):
-        params.update((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line))
     for key in ("t_en", "t_off", "t_on"):
         if key not in params:
             raise TrimError(f"the deck sets no {key}")
@@ -201,12 +214,13 @@ def logic_edges(deck, stop):
     return sorted(edges)
 
 
-def cosim_reversals(log, edges, unit=UNIT_DELAY, depth=4, guard=5e-12, longest=1e-9):
-    """The co-simulation's time reversals in a finished run's log. Each leaves the logic ahead of the analog solver
-    by its span, so an input edge inside it would reach the logic late, and an output event inside it could be lost
-    with the rejected step. Every logic event lies `unit` times 0 to `depth` after an input edge (each cell of the
-    functional models delays by `unit`), so a reversal whose span, widened by `guard`, holds such a time fails the
-    run, and so does one longer than `longest`. Returns their number."""
+def cosim_reversals(log, edges, unit=UNIT_DELAY, depth=4, lag=50e-12, tick=0.5e-12, longest=1e-9):
+    """The co-simulation's time reversals in a finished run's log. Each message gives the time that the logic had
+    reached and the earlier one that the analog solver went back to. A logic event in between was carried out by the
+    logic and may be lost with the rejected step. Every logic event lies `unit` times 0 to `depth` after an input
+    edge (each cell of the functional models delays by `unit` or less), and reaches the logic up to `lag` late (the
+    first time point after the crossing), so a reversal fails the run if such a time lies from `lag` before its
+    span to its end, or if it is longer than `longest`. Returns their number."""
     events = [edge + k * unit for edge in edges for k in range(depth + 1)]
     lines = [line for line in log.splitlines() if "time reversal" in line]
     for line in lines:
@@ -216,7 +230,7 @@ def cosim_reversals(log, edges, unit=UNIT_DELAY, depth=4, guard=5e-12, longest=1
         ahead, back = float(match[1]), float(match[2])
         if not back < ahead or ahead - back > longest:
             raise TrimError(f"co-simulation time reversal from {ahead:.6g} to {back:.6g} s: longer than {longest:g} s or not backwards")
-        near = [event for event in events if back - guard <= event <= ahead + guard]
+        near = [event for event in events if back - lag <= event <= ahead + tick]
         if near:
             raise TrimError(f"co-simulation time reversal from {ahead:.10g} to {back:.10g} s over a logic event at {near[0]:.10g} s")
     return len(lines)

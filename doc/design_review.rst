@@ -4,9 +4,8 @@ NAVPF design review
 The plan (NAVPF architecture plan) was reviewed before design work by readers who had no part in it and were
 given only the specification and the plan (NAVPF specification, section 10). Their findings R0 to R11 and the
 fixes are carried by the plan; a second review of the plan added cases C1 and C2, the review of the first
-circuit added S1 to S6, and the review of the production bench T1 to T5 (T2 and T3 belong to the lean phase
-generator, not built yet). This table keeps, for each
-finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
+circuit added S1 to S6, and the review of the production bench and the lean phase generator T1 to T5. This
+table keeps, for each finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
 its result so far. "Result so far" names the run that gave it; a finding whose run has not been made says so.
 CI runs 10 to 12 and long run 4 are named in the README; the earlier runs in doc/notes/run-history.md (2026-12-21).
 
@@ -194,6 +193,28 @@ CI runs 10 to 12 and long run 4 are named in the README; the earlier runs in doc
      - CI run 12 (commit 0e90792, 8 cores): 217.0 CPU-minutes, of which the production bench takes 178.2 (58.0,
        62.7 and 57.5 a corner at 50 to 55 CPU-s a simulated microsecond); commit e3949c6 took 133.3 on the same
        machine (CI baseline). Over 180: row ci_budget in signoff/pending, and the lean phase generator comes next
+   * - T2
+     - A short chain of fast gates cannot place the window: a fast stage is about 30 ps at ff_hot, so 2 ns of
+       non-overlap with the gap inside takes some 80 stages.
+     - non-overlap and gap at ff_hot; cost
+     - Three delay stages, each a 4 um (the first 4.6 um) NMOS discharging a small node and an inverter that
+       sharpens it; the taps clear in one fast gate when gclk falls (doc/notes/phasegen-timing.md).
+     - rows phasegen_nonoverlap, _gap, _gap_before, _gap_after, _width_spread, _edge, _hold, _order, _overlap,
+       _idle and _recovery from the phasegen block deck at every locked corner in CI, and at the crossed corners by
+       benches/crossed.toml
+     - Runs build/work/pg/b7_* (lean generator, 273 MOSFETs): non-overlap 2.70 ns at least (ff_hot), gap 0.94 ns,
+       gap margins 0.71 / 0.75 ns, widths within 0.015 ns, edges 0.77 ns at most, hold margin 0.038 ns at least,
+       recovery in 6 edges, at all seven corners; CI run 13 at the locked corners
+   * - T3
+     - Hand-made gates with standard-threshold PMOS at L 0.15 leak about 30 nA/um at ff_hot; dynamic flops float
+       with the clock stopped.
+     - ipd at ff_hot
+     - Every PMOS that is off in power-down is hvt (or a driver at L 0.18); static flops whose latches hold through
+       feedback pass gates. The hvt PMOS at 0.5 um leaks 18 nA at ss_cold in the kit's model, so no device uses that
+       length (doc/notes/phasegen-hvt-length-leak.md).
+     - phasegen block deck leakage; pd bench at ff_hot
+     - Block leakage 7.4 nA at ff_hot and 0.36 nA at ss_cold (b7); ipd 0.298 uA at ff_hot (pd bench,
+       build/work/pg/small2_ff_hot), against 0.300 uA with the kit-cell generator; CI run 13
    * - T4
      - Moving rows to the production bench inside the project's copy of the limits breaks the lock comparison.
      - CI fails

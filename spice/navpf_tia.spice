@@ -32,12 +32,14 @@ xmgp1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xmgp2 vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Two stages: a single-stage OTA leaves a summing-node error of I/gm1 (2.6 kOhm at 30 uA against Rf). Each stage
 * inverts, so outn's output stage is driven from the fold of M2 and outp's from the fold of M1.
-* output stages: common-source NMOS (W=20 L=0.3, 50 uA, weak inversion for gm2 about 1 mS against the
-* 2 pF load), load 20 contract PMOS (m=20, 50 uA); outp from x1, outn from x2
+* output stages: common-source NMOS (W=20 L=0.3) on a load of 40 contract PMOS (m=40, 100 uA); outp from x1, outn
+* from x2. The tap reset's current steps swing each output device's current with the step's level: at 50 uA it
+* ran from 19 to 81 uA and the settling error made the carrier's own 3rd and 5th harmonics (-54 and -53 dBc); at
+* 100 uA it stays within 67 to 125 uA (doc/notes/carrier-harmonics.md).
 xmo1 ap x1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmo2 an x2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xml1 ap vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml2 an vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xml1 ap vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xml2 an vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Miller compensation with a nulling resistor. The zero 1/(Cc (Rz - 1/gm2)) sits near the output pole gm2/CL (about
 * 60 MHz at tt: gm2 about 0.85 mS, 2 pF and the output's own capacitance). Low poly R and MIM C raise the zero by a
 * quarter and the crossover with 1/Cc: with 2 kOhm and 0.8 pF the differential loop kept only 46 to 50 deg at
@@ -85,6 +87,10 @@ xhon an pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 * with the Gm units on the constant-gm core (doc/notes/gain-budget.md)
 xrfn outn iop vss sky130_fd_pr__res_high_po w=1.41 l=10.34
 xrfp outp ion vss sky130_fd_pr__res_high_po w=1.41 l=10.34
+* Cf: MIM 22 x 22 um, about 1 pF across each Rf (a pole near 60 MHz, -0.02 dB at 2 MHz). It carries the tap
+* reset's fast current steps, so the summing nodes swing half as far (21 instead of 42 mV a side).
+xcfn outn iop sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp outp ion sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends navpf_tia_fb
 
 .subckt navpf_tia iop ion outp outn vcm vbp vbn cmfb_en pd vdda vss

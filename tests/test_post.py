@@ -255,8 +255,10 @@ def test_production_report_fails_on_a_missing_run(tmp_path):
 
 
 DECK = """* a production bench deck, cut to the lines that set the logic's inputs
-vclk clk_s 0 pulse(0 {vddd} 20n 1n 1n 30.25n 62.5n)
+.param clk_edge=1n clk_delay=20n clk_width=30.25n
+vclk clk_s 0 pulse(0 {vddd} {clk_delay} {clk_edge} {clk_edge} {clk_width} 62.5n)
 .param t_en=0.2u t_off=10 t_on=20 bwt=15 wtc=32 wto=32
+.param clk_edge=20p clk_delay=20.49n clk_width=31.23n
 .param t_en=2u
 """
 
@@ -265,14 +267,21 @@ def reversal(ahead, back):
     return f"Error: time reversal ({ahead:.10g}->{back:.10g}) in Icarus Shim VPI!"
 
 
-def test_logic_edges_from_the_clock_and_the_last_t_en():
+def test_logic_edges_from_the_clock_and_the_last_params():
     edges = trim.logic_edges(DECK, 200e-9)
-    # clk16 crosses half its swing in the middle of each 1 ns edge: rising at 20.5 ns, falling at 51.75 ns
+    # clk16 crosses half its swing in the middle of each edge: rising at 20.5 ns, falling at 51.75 ns, with the
+    # co-simulation's 20 ps edges as with the fixture's 1 ns ones
     assert edges[:4] == pytest.approx([20.5e-9, 51.75e-9, 83.0e-9, 114.25e-9], abs=1e-15)
+    fixture_only = "\n".join(DECK.splitlines()[:4])
+    assert trim.logic_edges(fixture_only, 200e-9)[:4] == pytest.approx([20.5e-9, 51.75e-9, 83.0e-9, 114.25e-9], abs=1e-15)
+    # a clock edge of 20 ps taken as 1 ns would put the crossing 0.49 ns off
+    assert trim.logic_edges(DECK.replace(".param clk_edge=20p", ".param clk_edge=1n"), 200e-9)[0] == pytest.approx(20.99e-9, abs=1e-15)
     # the wake deck's t_en overrides the fixture's, so en's edge is at 2 us, not 0.2 us
     assert 2e-6 in edges and 0.2e-6 not in edges
     with pytest.raises(trim.TrimError):
         trim.logic_edges(DECK.replace("vclk", "vclock"), 200e-9)
+    with pytest.raises(trim.TrimError):
+        trim.logic_edges(DECK.replace("{clk_width}", "{clk_high}"), 200e-9)
     with pytest.raises(trim.TrimError):
         trim.logic_edges(DECK.replace("t_en=2u", "t_en=2x").replace("t_en=0.2u", "t_en=0.2x"), 200e-9)
 
@@ -283,18 +292,20 @@ def test_cosim_reversal_clear_of_every_logic_event_is_counted():
     log = "ok\n" + reversal(5.333442e-06, 5.333425631e-06) + "\nok\n"
     assert trim.cosim_reversals(log, edges) == 1
     assert trim.cosim_reversals("no reversal\n", edges) == 0
+    # the logic stopped 1 ps short of the event at 5333.6 ns, so it has not carried it out
+    assert trim.cosim_reversals(reversal(5.333599e-06, 5.333590894e-06), edges) == 1
 
 
 def test_cosim_reversal_over_a_logic_event_fails():
     edges = trim.logic_edges(DECK, 6e-6)
-    # over the clock edge itself, over gclk 0.6 ns after it, and over en's edge
-    for ahead, back in ((5.3330100e-06, 5.3329900e-06), (5.3336100e-06, 5.3335950e-06), (2.0000001e-06, 1.9999999e-06)):
+    # over the clock edge itself, over the flops' outputs 0.3 ns after it, just after that event (it may have
+    # reached the logic up to 50 ps late), and over en's edge
+    for ahead, back in ((5.3330100e-06, 5.3329900e-06), (5.3333100e-06, 5.3332950e-06),
+                        (5.3333500e-06, 5.3333300e-06), (2.0000001e-06, 1.9999999e-06)):
         with pytest.raises(trim.TrimError):
             trim.cosim_reversals(reversal(ahead, back), edges)
-    # the same span 0.1 ns clear of gclk passes, and so does one that starts 20 ps after the NAND's event at
-    # 5333.3 ns, so the window is not wider than asked
-    assert trim.cosim_reversals(reversal(5.3337100e-06, 5.3336950e-06), edges) == 1
-    assert trim.cosim_reversals(reversal(5.3333360e-06, 5.3333200e-06), edges) == 1
+    # the same span 60 ps after the event passes, so the window is not wider than asked
+    assert trim.cosim_reversals(reversal(5.3333760e-06, 5.3333600e-06), edges) == 1
 
 
 def test_cosim_reversal_too_long_forward_or_garbled_fails():

@@ -15,8 +15,9 @@
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-* 16 MHz clock and en with 1 ns edges through 50 ohm
-vclk clk_s 0 pulse(0 {vddd} 20n 1n 1n 30.25n 62.5n)
+* 16 MHz clock and en with 1 ns edges through 50 ohm; clk16 crosses half its swing at 20.5 ns + n x 62.5 ns
+.param clk_edge=1n clk_delay=20n clk_width=30.25n
+vclk clk_s 0 pulse(0 {vddd} {clk_delay} {clk_edge} {clk_edge} {clk_width} 62.5n)
 rclk clk_s clk16 50
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd} {t_off} {vddd} {t_off+1n} 0 {t_on} 0 {t_on+1n} {vddd})
 ren en_s en 50

@@ -8,6 +8,10 @@
 set xtrtol=7
 .endc
 
+* The logic sees clk16 only at the simulator's time points, so a 1 ns edge let gclk lag it by 0 to 0.55 ns, a
+* different amount each cycle. Runs with the co-simulation give clk16 20 ps edges through the same 20.5 ns crossing.
+.param clk_edge=20p clk_delay=20.49n clk_width=31.23n
+
 .subckt navpf_seq clk16 en gclk bias_en cmfb_en phase_en assist ready vddd vss
 * threshold at half the logic supply; 1 ps delays (the cell delays stay with the output cells)
 .model navpf_seq_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p

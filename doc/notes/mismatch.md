@@ -41,17 +41,20 @@ of one kind about their own mean in that sample, pooled over the 30 samples.
 | Ron, Gm+ read switch | 2386 Ohm | 2.29 % (within a sample 2.22 %) | 7.4 % | blk_bank_mc |
 | Ron, Gm0 read switch | 1602 Ohm | 1.94 % (within a sample 1.90 %) | 5.3 % | blk_bank_mc |
 | Ron, Gm- read switch | 2384 Ohm | 2.19 % (within a sample 2.13 %) | 7.5 % | blk_bank_mc |
-| phase width, all eight lines together | 58.913 ns | 23 ps | 58.864 .. 58.952 ns | blk_phasegen_mc |
-| phase width, line to line within a sample | | 7.3 ps (0.012 %) | 19 ps | blk_phasegen_mc |
-| rising-edge skew, line to line | | 5.5 ps | 14 ps | blk_phasegen_mc |
-| falling-edge skew, line to line | | 4.7 ps | 16 ps | blk_phasegen_mc |
+| phase width, all eight lines together | 58.763 ns | 23 ps | 58.723 .. 58.810 ns | blk_phasegen_mc, lean generator |
+| phase width, line to line within a sample | | 8.4 ps (0.014 %) | 51 ps widest less narrowest | blk_phasegen_mc, lean generator |
+| rising-edge skew, line to line | | 7.4 ps | 35 ps latest less earliest | blk_phasegen_mc, lean generator |
+| falling-edge skew, line to line | | 4.2 ps | 20 ps latest less earliest | blk_phasegen_mc, lean generator |
 
 The MIM capacitors match to a few parts in 100,000, and the tap capacitance moves only with the Gm gates, so path
 gains and the factors a follow the switches and the transconductors. The read switches spread most (2 %), but their
 Ron x Ct is about 0.15 ns (62 fF of tap node) against a 59 ns phase, so a read settles long before its phase ends
 whatever its switch (an estimate, not simulated).
 
-The phase generator's line-to-line differences are a few picoseconds, below the numerical error of the block deck's
+The phase generator's rows are those of the lean generator (273 hand-made MOSFETs), from `signoff sim
+benches/long.toml blk_phasegen_mc --corner tt --samples 30` on 2026-12-22 (build/work/pg/mc30 of the change that
+built it). The kit-cell generator gave 58.913 ns (sigma 23 ps), and line to line 7.3, 5.5 and 4.7 ps for width,
+rising and falling skew. The phase generator's line-to-line differences are a few picoseconds, below the numerical error of the block deck's
 timing run. With trtol 1 alone, two samples run again with a 0.02 ns step limit moved individual rising skews by up
 to 15 ps. With reltol 1e-4 added, the same two samples agree with the 0.02 ns run within 1 ps on every skew, so the
 mismatch deck runs that way (84 s a sample). The common width of the eight lines moves with the delay line and

@@ -148,3 +148,79 @@ The co-simulated sequencer moves the settled gain by 0.001 dB and takes 35% off 
 current (3.6 uA at tt) is then missing, so the gain and pd benches keep the kit-cell sequencer. reltol=2e-3 moves
 the gain by 0.010 dB with kit cells and takes a further 17 to 24% off; it is not used, because the benches that
 CI's budget holds do not need it (ci-budget.md).
+
+## Third round: the whole-circuit trial
+
+The trial deck is the production bench's 6 MHz run at the tt codes (bwt 13, wtc 30, wto 29), written by deck_body()
+of benches/trim.py with every setting of the bench (Gear, KLU, bypass, xtrtol=7, 5 ns step, default tolerances). It
+pauses at 2.5 us and ends at 4.2 us (runs a, a3, b and b3 pause at 4.2 us too and go on to 11 us), and at each mark
+prints `rusage` and the ngspice process's CPU time from /proc, since ngspice's own analysis time is wall time. p0
+first rises at 2.40 us (phase_en at 2.33 us), so the window is 2.5 to 4.2 us. Each run went through `signoff sim
+build/work/cost3/trial.toml BENCH --corner tt` into its own folder under build/work/cost3 (named in the table), one
+thread, at most two at a time, on the 8 cores shared with other work (load 5 to 9).
+
+| variant | CPU s/us, mean (range) | accepted points/us | rejected/us | Newton iterations/us | phase errors | runs |
+|---|---|---|---|---|---|---|
+| a: kit-cell phase generator, co-simulated sequencer (today) | 54.7 (47.9 to 61.3) | 2,210 | 574 | 12,600 | 0 | a, a2, a3, a4, a5, g |
+| b: as a, the clock gate as transistors | 53.9 (51.0 to 60.6) | 1,861 | 702 | 12,568 | 0 | b, b2, b3, b4 |
+| c: ideal phase lines, co-simulated sequencer | 13.2 (10.3 to 16.0) | 1,973 | 176 | 6,882 | 0 | c, c2, c3, c4 |
+| d: kit-cell phase generator, ideal sequencer outputs | 46.7 (40.8 to 51.0) | 2,086 | 559 | 11,773 | 0 | d, d2, d3, d4 |
+| e: ideal phase lines, ideal sequencer outputs | 11.9 (10.1 to 15.1) | 1,806 | 183 | 5,718 | 0 | e, e2, e3, e4 |
+| f: ideal phase lines, clock gate as transistors | 12.9 (11.6 to 14.2) | 1,618 | 295 | 6,870 | 0 | f, f2 |
+
+Repeat runs give the same counts to the point, and their CPU differs by up to 37% (e against e2), because the
+machine's load sets the CPU of a Newton iteration (3.6 to 5.0 ms in the a and b runs). We therefore compare the
+variants by the counts and by runs made at the same time:
+
+- **Clock gate as transistors (b).** The Newton iterations are equal within 0.3%. The logic clocked from the
+  transistor gclk takes 16% fewer accepted points and 22% more rejected ones. Against a run at the same time, b cost
+  0.7 to 5.1 CPU-s/us less in the window (four pairs, 3.8% on average), but 0.5 and 1.6 more over 4.2 to 11 us (two
+  pairs), and 1.1% less over the whole 11 us. Neither form is measurably cheaper, so the benches keep today's, which
+  needs no second build. gclk rises 0.14 ns earlier in b, as the transistor sequencer's does, and the phase lines
+  move by 0.12 to 0.16 ns.
+- **The co-simulated sequencer's share.** a cost 4.8 and 4.0 CPU-s/us more than d at the same time (pairs a4/d3,
+  a5/d4), with 7% more Newton iterations. With ideal phase lines the share is -1.0 to +1.5 CPU-s/us (c3/e3, c4/e4).
+  The plan's estimate of about 12 came from two different decks (p1 and g_cosim).
+- **The kit-cell phase generator** costs about 41 CPU-s/us (a against c): 1.8 times the Newton iterations, and
+  about twice the CPU per iteration.
+- **The budget.** The floor with the co-simulated sequencer (c) is 10 to 16 CPU-s/us on this machine, so the lean
+  phase generator must stay near 7 CPU-s/us to keep the whole run under 20. On a loaded machine the Newton
+  iterations are the steadier figure: 6,882 a microsecond in c against 12,600 in a.
+
+Run to 11 us (a and b, and a3 and b3 with equal figures), the 6 MHz gain over 10 to 11 us reads -67.212 dB (a) and
+-66.465 dB (b), still moving 2.40 and 1.64 dB a microsecond. The two do not agree within 0.01 dB. The residue at
+-67 dB is too small and too unsettled for such a check: the two pauses alone moved it by 0.105 dB against the same
+deck run without them (build/work/trim_tt, -67.317 dB), whose points are equal up to the first pause and three fewer
+over the run.
+
+The clock gate variant needs the synthesised netlist less u_clk_gate and u_clk_drv, with gclk an input (Yosys
+`delete`, `delete -port`, `expose -input`), compiled with a top like tools/navpf_seq_cosim.v that takes gclk as
+its clock input, as `make cosim` compiles tools/navpf_seq_cosim.v. The trial's script builds it under
+build/work/cost3/seq, with that top (build/work/cost3/seq/navpf_seq_cosim_gate.v); none of the trial's files is
+committed, since the benches keep today's form. Ideal phase lines follow the tt
+timing of run a within 0.35 ns (non-overlap 3.3 against 3.4 ns, gap 1.0 against 0.8 ns wide). A new phase generator
+netlist goes in by `-D phasegen=PATH`; the script renames its subcircuit and the top level's instance, so the listed
+cell's definition is never shadowed. Run g (the committed netlist passed that way) gave exactly run a2's counts.
+
+## The lean phase generator on the same trial
+
+The hand-made generator (spice/navpf_phasegen.spice, 273 MOSFETs) was passed to the trial by `-D phasegen=PATH`
+(runs under build/work/cost3). A pair run at the same time gives the fairest CPU figure; the counts repeat exactly.
+
+| run | phase generator, sequencer | CPU s/us, 2.5 to 4.2 us | accepted points/us | rejected/us | Newton iterations/us | ms/iteration |
+|---|---|---|---|---|---|---|
+| p_ref | kit cells (462), co-simulated | 57.7 | 2,210 | 574 | 12,600 | 4.58 |
+| p_new | lean (273), co-simulated | 42.4 | 2,169 | 548 | 11,606 | 3.65 |
+| n1 | lean, co-simulated (alone) | 39.2 | 2,169 | 548 | 11,606 | 3.38 |
+| n1b | lean, clock gate as transistors | 43.1 | 1,898 | 697 | 12,196 | 3.53 |
+| n1d | lean, ideal sequencer outputs | 35.2 | 2,022 | 566 | 10,809 | 3.26 |
+| n2dyn | lean with dynamic masters (237), co-simulated | 36.2 | 2,204 | 524 | 11,672 | 3.10 |
+
+The lean generator takes 26% off the whole-circuit microsecond (p_new against p_ref): 20% off the CPU of a Newton
+iteration, with 41% fewer devices in the generator, and 8% off the iterations. It still needs 4,700 Newton
+iterations a microsecond more than ideal phase lines (6,882, run c), 370 of them in rejected steps, and those set its
+cost, not its device count: dropping the masters' feedback (n2dyn, 36 fewer devices, not kept because the ring must
+hold every node with the clock stopped) saves 8% of the CPU and no iterations. With its clock gate as transistors
+(n1b) the sequencer costs more with the lean generator too, so the benches keep today's co-simulation. The plan's
+target of 20 CPU-s a simulated microsecond at tt is missed: it would leave the generator about 7 CPU-s/us above the
+floor of run c (13.2), against the 25 to 29 it takes (signoff/pending, sim_cost).
