@@ -22,6 +22,7 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep 
 # d_cosim's Icarus shim prints this, and goes on, where the analog solver backs up behind a time the logic has
 # already reached (ngspice cannot roll the logic back).
 REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$", re.M)
+COSIM_ALARM = re.compile(r"^.*(simulated event is in the past|output scheduled with impossible delay|Event queue overflow).*$", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
@@ -168,7 +169,6 @@ def deck_body(name, codes):
             ".endc"]
 
 
-UNIT_DELAY = 0.3e-9      # each functional cell's delay in the co-simulated sequencer (the Makefile's UNIT_DELAY)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -214,14 +214,17 @@ def logic_edges(deck, stop):
     return sorted(edges)
 
 
-def cosim_reversals(log, edges, unit=UNIT_DELAY, depth=4, lag=50e-12, tick=0.5e-12, longest=1e-9):
+def cosim_reversals(log, edges, lag=50e-12, tick=0.5e-12, longest=1e-9):
     """The co-simulation's time reversals in a finished run's log. Each message gives the time that the logic had
-    reached and the earlier one that the analog solver went back to. A logic event in between was carried out by the
-    logic and may be lost with the rejected step. Every logic event lies `unit` times 0 to `depth` after an input
-    edge (each cell of the functional models delays by `unit` or less), and reaches the logic up to `lag` late (the
-    first time point after the crossing), so a reversal fails the run if such a time lies from `lag` before its
-    span to its end, or if it is longer than `longest`. Returns their number."""
-    events = [edge + k * unit for edge in edges for k in range(depth + 1)]
+    reached and the earlier one that the analog solver went back to; d_cosim brings an output that falls inside an
+    analog step out this way, and keeps it. An input edge inside the span, though, would reach the logic late, so a
+    reversal fails the run if one of the `edges` (which reach the logic up to `lag` late, at the first time point
+    after the crossing) lies from `lag` before its span to its end, or if it is longer than `longest`. d_cosim's own
+    alarms for an input replayed in the past, an output given an impossible delay or a full input queue fail it too.
+    Returns the number of reversals."""
+    alarm = COSIM_ALARM.search(log)
+    if alarm:
+        raise TrimError(f"co-simulation alarm: {alarm[0].strip()!r}")
     lines = [line for line in log.splitlines() if "time reversal" in line]
     for line in lines:
         match = REVERSAL.match(line)
@@ -230,9 +233,9 @@ def cosim_reversals(log, edges, unit=UNIT_DELAY, depth=4, lag=50e-12, tick=0.5e-
         ahead, back = float(match[1]), float(match[2])
         if not back < ahead or ahead - back > longest:
             raise TrimError(f"co-simulation time reversal from {ahead:.6g} to {back:.6g} s: longer than {longest:g} s or not backwards")
-        near = [event for event in events if back - lag <= event <= ahead + tick]
+        near = [edge for edge in edges if back - lag <= edge <= ahead + tick]
         if near:
-            raise TrimError(f"co-simulation time reversal from {ahead:.10g} to {back:.10g} s over a logic event at {near[0]:.10g} s")
+            raise TrimError(f"co-simulation time reversal from {ahead:.10g} to {back:.10g} s over an input edge at {near[0]:.10g} s")
     return len(lines)
 
 

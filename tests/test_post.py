@@ -286,26 +286,35 @@ def test_logic_edges_from_the_clock_and_the_last_params():
         trim.logic_edges(DECK.replace("t_en=2u", "t_en=2x").replace("t_en=0.2u", "t_en=0.2x"), 200e-9)
 
 
-def test_cosim_reversal_clear_of_every_logic_event_is_counted():
+def test_cosim_reversal_clear_of_every_input_edge_is_counted():
     edges = trim.logic_edges(DECK, 6e-6)
-    # rising clk16 at 5333.0 ns: events at 5333.0, .3, .6, .9 and 5334.2 ns; this reversal lies between two
-    log = "ok\n" + reversal(5.333442e-06, 5.333425631e-06) + "\nok\n"
+    # rising clk16 at 5333.0 ns; the flops' outputs 0.3 ns later lie inside this span, which is how d_cosim brings
+    # an output out within an analog step
+    log = "ok\n" + reversal(5.333305e-06, 5.333278636e-06) + "\nok\n"
     assert trim.cosim_reversals(log, edges) == 1
     assert trim.cosim_reversals("no reversal\n", edges) == 0
-    # the logic stopped 1 ps short of the event at 5333.6 ns, so it has not carried it out
-    assert trim.cosim_reversals(reversal(5.333599e-06, 5.333590894e-06), edges) == 1
+    # a span that ends 1 ps before the next falling clk16 crossing (5364.25 ns)
+    assert trim.cosim_reversals(reversal(5.364249e-06, 5.364240e-06), edges) == 1
 
 
-def test_cosim_reversal_over_a_logic_event_fails():
+def test_cosim_reversal_over_an_input_edge_fails():
     edges = trim.logic_edges(DECK, 6e-6)
-    # over the clock edge itself, over the flops' outputs 0.3 ns after it, just after that event (it may have
-    # reached the logic up to 50 ps late), and over en's edge
-    for ahead, back in ((5.3330100e-06, 5.3329900e-06), (5.3333100e-06, 5.3332950e-06),
-                        (5.3333500e-06, 5.3333300e-06), (2.0000001e-06, 1.9999999e-06)):
+    # over the rising clock edge, just after it (the crossing may have reached the logic up to 50 ps late), over the
+    # falling edge, and over en's edge
+    for ahead, back in ((5.3330100e-06, 5.3329900e-06), (5.3330400e-06, 5.3330300e-06),
+                        (5.3642600e-06, 5.3642400e-06), (2.0000001e-06, 1.9999999e-06)):
         with pytest.raises(trim.TrimError):
             trim.cosim_reversals(reversal(ahead, back), edges)
-    # the same span 60 ps after the event passes, so the window is not wider than asked
-    assert trim.cosim_reversals(reversal(5.3333760e-06, 5.3333600e-06), edges) == 1
+    # the same span 60 ps after the rising edge passes, so the window is not wider than asked
+    assert trim.cosim_reversals(reversal(5.3330760e-06, 5.3330600e-06), edges) == 1
+
+
+def test_cosim_alarms_fail():
+    edges = trim.logic_edges(DECK, 6e-6)
+    for alarm in ("Warning simulated event is in the past:", "WARNING: output scheduled with impossible delay (-1e-12) at 1e-06.",
+                  "Error: Event queue overflow at 1.000000e-06."):
+        with pytest.raises(trim.TrimError):
+            trim.cosim_reversals("ok\n" + alarm + "\nok\n", edges)
 
 
 def test_cosim_reversal_too_long_forward_or_garbled_fails():
@@ -315,11 +324,6 @@ def test_cosim_reversal_too_long_forward_or_garbled_fails():
                  "Error: time reversal (5.3e-06->) in Icarus Shim VPI!"):
         with pytest.raises(trim.TrimError):
             trim.cosim_reversals(text, edges)
-
-
-def test_unit_delay_matches_the_makefile():
-    makefile = open(os.path.join(HERE, "..", "Makefile")).read()
-    assert f"-DUNIT_DELAY=#{trim.UNIT_DELAY * 1e9:g}" in makefile
 
 
 def test_run_errors_other_than_a_reversal_still_fail():

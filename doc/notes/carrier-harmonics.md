@@ -105,7 +105,7 @@ end of B_tight, A_tr2 or A_cure.
 | T_out75 | T_ref, output-stage load m=30 (75 uA) | -62.2 | -64.1 | +0.034 |
 | T_out100 | T_ref, output-stage load m=40 (100 uA) | -63.8 | -68.4 | +0.031 |
 | T_out75cf1 | T_out75 and 1 pF across each Rf | -72.3 | -70.3 | +0.026 |
-| T_out100cf1 | T_out100 and 1 pF across each Rf (the proposed change) | -77.3 | -83.9 | +0.023 |
+| T_out100cf1 | T_out100 and 1 pF across each Rf (the change made) | -77.3 | -83.9 | +0.023 |
 | B_cure | the proposed change, ideal lines, default tolerances, 10 us | -63.4 | -71.3 | +0.030 |
 | A_out100 | A_tr2 with the 100 uA output stage | -65.3 | -66.2 | +0.042 |
 | A_cure | A_tr2 with the proposed change | -66.8 | -68.6 | +0.023 |
@@ -117,9 +117,9 @@ the summing nodes and the output devices' currents saved (equal figures).
 
 ## What lowers it
 
-A proposed change in spice/navpf_tia.spice, not made in the committed netlist:
+The change, now made in spice/navpf_tia.spice:
 
-| device | now | proposed |
+| device | before | now |
 |---|---|---|
 | navpf_tia_core xml1, xml2 (output-stage loads) | w=2 l=2 m=20 mult=20 (50 uA) | w=2 l=2 m=40 mult=40 (100 uA) |
 | navpf_tia_fb, new xcfn (outn to iop) and xcfp (outp to ion) | none | sky130_fd_pr__cap_mim_m3_1 w=22 l=22 (about 1 pF across each Rf) |
@@ -131,7 +131,7 @@ tolerances' own error. The passband gain moves by -0.02 dB (Rf with 1 pF is a po
 improve at every locked and crossed corner (build/work/hd/runs/stab_*; crossed corners through
 build/work/hd/crossed_trial.toml):
 
-| corner | pm_dm now / proposed (deg) | pm_cm now / proposed (deg) |
+| corner | pm_dm before / now (deg) | pm_cm before / now (deg) |
 |---|---|---|
 | tt | 86.2 / 106.4 | 80.1 / 89.6 |
 | ss_cold | 90.2 / 113.9 | 86.1 / 96.8 |
@@ -142,8 +142,21 @@ build/work/hd/crossed_trial.toml):
 | ff_hot_rchigh | 92.2 / 109.0 | 84.1 / 93.1 |
 
 The output stage draws 98 uA more at tt (the summing amplifier's operating point with its real loads,
-build/work/hd/runs/op_*), so iact would be near 696 uA of 800. The first-stage output rises by 43 mV at tt and
-39 mV at ss_cold, and the PMOS cascode keeps 0.44 V above saturation at ss_cold. The branch source xmb1 keeps only
-75 mV at ss_cold, with or without the change. Not run with the change: the production bench at any corner, the
-gain bench (iact), pd, noise, and the whole circuit at ss_cold and ff_hot. A bench that reads hd3 or hd5 below
-about -63 dBc needs tighter tolerances than the production bench's.
+build/work/hd/runs/op_*). The first-stage output rises by 43 mV at tt and 39 mV at ss_cold, and the PMOS cascode
+keeps 0.44 V above saturation at ss_cold. The branch source xmb1 keeps only 75 mV at ss_cold, with or without the
+change.
+
+With the change in place, on the lean phase generator (worktree runs build/work/pg/*2_*, `signoff sim` one bench
+at one corner): iact 691.0 uA at tt (gain bench, against 592.7 before), ipd 0.298 uA at ff_hot, pm_dm 106.4,
+113.9 and 98.0 deg and pm_cm 89.6, 96.8 and 82.9 deg at tt, ss_cold and ff_hot, input noise unchanged (53.7, 47.8
+and 65.3 nV/rtHz). The production bench's wake run reads hd3 -64.5 dBc and hd5 -72.7 dBc at tt (trim2_tt, against
+-53.3 and -51.1 dBc without the change on the same generator), at the floor that its default tolerances set. CI's
+figures at every corner are in the README.
+
+A bench that reads hd3 or hd5 below about -63 dBc needs tighter tolerances than the production bench's.
+
+The production bench had a second, smaller source of unequal steps of its own. The co-simulated sequencer sees
+clk16 only at the simulator's time points, and with clk16's 1 ns edges gclk followed it 0.07 to 0.55 ns later, a
+different amount each cycle (build/work/pg/lag): the phase lines' rising edges spread over 0.35 ns (standard
+deviation 0.11 ns) about the clock grid (trim2_tt, 6 MHz run). The co-simulation's benches now give clk16 20 ps
+edges through the same 20.5 ns crossing (benches/include/seq_cosim.sp).
