@@ -28,7 +28,7 @@ gclk followed clk16 by 0.07 to 0.55 ns, a different amount each cycle (build/wor
 phase lines' rising edges spread over 0.35 ns about the clock grid (standard deviation 0.11 ns, trim2_tt). The
 co-simulation's benches now give clk16 20 ps edges through the same 20.5 ns crossing (benches/include/seq_cosim.sp):
 the spread fell to 0.06 ns (standard deviation 0.012 ns, trim3_tt), and the band run's bandwidth drift from
--0.33 to -0.05 kHz at ss_cold (trim2 and trim3). The gain and pd benches keep the 1 ns edges into the transistor
+-0.48 to -0.05 kHz at ss_cold (trim2 and trim3). The gain and pd benches keep the 1 ns edges into the transistor
 sequencer.
 
 **Runs.** trim3_tt, trim3_ss_cold and trim3_ff_hot (`signoff sim` one corner each, the three at once): 6, 1 and 7
