@@ -63,9 +63,12 @@ long: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# What .ci/run calls: the project's tests, then the whole sign-off.
+# What .ci/run calls: the project's tests, then the whole sign-off. The production bench runs four simulations at
+# once, so signoff gets a quarter of the cores: a simulation that shares its core costs more CPU (an 11 us run took
+# 5.8 CPU-minutes alone and 8.6 in CI run 13, with 13 runs on 8 cores; doc/notes/ci-budget.md).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n / 4 > 0 ? n / 4 : 1 )))
 test: all pytest
-	signoff run signoff/navpf.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/navpf.toml
 	@echo "--- signoff/pending ---"; cat signoff/pending
 
 clean:

@@ -17,7 +17,7 @@ settle assist. Requirements: NAVPF specification (the locked rows are in signoff
                                                        held read taps  --> Gm0 17u+trim (path k-2)     summing      2 pF each
                                                        tap resets, eq  --> Gm- 12u      (path k-3)     nodes 0.6 V
                                                             ^ p0..p7, gap, eq
- clk16 --> navpf_seq (NAND2 on en, synchroniser, counts) --gclk--> navpf_phasegen (one-hot ring, non-overlap, gap)
+ clk16 --> navpf_seq (NAND2 on en, synchroniser, counts) --gclk--> navpf_phasegen (273 MOSFETs: one-hot ring, window, gap, drivers)
  en    --> navpf_seq --> bias_en, cmfb_en, phase_en, assist, ready
  iref (10 uA) --> navpf_bias --> vbp, vbn, vcm (0.6 V), pd
 ```
@@ -90,10 +90,13 @@ The project's own rows:
 Trim codes chosen by the production procedure (block stage at 27 C and 1.8 V, CI run 12): wtc/wto/bwt = 30/29/13
 (tt), 30/30/4 (ss_cold), 29/29/27 (ff_hot), each with a predicted bandwidth of 100.0 to 101.1 kHz.
 
-The carrier's own harmonics at the output (wake run, last 2 us, 100 mV in, CI run 12): hd3 -54.7 (tt), -48.9
-(ss_cold) and -58.3 dBc (ff_hot), hd5 -53.3, -50.1 and -52.2 dBc. The review of commit e3949c6 traced them to the
-shapes within the staircase's steps, not to the step levels; finding their source is the lean phase generator's
-work.
+The carrier's own harmonics at the output (wake run, last 2 us, 100 mV in, CI run 13): hd3 HD3TT (tt), HD3SS
+(ss_cold) and HD3FF dBc (ff_hot), hd5 HD5TT, HD5SS and HD5FF dBc, against -54.7 / -48.9 / -58.3 and -53.3 / -50.1 /
+-52.2 dBc in CI run 12. They came from the summing amplifier: each tap reset stops the transconductors' current
+for about 2 ns, and the output stage then settled differently for each step's level. Its stage now runs at 100 uA
+with 1 pF across each Rf (doc/notes/carrier-harmonics.md). Near -63 dBc and below, the figures rest on the
+production bench's default tolerances: with tight ones the same circuit read -77.8 and -83.1 dBc at tt (run
+A_cure_tight of that note).
 
 The bandwidth is the time constant of the 2 MHz envelope after the carrier is switched on at 5.5 us, 0.2 us after
 the assist ends, with 1.5 and 2.5 MHz tones running from the start (BW = 1/(pi tau); doc/notes/band-step-fit.md).
@@ -130,7 +133,7 @@ run outside CI. While designing, one bench at one corner:
 | pd | en low, clk16 running with 1 ns edges: ipd_ua (ff_hot), phase_errors | 1 short |
 | stab | AC loop gains of the summing amplifier (Middlebrook's double injection), biased by navpf_bias, real loads | AC |
 | noise | estimate from .noise (Rin term x 1.053, Gm and TIA referred by the passband gain): vn_nv | AC |
-| blk_* | block decks: what the design review's fixes rest on (R0, R1, R2, R5, R6, S4); signoff runs only those with a row (blk_rin, blk_gm, blk_bank, blk_bias_start), the others are design decks | small |
+| blk_* | block decks: what the design review's fixes rest on (R0, R1, R2, R5, R6, S4, T2, T3); signoff runs only those with a row (blk_rin, blk_gm, blk_bank, blk_bias_start, blk_phasegen), the others are design decks | small |
 | trim_mc | 30 mismatch samples at tt: each sample's transconductors and bank at 27 C and 1.8 V, the weight codes by the trim procedure: weight_margin_codes | 30 short |
 | blk_gm_mc | 30 mismatch samples at tt: each tap from separate units, gm over every trim code: the largest trim steps | 30 short |
 | band5 (make long) | the production bench's block stage and band run beside the five tones in steady state (44 us): bw_steady_khz, bw_agree_pct | 2 whole-circuit |

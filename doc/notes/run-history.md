@@ -1,4 +1,4 @@
-# Runs before the production bench
+# Earlier runs
 
 The README names only the runs whose figures it shows. These are the earlier runs that other notes and the review
 table cite, each on a clean clone with an empty HOME unless it says otherwise, all on 2026-12-21 and on the machine
@@ -11,6 +11,9 @@ of that day's sessions.
 | CI run 7 | b13c529 | 14:02 to 14:28, long run 2 beside it for 18 minutes | exit 0, SIGNOFF OPEN, 26.2 min wall, 142.2 CPU-minutes | the final circuit of the first round of corner fixes |
 | CI run 8 | 7873aaf | 14:33 to 14:57 | exit 0, SIGNOFF OPEN, 23.6 min wall, 138.4 CPU-minutes | xtrtol set once in the co-simulation's include; every figure equal to CI run 7's |
 | CI run 9 | 6ef8643 | 17:14 to 17:43, alone | exit 0, SIGNOFF OPEN, 28.9 min wall, 160.8 CPU-minutes | the second round of fixes (summing amplifier compensation for the crossed corners, trim cells with long shares and a segmented top, tail line at twice the current with a 1.5 us bias wait, assist through 3.5 units for 3 us) |
+| CI run 10 | 54b8a7c | 21:42 to 22:19, alone | exit 2, SIGNOFF FAIL on the pending row of rej500, under which nothing failed; 37.3 min wall, 230.4 CPU-minutes | the production bench; every figure equal to CI run 12's |
+| CI run 11 | 6f3afde | 22:21 to 22:58 | exit 0, SIGNOFF OPEN, 36.4 min wall, 226.8 CPU-minutes | before the review's mends to the measurement code; every figure equal to CI run 12's |
+| CI run 12 | 0e90792 | 23:05 to 23:40, alone | exit 0, SIGNOFF OPEN, 35.2 min wall, 217.0 CPU-minutes (production bench 178.2) | the production bench on the kit-cell phase generator and the first summing amplifier |
 | long run 1 | 2bd5ba9 | 07:03 to 08:12 | | the trim bench at the three corners outside CI (`make long`) on the first bias and the first bandwidth law |
 | long run 2 | b13c529 (a clone under /tmp) | 13:20 to 14:20, CI run 6 beside it for 30 minutes | | the same on the circuit of CI run 7, sequencer co-simulated |
 | long run 3 | 6ef8643 (a clone under /tmp) | 17:48 to 18:24, alone | | the same on the circuit of CI run 9 |
@@ -38,3 +41,26 @@ of the trim bench outside CI.
 CPU of CI run 9 by bench (one thread a run): gain 19.6 (tt), 19.5 (ss_cold), 22.9 min (ff_hot); wake 26.4, 28.6,
 26.1 min; trim_mc and blk_gm_mc 6.5 and 6.4 min. Long run 3 took 15.6 to 17.0 min of wall for each 11 us run and
 31 to 35 min for the 28 us five-tone run, the three corners' twelve runs at once on 8 cores.
+
+## Figures of CI run 12 and long run 4
+
+These were the README's figures before the lean phase generator and the summing amplifier's output-stage change
+(commit 0e90792: kit-cell phase generator, output stage at 50 uA, no capacitor across Rf; trim codes 30/29/13,
+30/30/4 and 29/29/27 at tt, ss_cold and ff_hot). Long run 4 (`make long`, commit 55f6382 on the same circuit,
+20:37 to 21:10) compared the two bandwidth methods.
+
+| row | figure (schematic) | run |
+|---|---|---|
+| gain_tt, gain | +0.041 (tt), -0.007 (ss_cold), -0.479 dB (ff_hot) | CI run 12, production bench |
+| iact | 597.4 uA | CI run 12, gain bench |
+| ipd | 0.300 uA (ff_hot) | CI run 12, pd bench |
+| pm_dm, pm_cm | 86.2, 90.2, 82.5 deg; 80.1, 86.1, 74.2 deg | CI run 12, stab bench |
+| wake | 7.30, 5.17, 9.47 us | CI run 12, production bench |
+| hr3, hr5 | 67.4, 63.3, 70.6 dB; 81.8, 68.2, 70.8 dB (lower bounds) | CI run 12, production bench |
+| bw | 103.6, 101.6, 100.9 kHz | CI run 12, production bench |
+| rej500 | 17.86, 18.08, 18.07 dB (schematic bank) | CI run 12, production bench |
+| ready_after_settle | 7.35, 9.48, 5.17 us | CI run 12, production bench |
+| bw_settled | +0.05, -1.75, -0.17 kHz | CI run 12, production bench |
+| hd3, hd5 of the carrier | -54.7, -48.9, -58.3 dBc; -53.3, -50.1, -52.2 dBc | CI run 12, production bench |
+| noise (stretch) | 53.7, 47.8, 65.3 nV/rtHz | CI run 12, noise bench |
+| bw_methods_agree | -0.95, -0.98, -0.80 % (five tones 104.59, 102.61, 101.68 kHz) | long run 4 |
