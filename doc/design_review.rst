@@ -7,7 +7,7 @@ fixes are carried by the plan; a second review of the plan added cases C1 and C2
 circuit added S1 to S6, and the review of the production bench and the lean phase generator T1 to T5. This
 table keeps, for each finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
 its result so far. "Result so far" names the run that gave it; a finding whose run has not been made says so.
-CI runs 10 to 12 and long run 4 are named in the README; the earlier runs in doc/notes/run-history.md (2026-12-21).
+CI runs 12 to 14 and long run 4 are named in the README; the earlier runs in doc/notes/run-history.md.
 
 .. list-table::
    :header-rows: 1
@@ -190,9 +190,10 @@ CI runs 10 to 12 and long run 4 are named in the README; the earlier runs in doc
        in CI with a band run of 11 us (bandwidth from the carrier step, five tones in steady state only in
        `make long`); the lean phase generator (20 CPU-s a simulated microsecond) next if CI passes 180.
      - .ci/run's CPU time and each bench's in the README
-     - CI run 12 (commit 0e90792, 8 cores): 217.0 CPU-minutes, of which the production bench takes 178.2 (58.0,
-       62.7 and 57.5 a corner at 50 to 55 CPU-s a simulated microsecond); commit e3949c6 took 133.3 on the same
-       machine (CI baseline). Over 180: row ci_budget in signoff/pending, and the lean phase generator comes next
+     - CI run 12 (commit 0e90792, 8 cores): 217.0 CPU-minutes with the kit-cell phase generator. CI run 14
+       (commit 13b8334, lean phase generator, signoff on a quarter of the cores): 150.9 CPU-minutes, the
+       production bench 42.1, 41.5 and 37.2 a corner; within 180 with 16% to spare. The plan's 20 CPU-s a
+       simulated microsecond is missed (42.4 on the cost trial's deck): signoff/pending, sim_cost
    * - T2
      - A short chain of fast gates cannot place the window: a fast stage is about 30 ps at ff_hot, so 2 ns of
        non-overlap with the gap inside takes some 80 stages.
@@ -204,7 +205,7 @@ CI runs 10 to 12 and long run 4 are named in the README; the earlier runs in doc
        benches/crossed.toml
      - Runs build/work/pg/b7_* (lean generator, 273 MOSFETs): non-overlap 2.70 ns at least (ff_hot), gap 0.94 ns,
        gap margins 0.71 / 0.75 ns, widths within 0.015 ns, edges 0.77 ns at most, hold margin 0.038 ns at least,
-       recovery in 6 edges, at all seven corners; CI run 13 at the locked corners
+       recovery in 6 edges, at all seven corners; the same at the locked corners in CI run 14
    * - T3
      - Hand-made gates with standard-threshold PMOS at L 0.15 leak about 30 nA/um at ff_hot; dynamic flops float
        with the clock stopped.
@@ -214,7 +215,7 @@ CI runs 10 to 12 and long run 4 are named in the README; the earlier runs in doc
        length (doc/notes/phasegen-hvt-length-leak.md).
      - phasegen block deck leakage; pd bench at ff_hot
      - Block leakage 7.4 nA at ff_hot and 0.36 nA at ss_cold (b7); ipd 0.298 uA at ff_hot (pd bench,
-       build/work/pg/small2_ff_hot), against 0.300 uA with the kit-cell generator; CI run 13
+       build/work/pg/small2_ff_hot), against 0.300 uA with the kit-cell generator; 0.298 uA in CI run 14
    * - T4
      - Moving rows to the production bench inside the project's copy of the limits breaks the lock comparison.
      - CI fails

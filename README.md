@@ -35,37 +35,36 @@ from them, then four whole-circuit runs at those codes with the sequencer co-sim
 netlist. The gain and pd benches simulate the sequencer as kit-cell transistors, for the supply currents. Runs
 named below:
 
-- **CI run 12**: the whole `.ci/run` on a clean clone of commit 0e90792 with an empty HOME and a copy of shared/
-  beside it, 2026-12-21 23:05 to 23:40 (`signoff run signoff/navpf.toml`; report in build/signoff/navpf/report.json
-  of that clone): exit 0, SIGNOFF OPEN, 35.2 min wall and 217.0 CPU-minutes on 8 cores, alone. The figures below
-  come from it. Commits after it change documents and the wording of signoff/pending only.
-- **CI run 11**: the same on commit 6f3afde, 22:21 to 22:58, before the review's mends to the measurement code:
-  exit 0, SIGNOFF OPEN, 36.4 min wall and 226.8 CPU-minutes; every figure equal to CI run 12's.
-- **CI run 10**: the same on commit 54b8a7c, 21:42 to 22:19, alone: exit 2, SIGNOFF FAIL on one item, the pending
-  row of rej500, under which nothing failed (rej500 is met on the schematic bank, so the drawn bank's pending row
-  now carries it); 37.3 min wall and 230.4 CPU-minutes. Every figure equal to CI run 12's.
-- **CI baseline**: the same on commit e3949c6 (the last before the production bench, with the lock it was made
-  for), on the same machine just before, 21:19 to 21:42, alone: exit 0, SIGNOFF OPEN, 23.0 min wall and 133.3
-  CPU-minutes. Its worst figures equal CI run 9's (doc/notes/run-history.md).
-- **long run 4**: `make long` on the circuit of CI run 12 (blocks unchanged since commit 6ef8643) with the bench code
-  of commit 55f6382, 2026-12-21 20:37 to 21:10,
-  the three corners' step and five-tone runs at once on 8 cores, with the production bench's wake run at tt beside
-  them for their first 4 minutes: the two bandwidth methods side by side.
+- **CI run 14**: the whole `.ci/run` on a clean clone of commit 13b8334 with an empty HOME and a copy of shared/
+  beside it, 2026-12-22 03:20 to 04:01 (`signoff run -j 2 signoff/navpf.toml`; report in
+  build/signoff/navpf/report.json of that clone): exit 0, SIGNOFF OPEN, 40.5 min wall and 150.9 CPU-minutes on 8 cores,
+  alone. The figures below come from it.
+- **CI run 13**: the same on commit ec0a584, 02:39 to 03:08, alone: exit 2, SIGNOFF FAIL because the phase
+  generator's new rows lacked the reason that a deck without vdd needs, so their bench did not run; 28.5 min wall
+  and 178.2 CPU-minutes with signoff on all 8 cores. Every other figure equal to CI run 14's.
+- **CI run 12**: the same on commit 0e90792 (kit-cell phase generator, the summing amplifier before the change of
+  doc/notes/carrier-harmonics.md), 2026-12-21: exit 0, SIGNOFF OPEN, 35.2 min and 217.0 CPU-minutes; its figures
+  and CI runs 10 and 11 are in doc/notes/run-history.md. **CI baseline**: commit e3949c6 on the same machine,
+  23.0 min and 133.3 CPU-minutes.
+- **block runs**: the phase generator's block deck at the seven locked and crossed corners, `signoff sim` on the
+  change that built it (build/work/pg/b7_*, doc/notes/phasegen-timing.md).
+- **long run 4**: `make long` on the circuit of CI run 12, 2026-12-21 20:37 to 21:10: the two bandwidth methods
+  side by side. It has not been repeated on the circuit of CI run 14.
 
 | row (NAVPF specification) | limit | figure (schematic; no model or extraction yet) | corner | run |
 |---|---|---|---|---|
-| gain_tt: 2 MHz passband gain after trim | -0.5 .. +0.5 dB | +0.041 dB, met (drift -0.0002 dB over the last two 2 us windows) | tt | CI run 12, production bench |
-| gain: passband gain after trim, every corner | -1 .. +1 dB | +0.041 (tt), -0.007 (ss_cold), -0.479 dB (ff_hot), met | all | CI run 12, production bench |
-| iact: active current | <= 800 uA | 597.4 uA, met with 25% to spare | tt | CI run 12, gain bench |
-| ipd: power-down current, clk16 running | <= 1 uA | 0.300 uA, met | ff_hot | CI run 12, pd bench |
-| pm_dm: summing amplifier, differential loop | >= 60 deg | 86.2 (tt), 90.2 (ss_cold), 82.5 deg (ff_hot), met; 71.2 deg at least at the crossed corners (doc/notes/crossed-corners.md) | all | CI run 12, stab bench |
-| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 80.1 (tt), 86.1 (ss_cold), 74.2 deg (ff_hot), met | all | CI run 12, stab bench |
-| wake: enable to 1% of final amplitude | <= 25 us | 7.30 (tt), 5.17 (ss_cold), 9.47 us (ff_hot), met | all | CI run 12, production bench |
-| hr3: 3rd harmonic rejection after trim | >= 50 dB | 67.4 (tt), 63.3 (ss_cold), 70.6 dB (ff_hot), met as lower bounds (still rising 2.25, 0.10 and 0.42 dB over the last microsecond, doc/notes/hr-residue.md) | all | CI run 12, production bench |
-| hr5: 5th harmonic rejection after trim | >= 50 dB | 81.8 (tt), 68.2 (ss_cold), 70.8 dB (ff_hot), met as lower bounds (still rising 5.02, 0.85 and 2.37 dB) | all | CI run 12, production bench |
-| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 103.6 (tt), 101.6 (ss_cold), 100.9 kHz (ff_hot), met; from the carrier step's time constant | all | CI run 12, production bench |
-| rej500: 500 kHz rejection | >= 15 dB | 17.86 (tt), 18.08 (ss_cold), 18.07 dB (ff_hot) on the schematic bank, the low side worse; the row asks for the extracted bank, not drawn yet (signoff/pending) | all | CI run 12, production bench |
-| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 53.7 (tt), 47.8 (ss_cold), 65.3 nV/rtHz (ff_hot), missed; set by the current sinks on the summing nodes (doc/notes/noise-contributors.md) | all | CI run 12, noise bench |
+| gain_tt: 2 MHz passband gain after trim | -0.5 .. +0.5 dB | -0.021 dB, met (drift -0.0003 dB over the last two 2 us windows) | tt | CI run 14, production bench |
+| gain: passband gain after trim, every corner | -1 .. +1 dB | -0.021 (tt), -0.051 (ss_cold), -0.538 dB (ff_hot), met | all | CI run 14, production bench |
+| iact: active current | <= 800 uA | 691.0 uA, met with 14% to spare (597.4 before the summing amplifier's output stage went to 100 uA) | tt | CI run 14, gain bench |
+| ipd: power-down current, clk16 running | <= 1 uA | 0.298 uA, met | ff_hot | CI run 14, pd bench |
+| pm_dm: summing amplifier, differential loop | >= 60 deg | 106.4 (tt), 113.9 (ss_cold), 98.0 deg (ff_hot), met; 94.7 deg at least at the crossed corners (doc/notes/carrier-harmonics.md) | all | CI run 14, stab bench |
+| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 89.6 (tt), 96.8 (ss_cold), 82.9 deg (ff_hot), met | all | CI run 14, stab bench |
+| wake: enable to 1% of final amplitude | <= 25 us | 7.19 (tt), 5.05 (ss_cold), 9.47 us (ff_hot), met | all | CI run 14, production bench |
+| hr3: 3rd harmonic rejection after trim | >= 50 dB | 65.9 (tt), 66.2 (ss_cold), 71.6 dB (ff_hot), met as lower bounds (still rising 1.08, 1.21 and 1.22 dB over the last microsecond, doc/notes/hr-residue.md) | all | CI run 14, production bench |
+| hr5: 5th harmonic rejection after trim | >= 50 dB | 74.9 (tt), 70.9 (ss_cold), 68.9 dB (ff_hot), met as lower bounds (still rising 2.51, 1.61 and 1.80 dB) | all | CI run 14, production bench |
+| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 103.0 (tt), 103.2 (ss_cold), 100.4 kHz (ff_hot), met; from the carrier step's time constant | all | CI run 14, production bench |
+| rej500: 500 kHz rejection | >= 15 dB | 17.88 (tt), 17.89 (ss_cold), 18.11 dB (ff_hot) on the schematic bank, the low side worse; the row asks for the extracted bank, not drawn yet (signoff/pending) | all | CI run 14, production bench |
+| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 53.7 (tt), 47.8 (ss_cold), 65.3 nV/rtHz (ff_hot), missed; set by the current sinks on the summing nodes (doc/notes/noise-contributors.md) | all | CI run 14, noise bench |
 | agree, hr3_mc, hr5_mc and the stretch raw rows | | the model is not built yet | | |
 | seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet | | |
 
@@ -73,25 +72,26 @@ The project's own rows:
 
 | row | limit | figure (schematic) | corner | run |
 |---|---|---|---|---|
-| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 7.35 (tt), 9.48 (ss_cold), 5.17 us (ff_hot), met (ready at 14.65 us after en) | all | CI run 12, production bench |
-| phase_order_trim: phase-order errors over the four runs (S6) | 0 | 0 at every corner | all | CI run 12, production bench |
-| phase_order_gain, phase_order_pd | 0 | 0 (gain, tt); 0 (pd, every corner) | tt; all | CI run 12 |
-| gain_settled: gain change over the last two 2 us windows | -0.02 .. +0.02 dB | -0.0002 (tt), +0.0003 (ss_cold), -0.0006 dB (ff_hot), met | all | CI run 12, production bench |
-| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | -0.003 (tt), +0.004 (ss_cold), -0.007 % (ff_hot), met | all | CI run 12, production bench |
-| bw_settled: step fit from 7.5 us against from 6 us | -2 .. +2 kHz | +0.05 (tt), -1.75 (ss_cold), -0.17 kHz (ff_hot), met; ss_cold with 12% to spare | all | CI run 12, production bench |
-| bw_methods_agree (make long): step fit against five tones in steady state | -2 .. +2 % | -0.95 (tt), -0.98 (ss_cold), -0.80 % (ff_hot), met (five tones: 104.59, 102.61, 101.68 kHz, settled within 0.41 kHz) | all | long run 4 |
-| bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 12, blk_rin |
-| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.155 % / 0.153 % at most (ss_cold), met | all | CI run 12, blk_gm |
-| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 12, blk_bank |
-| bias_start: constant-gm core starts (S3) | >= 0.5 | 1.20 (ss_cold) to 2.52 (ff_hot), met | all | CI run 12, blk_bias_start |
-| weight_trim_range: trim range covers every mismatch sample | >= 0 codes | 27.5 codes at least, 30 samples, met | tt | CI run 12, trim_mc |
-| wtc_step_mc / wto_step_mc: weight trim steps under mismatch | <= 0.25 % | 0.189 % / 0.192 % at most over 30 samples, met with 23% to spare | tt | CI run 12, blk_gm_mc |
+| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 7.46 (tt), 9.60 (ss_cold), 5.18 us (ff_hot), met (ready at 14.65 us after en) | all | CI run 14, production bench |
+| phase_order_trim: phase-order errors over the four runs (S6) | 0 | 0 at every corner | all | CI run 14, production bench |
+| phase_order_gain, phase_order_pd | 0 | 0 (gain, tt); 0 (pd, every corner) | tt; all | CI run 14 |
+| gain_settled: gain change over the last two 2 us windows | -0.02 .. +0.02 dB | -0.0003 (tt), -0.0002 (ss_cold), -0.0004 dB (ff_hot), met | all | CI run 14, production bench |
+| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | -0.003 (tt), -0.003 (ss_cold), -0.005 % (ff_hot), met | all | CI run 14, production bench |
+| bw_settled: step fit from 7.5 us against from 6 us | -2 .. +2 kHz | -0.04 (tt), -0.05 (ss_cold), +0.23 kHz (ff_hot), met | all | CI run 14, production bench |
+| bw_methods_agree (make long): step fit against five tones in steady state | -2 .. +2 % | -0.95 (tt), -0.98 (ss_cold), -0.80 % (ff_hot), met on the circuit of CI run 12, not yet repeated on this one | all | long run 4 |
+| phasegen_*: the phase generator's non-overlap, gap, gap margins, width spread, edges, hold margin, order, overlap, idle lines and recovery (T2) | >= 2 ns, >= 0.7 ns, >= 0.6 ns each, <= 0.1 ns, <= 1 ns, >= 0, 0, 0, 0, <= 8 edges | 2.70 ns, 0.94 ns, 0.71 / 0.75 ns, 0.015 ns, 0.77 ns, 0.038 ns, 0, 0, 0, 6 edges at the worst of the seven locked and crossed corners, met | all | CI run 14 (locked corners), block runs |
+| bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 14, blk_rin |
+| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.155 % / 0.153 % at most (ss_cold), met | all | CI run 14, blk_gm |
+| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 14, blk_bank |
+| bias_start: constant-gm core starts (S3) | >= 0.5 | 1.20 (ss_cold) to 2.52 (ff_hot), met | all | CI run 14, blk_bias_start |
+| weight_trim_range: trim range covers every mismatch sample | >= 0 codes | 27.5 codes at least, 30 samples, met | tt | CI run 14, trim_mc |
+| wtc_step_mc / wto_step_mc: weight trim steps under mismatch | <= 0.25 % | 0.189 % / 0.192 % at most over 30 samples, met with 23% to spare | tt | CI run 14, blk_gm_mc |
 
-Trim codes chosen by the production procedure (block stage at 27 C and 1.8 V, CI run 12): wtc/wto/bwt = 30/29/13
-(tt), 30/30/4 (ss_cold), 29/29/27 (ff_hot), each with a predicted bandwidth of 100.0 to 101.1 kHz.
+Trim codes chosen by the production procedure (block stage at 27 C and 1.8 V, CI run 14): wtc/wto/bwt = 30/29/13
+(tt), 30/30/4 (ss_cold), 29/29/27 (ff_hot), each with a predicted bandwidth of 99.9 to 100.9 kHz.
 
-The carrier's own harmonics at the output (wake run, last 2 us, 100 mV in, CI run 13): hd3 HD3TT (tt), HD3SS
-(ss_cold) and HD3FF dBc (ff_hot), hd5 HD5TT, HD5SS and HD5FF dBc, against -54.7 / -48.9 / -58.3 and -53.3 / -50.1 /
+The carrier's own harmonics at the output (wake run, last 2 us, 100 mV in, CI run 14): hd3 -65.7 (tt), -61.9
+(ss_cold) and -66.8 dBc (ff_hot), hd5 -73.6, -65.5 and -76.3 dBc, against -54.7 / -48.9 / -58.3 and -53.3 / -50.1 /
 -52.2 dBc in CI run 12. They came from the summing amplifier: each tap reset stops the transconductors' current
 for about 2 ns, and the output stage then settled differently for each step's level. Its stage now runs at 100 uA
 with 1 pF across each Rf (doc/notes/carrier-harmonics.md). Near -63 dBc and below, the figures rest on the
@@ -114,7 +114,7 @@ sky130A kit under `$PDK_ROOT`, Icarus Verilog (the sequencer's co-simulation), G
 and pytest (installed by `.ci/run`).
 
     make tt      # the main job: the production bench at the typical corner, printing its codes and figures
-    make test    # the tests: what .ci/run calls (pytest, then `signoff run signoff/navpf.toml`, then the pending list)
+    make test    # the tests: what .ci/run calls (pytest, then `signoff run -j N signoff/navpf.toml` with N a quarter of the cores, then the pending list)
 
 `make` alone builds what the benches simulate: the sequencer's netlist, its co-simulation for Icarus, and a copy of
 the kit cells that the project uses with junction areas on every transistor (build/kit/hd_cells.spice, included
@@ -144,27 +144,30 @@ window, with the change from the window before printed beside each.
 
 ### CPU time (design review R9, S5, T1)
 
-With the phases running, a whole-circuit run costs 50 to 55 CPU-s a simulated microsecond on one thread with the
-sequencer co-simulated (production bench) and about 100 with it as kit cells (gain bench, beside the rest of CI); the analog blocks alone
-would cost under 6. The logic's device count sets it (doc/notes/sim-cost-levers.md, doc/notes/ci-budget.md).
+A whole-circuit run costs about 33 CPU-s a simulated microsecond on one thread, alone on its core, with the
+sequencer co-simulated and the lean phase generator (production bench; 42.4 against 57.7 with the kit-cell
+generator, on the same deck and at the same time), and about 60 with the sequencer as kit cells (gain bench). Ideal
+phase lines alone would cost 13; the plan's target of 20 is missed (signoff/pending, sim_cost; doc/notes/sim-cost-levers.md).
+A simulation that shares its core costs more CPU, so `make test` gives signoff a quarter of the cores and the
+production bench runs at most one simulation a core (doc/notes/ci-budget.md).
 
 | bench | simulated | CPU on one thread | run |
 |---|---|---|---|
-| trim, whole corner (production bench) | 61 us | 58.0 (tt), 62.7 (ss_cold), 57.5 min (ff_hot) | CI run 12 |
-| trim: wake run | 28 us | 22.4, 23.7, 22.0 min | CI run 12 |
-| trim: 6 MHz, 10 MHz and band runs | 11 us each | 10.4 to 11.8 min each | CI run 12 |
-| trim: block stage | - | 3.5 to 3.8 min | CI run 12 |
-| gain (kit-cell sequencer, tt) | 11 us | 18.5 min | CI run 12 |
-| trim_mc, blk_gm_mc (30 samples each) | - | 6.3 and 6.5 min | CI run 12 |
-| pd, stab, noise and block decks | - | 5.4 min over the three corners | CI run 12 |
-| band5 (make long): step run and five tones | 11 + 44 us | 116 CPU-minutes over the three corners, 32 min wall | long run 4 |
-| whole CI (`.ci/run`) | | 35.2 min wall and 217.0 CPU-minutes on 8 cores (226.8 and 230.4 in CI runs 11 and 10); commit e3949c6 on the same machine: 23.0 min and 133.3 CPU-minutes | CI runs 12, 11 and 10, CI baseline |
+| trim, whole corner (production bench) | 61 us | 42.1 (tt), 41.5 (ss_cold), 37.2 min (ff_hot) | CI run 14 |
+| trim: wake run | 28 us | 16.4, 15.7, 15.9 min | CI run 14 |
+| trim: 6 MHz, 10 MHz and band runs | 11 us each | 6.3 to 8.3 min each (5.8 alone, build/work/pg/ab) | CI run 14 |
+| trim: block stage | - | 1.3 to 1.7 min | CI run 14 |
+| gain (kit-cell sequencer, tt) | 11 us | 12.5 min | CI run 14 |
+| trim_mc, blk_gm_mc (30 samples each) | - | 4.5 and 3.8 min (short runs, read from /proc once a second, so at least these) | CI run 14 |
+| blk_phasegen (rows phasegen_*) | 4.7 us | 1.0 to 1.1 min a corner | CI run 14 |
+| pd, stab, noise and the other block decks | - | 3.4 min over the three corners | CI run 14 |
+| band5 (make long): step run and five tones | 11 + 44 us | 116 CPU-minutes over the three corners, 32 min wall, kit-cell generator | long run 4 |
+| whole CI (`.ci/run`) | | 40.5 min wall and 150.9 CPU-minutes on 8 cores with signoff on 2 of them (CI run 13, all 8: 28.5 min and 178.2, without the phase generator's rows); CI run 12, kit-cell phase generator: 35.2 min and 217.0 | CI runs 14, 13 and 12 |
 
 The CPU of each ngspice run was read from /proc while CI ran. Each bench's `minutes` in signoff/navpf.toml covers its
-slowest corner with room for a loaded machine: trim 150, gain 40. **CI is over its budget of 180 CPU-minutes**:
-the production bench alone takes 178.2 (signoff/pending, ci_budget). By the NAVPF architecture plan (section 10) the
-lean phase generator, aimed at 20 CPU-s a simulated microsecond, comes next. On a 2-core machine this CI would need
-about 110 minutes or more of CI's 120.
+slowest corner with room for a loaded machine: trim 150, gain 40. CI is within its budget of 180 CPU-minutes
+with 16% to spare (150.9). On a 2-core machine `make test` runs one bench at a time and the production bench two
+simulations at once; at this CPU it needs about 80 minutes of CI's 120, an estimate from the CPU, not a run.
 
 ## Where things are
 

@@ -72,3 +72,29 @@ CPU-minutes (NAVPF architecture plan, section 10) assumes 20 CPU-s a microsecond
 The overrun stands in signoff/pending (ci_budget), and by the plan's order the lean phase generator comes before the
 drawn bank. On a 2-core machine the same CI would need about 110 minutes or more of its 120, so this must be closed
 before a session lands on one.
+
+## The lean phase generator, and simulations that share a core
+
+**What changed.** The hand-made phase generator takes 26% off a whole-circuit microsecond (42.4 against 57.7 CPU-s
+on the same deck, doc/notes/sim-cost-levers.md), and the gain bench's run fell from 18.5 to 11.3 CPU-minutes
+(build/work/pg/gain_tt, alone). CI run 13 (commit ec0a584, alone on 8 cores, 02:39 to 03:08) took 178.2
+CPU-minutes and 28.5 minutes; it ended SIGNOFF FAIL because the phase generator's new rows lacked the reason that a
+deck without vdd needs, so their bench did not run (about 4.5 CPU-minutes more).
+
+**What else costs.** The same 11 us run costs more CPU when it shares a core. The 6 MHz run at tt took 5.8
+CPU-minutes alone beside one other run (build/work/pg/ab, e1n) and 8.6 in CI run 13, where signoff ran the three
+corners' production benches at once (twelve simulations) beside the gain bench on 8 cores.
+
+| job (CI run 13, each ngspice run's CPU read from /proc) | CPU-minutes |
+|---|---|
+| production bench, each corner: wake run / each 11 us run / block stage | 18.2 to 18.5 / 8.5 to 8.8 / 2.2 to 2.9 |
+| gain bench at tt | 15.1 |
+| trim_mc and blk_gm_mc (30 samples each) | about 7.5 each |
+| pd, stab, noise and block decks, three corners | about 6 |
+| ngspice in all / the whole .ci/run | 176.1 / 178.2 |
+
+**Fix.** `make test` gives signoff a quarter of the machine's cores (`signoff run -j`, 2 on 8 cores, 1 on 2), since
+the production bench runs four simulations at once, and the bench runs no more simulations than it has cores. No
+bench was shortened. CI run 14 (commit 13b8334, alone, 03:20 to 04:01) took 150.9 CPU-minutes and 40.5 minutes:
+the production bench 42.1, 41.5 and 37.2 a corner (wake runs 15.7 to 16.4, 11 us runs 6.3 to 8.3), the gain bench
+12.5, the phase generator's block deck 1.0 to 1.1 a corner. Within the budget with 16% to spare.
