@@ -7,9 +7,10 @@ XI1P t0 gb vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XI1N t0 gb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * DELAY STAGES
-* Only the rising taps carry timing. The 4 um NMOS discharges its node slowly when the tap before rises, and the
-* inverter after it sharpens the edge; the short PMOS clears the stage in one fast gate when gclk falls. A long
-* device scales less across corners than the gates (0.91, 1.13 and 1.56 ns a stage at ff_hot, tt and ss_cold).
+* Only the rising taps carry timing. A 4 um NMOS discharges each stage's node slowly when the tap before rises, and
+* the inverter after it sharpens the edge (4.6 um in the first stage, which leaves the gap 0.7 ns after the falling
+* line at ff_hot); the short PMOS clears the stage in one fast gate when gclk falls. A long device scales less
+* across corners than the gates (0.91, 1.13 and 1.56 ns a stage at ff_hot, tt and ss_cold).
 * t1 clocks the ring and opens the gap, t2 closes the gap, t3 closes the window.
 XD1P s1 t0 vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD1N s1 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -154,6 +155,8 @@ XMFN fm ym vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMGN fm ck xm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGP fm ckb xm vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCN xm clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the slave's pass gates are 0.35 um long: they slow only the path through the slave, so no D changes before the
+* next master has shut
 XSTN ym ck xs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSTP ym ckb xs vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIP q xs vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
