@@ -240,7 +240,7 @@ def cosim_reversals(log, edges, lag=50e-12, tick=0.5e-12, longest=1e-9):
 
 
 def whole_circuit(folder, codes, names):
-    """Step 3: one deck a run, at the corner's supply and temperature, all in parallel."""
+    """Step 3: one deck a run, at the corner's supply and temperature, in parallel up to one a core."""
     # one run a core at the most: runs that share a core cost more CPU each
     with concurrent.futures.ThreadPoolExecutor(max(1, min(len(names), len(os.sched_getaffinity(0))))) as pool:
         list(pool.map(lambda name: run_deck(name, deck_body(name, codes), folder / name, []), names))
