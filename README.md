@@ -38,7 +38,7 @@ named below:
 - **CI run 14**: the whole `.ci/run` on a clean clone of commit 13b8334 with an empty HOME and a copy of shared/
   beside it, 2026-12-22 03:20 to 04:01 (`signoff run -j 2 signoff/navpf.toml`; report in
   build/signoff/navpf/report.json of that clone): exit 0, SIGNOFF OPEN, 40.5 min wall and 150.9 CPU-minutes on 8 cores,
-  alone. The figures below come from it.
+  alone. The figures below come from it. Commits after it change comments and documents only.
 - **CI run 13**: the same on commit ec0a584, 02:39 to 03:08, alone: exit 2, SIGNOFF FAIL because the phase
   generator's new rows lacked the reason that a deck without vdd needs, so their bench did not run; 28.5 min wall
   and 178.2 CPU-minutes with signoff on all 8 cores. Every other figure equal to CI run 14's.
