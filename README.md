@@ -128,7 +128,7 @@ run outside CI. While designing, one bench at one corner:
 
 | bench | what | runs per corner |
 |---|---|---|
-| trim (production bench) | block decks at 27 C and 1.8 V, the codes, then in parallel with the sequencer co-simulated: the wake run (carrier pattern in the bank, 2 us of power-down, en, 28 us: t_wake_us, ready_margin_us, gain_db and its drift, hd3_dbc, hd5_dbc), 6 and 10 MHz for 11 us (hr3_db, hr5_db against the wake run's gain), the band run for 11 us (bw_khz from the carrier step, rej500_db from 1.5 and 2.5 MHz), phase_errors over all four | 4 whole-circuit |
+| trim (production bench) | block decks at 27 C and 1.8 V, the codes, then in parallel with the sequencer co-simulated: the wake run (carrier pattern in the bank, 2 us of power-down, en, 28 us: t_wake_us, ready_margin_us, gain_db and its drift, hd3_dbc, hd5_dbc), 6 and 10 MHz for 11 us (hr3_db, hr5_db against the wake run's gain), the band run for 11 us (bw_khz from the carrier step, rej500_db from 1.5 and 2.5 MHz), phase_errors over all four, and the co-simulation's time reversals of each run, judged (doc/notes/cosim-time-reversal.md) | 4 whole-circuit |
 | gain | whole circuit, mid codes, 100 mV at 2 MHz, 11 us, the sequencer as kit cells: iact_ua, phase_errors (tt only) | 1 |
 | pd | en low, clk16 running with 1 ns edges: ipd_ua (ff_hot), phase_errors | 1 short |
 | stab | AC loop gains of the summing amplifier (Middlebrook's double injection), biased by navpf_bias, real loads | AC |
