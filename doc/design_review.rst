@@ -7,7 +7,8 @@ fixes are carried by the plan; a second review of the plan added cases C1 and C2
 circuit added S1 to S6, and the review of the production bench and the lean phase generator T1 to T5. This
 table keeps, for each finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
 its result so far. "Result so far" names the run that gave it; a finding whose run has not been made says so.
-CI runs 12 to 14 and long run 4 are named in the README; the earlier runs in doc/notes/run-history.md.
+CI runs 12 to 14 and long run 5 are named in the README; the earlier runs, long run 4 among them, in
+doc/notes/run-history.md.
 
 .. list-table::
    :header-rows: 1

@@ -48,8 +48,9 @@ named below:
   23.0 min and 133.3 CPU-minutes.
 - **block runs**: the phase generator's block deck at the seven locked and crossed corners, `signoff sim` on the
   change that built it (build/work/pg/b7_*, doc/notes/phasegen-timing.md).
-- **long run 4**: `make long` on the circuit of CI run 12, 2026-12-21 20:37 to 21:10: the two bandwidth methods
-  side by side. It has not been repeated on the circuit of CI run 14.
+- **long run 5**: `make long` on the circuit of CI run 14 (commit 13b8334 and document commits), 2026-12-22 04:03
+  to 04:30, alone: the three corners' step and five-tone runs at once, the two bandwidth methods side by side.
+  Long run 4 did the same on the circuit of CI run 12 (doc/notes/run-history.md).
 
 | row (NAVPF specification) | limit | figure (schematic; no model or extraction yet) | corner | run |
 |---|---|---|---|---|
@@ -78,7 +79,7 @@ The project's own rows:
 | gain_settled: gain change over the last two 2 us windows | -0.02 .. +0.02 dB | -0.0003 (tt), -0.0002 (ss_cold), -0.0004 dB (ff_hot), met | all | CI run 14, production bench |
 | wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | -0.003 (tt), -0.003 (ss_cold), -0.005 % (ff_hot), met | all | CI run 14, production bench |
 | bw_settled: step fit from 7.5 us against from 6 us | -2 .. +2 kHz | -0.04 (tt), -0.05 (ss_cold), +0.23 kHz (ff_hot), met | all | CI run 14, production bench |
-| bw_methods_agree (make long): step fit against five tones in steady state | -2 .. +2 % | -0.95 (tt), -0.98 (ss_cold), -0.80 % (ff_hot), met on the circuit of CI run 12, not yet repeated on this one | all | long run 4 |
+| bw_methods_agree (make long): step fit against five tones in steady state | -2 .. +2 % | -0.91 (tt), -1.02 (ss_cold), -0.63 % (ff_hot), met (five tones: 103.94, 104.22, 101.03 kHz, settled within 0.67 kHz) | all | long run 5 |
 | phasegen_*: the phase generator's non-overlap, gap, gap margins, width spread, edges, hold margin, order, overlap, idle lines and recovery (T2) | >= 2 ns, >= 0.7 ns, >= 0.6 ns each, <= 0.1 ns, <= 1 ns, >= 0, 0, 0, 0, <= 8 edges | 2.70 ns, 0.94 ns, 0.71 / 0.75 ns, 0.015 ns, 0.77 ns, 0.038 ns, 0, 0, 0, 6 edges at the worst of the seven locked and crossed corners, met | all | CI run 14 (locked corners), block runs |
 | bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 14, blk_rin |
 | wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.155 % / 0.153 % at most (ss_cold), met | all | CI run 14, blk_gm |
@@ -101,7 +102,7 @@ A_cure_tight of that note).
 The bandwidth is the time constant of the 2 MHz envelope after the carrier is switched on at 5.5 us, 0.2 us after
 the assist ends, with 1.5 and 2.5 MHz tones running from the start (BW = 1/(pi tau); doc/notes/band-step-fit.md).
 The same run gives the 1.5 and 2.5 MHz gains, taken against the wake run's settled 2 MHz gain as hr3 and hr5 are.
-In long run 4 the five-tone steady-state run (44 us, read over 36 to 44 us) gave bandwidths 0.8 to 1.0% above the
+In long run 5 the five-tone steady-state run (44 us, read over 36 to 44 us) gave bandwidths 0.6 to 1.0% above the
 step fit at every corner, inside the 2% the plan asks.
 
 Every row not met, every row not measured in CI and every part not built is in signoff/pending, which CI prints.
@@ -161,7 +162,7 @@ production bench runs at most one simulation a core (doc/notes/ci-budget.md).
 | trim_mc, blk_gm_mc (30 samples each) | - | 4.5 and 3.8 min (short runs, read from /proc once a second, so at least these) | CI run 14 |
 | blk_phasegen (rows phasegen_*) | 4.7 us | 1.0 to 1.1 min a corner | CI run 14 |
 | pd, stab, noise and the other block decks | - | 3.4 min over the three corners | CI run 14 |
-| band5 (make long): step run and five tones | 11 + 44 us | 116 CPU-minutes over the three corners, 32 min wall, kit-cell generator | long run 4 |
+| band5 (make long): step run and five tones | 11 + 44 us | 27 min wall over the three corners at once (CPU not read; 116 CPU-minutes and 32 min in long run 4, kit-cell generator) | long run 5 |
 | whole CI (`.ci/run`) | | 40.5 min wall and 150.9 CPU-minutes on 8 cores with signoff on 2 of them (CI run 13, all 8: 28.5 min and 178.2, without the phase generator's rows); CI run 12, kit-cell phase generator: 35.2 min and 217.0 | CI runs 14, 13 and 12 |
 
 The CPU of each ngspice run was read from /proc while CI ran. Each bench's `minutes` in signoff/navpf.toml covers its

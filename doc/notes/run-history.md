@@ -17,6 +17,7 @@ of that day's sessions.
 | long run 1 | 2bd5ba9 | 07:03 to 08:12 | | the trim bench at the three corners outside CI (`make long`) on the first bias and the first bandwidth law |
 | long run 2 | b13c529 (a clone under /tmp) | 13:20 to 14:20, CI run 6 beside it for 30 minutes | | the same on the circuit of CI run 7, sequencer co-simulated |
 | long run 3 | 6ef8643 (a clone under /tmp) | 17:48 to 18:24, alone | | the same on the circuit of CI run 9 |
+| long run 4 | 55f6382 (blocks of 6ef8643) | 20:37 to 21:10, the production bench's wake run at tt beside it for 4 minutes | | `make long`: the step fit and the five-tone run side by side on the circuit of CI run 12 |
 
 ## Figures of CI run 9 and long run 3
 
