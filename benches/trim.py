@@ -188,8 +188,9 @@ def deck_params(deck):
 
 
 def logic_edges(deck, stop):
-    """Times at which the co-simulated sequencer's inputs cross their threshold: clk16 at half its edges, from the
-    deck's clock source, and en's edges, from the deck's last t_en, t_off and t_on."""
+    """Spans (start, end) in which the co-simulated sequencer's inputs may cross their threshold: clk16 at half its
+    edges (a span of no length), from the deck's clock source, and en's 1 ns ramps, from the deck's last t_en, t_off
+    and t_on."""
     params = deck_params(deck)
 
     def value(token):
@@ -205,12 +206,12 @@ def logic_edges(deck, stop):
     edges = []
     start = delay
     while start < stop:
-        edges += [start + rise / 2, start + rise + width + fall / 2]
+        edges += [(start + rise / 2,) * 2, (start + rise + width + fall / 2,) * 2]
         start += period
     for key in ("t_en", "t_off", "t_on"):
         if key not in params:
             raise TrimError(f"the deck sets no {key}")
-        edges += [number(params[key]), number(params[key]) + 1e-9]
+        edges.append((number(params[key]), number(params[key]) + 1e-9))
     return sorted(edges)
 
 
@@ -218,8 +219,9 @@ def cosim_reversals(log, edges, lag=50e-12, tick=0.5e-12, longest=1e-9):
     """The co-simulation's time reversals in a finished run's log. Each message gives the time that the logic had
     reached and the earlier one that the analog solver went back to; d_cosim brings an output that falls inside an
     analog step out this way, and keeps it. An input edge inside the span, though, would reach the logic late, so a
-    reversal fails the run if one of the `edges` (which reach the logic up to `lag` late, at the first time point
-    after the crossing) lies from `lag` before its span to its end, or if it is longer than `longest`. d_cosim's own
+    reversal fails the run if one of the `edges` spans (which reach the logic up to `lag` late, at the first time
+    point after the crossing) overlaps the time from `lag` before its span to its end, or if it is longer than
+    `longest`. d_cosim's own
     alarms for an input replayed in the past, an output given an impossible delay or a full input queue fail it too.
     Returns the number of reversals."""
     alarm = COSIM_ALARM.search(log)
@@ -233,9 +235,9 @@ def cosim_reversals(log, edges, lag=50e-12, tick=0.5e-12, longest=1e-9):
         ahead, back = float(match[1]), float(match[2])
         if not back < ahead or ahead - back > longest:
             raise TrimError(f"co-simulation time reversal from {ahead:.6g} to {back:.6g} s: longer than {longest:g} s or not backwards")
-        near = [edge for edge in edges if back - lag <= edge <= ahead + tick]
+        near = [start for start, end in edges if back - lag <= end and start <= ahead + tick]
         if near:
-            raise TrimError(f"co-simulation time reversal from {ahead:.10g} to {back:.10g} s over an input edge at {near[0]:.10g} s")
+            raise TrimError(f"co-simulation time reversal from {ahead:.10g} to {back:.10g} s over an input edge from {near[0]:.10g} s")
     return len(lines)
 
 

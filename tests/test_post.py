@@ -268,14 +268,14 @@ def reversal(ahead, back):
 
 
 def test_logic_edges_from_the_clock_and_the_last_params():
-    edges = trim.logic_edges(DECK, 200e-9)
+    edges = [start for start, _ in trim.logic_edges(DECK, 200e-9)]
     # clk16 crosses half its swing in the middle of each edge: rising at 20.5 ns, falling at 51.75 ns, with the
     # co-simulation's 20 ps edges as with the fixture's 1 ns ones
     assert edges[:4] == pytest.approx([20.5e-9, 51.75e-9, 83.0e-9, 114.25e-9], abs=1e-15)
     fixture_only = "\n".join(DECK.splitlines()[:4])
-    assert trim.logic_edges(fixture_only, 200e-9)[:4] == pytest.approx([20.5e-9, 51.75e-9, 83.0e-9, 114.25e-9], abs=1e-15)
+    assert [start for start, _ in trim.logic_edges(fixture_only, 200e-9)][:4] == pytest.approx([20.5e-9, 51.75e-9, 83.0e-9, 114.25e-9], abs=1e-15)
     # a clock edge of 20 ps taken as 1 ns would put the crossing 0.49 ns off
-    assert trim.logic_edges(DECK.replace(".param clk_edge=20p", ".param clk_edge=1n"), 200e-9)[0] == pytest.approx(20.99e-9, abs=1e-15)
+    assert trim.logic_edges(DECK.replace(".param clk_edge=20p", ".param clk_edge=1n"), 200e-9)[0][0] == pytest.approx(20.99e-9, abs=1e-15)
     # the wake deck's t_en overrides the fixture's, so en's edge is at 2 us, not 0.2 us
     assert 2e-6 in edges and 0.2e-6 not in edges
     with pytest.raises(trim.TrimError):
@@ -307,6 +307,10 @@ def test_cosim_reversal_over_an_input_edge_fails():
             trim.cosim_reversals(reversal(ahead, back), edges)
     # the same span 60 ps after the rising edge passes, so the window is not wider than asked
     assert trim.cosim_reversals(reversal(5.3330760e-06, 5.3330600e-06), edges) == 1
+    # en's 1 ns ramp from 2 us: a reversal in its middle, clear of both ends, fails; one 0.2 ns after it passes
+    with pytest.raises(trim.TrimError):
+        trim.cosim_reversals(reversal(2.0005e-06, 2.0004e-06), edges)
+    assert trim.cosim_reversals(reversal(2.0013e-06, 2.0012e-06), edges) == 1
 
 
 def test_cosim_alarms_fail():
