@@ -19,10 +19,10 @@ prints its own alarms for an input replayed in the past, an output given an impo
 reversal and fails the bench if one is garbled, not backwards, longer than 1 ns, or reaches back over an input edge
 (clk16 at the middle of its edges, from the deck's own clock source, and the whole of en's 1 ns ramps from the
 deck's t_en, t_off and t_on, each taken up to 50 ps late, since the logic sees a crossing at the first time point
-after it), and on any of
-d_cosim's alarms. The bench prints the count of each run (cosim_reversals_NAME). tests/test_post.py gives the rule
-known answers: a reversal over the flops' outputs passes, one over a rising or falling clock edge, just after it, over en's edge or in the
-middle of its ramp fails, and so do a long, a forward and a garbled one and each alarm.
+after it), and on any of d_cosim's alarms. The bench prints the count of each run (cosim_reversals_NAME).
+tests/test_post.py gives the rule known answers: a reversal over the flops' outputs passes; one over a rising or
+falling clock edge, just after it, over en's edge or in the middle of its ramp fails, and so do a long, a forward
+and a garbled one and each alarm. The runs of CI run 14 and long run 5 pass under the same rule.
 
 **Second finding.** With clk16's 1 ns edges the logic saw each crossing only at the first time point after it, so
 gclk followed clk16 by 0.07 to 0.55 ns, a different amount each cycle (build/work/pg/lag, 4.2 us at tt), and the
