@@ -22,7 +22,8 @@ deck's t_en, t_off and t_on, each taken up to 50 ps late, since the logic sees a
 after it), and on any of d_cosim's alarms. The bench prints the count of each run (cosim_reversals_NAME).
 tests/test_post.py gives the rule known answers: a reversal over the flops' outputs passes; one over a rising or
 falling clock edge, just after it, over en's edge or in the middle of its ramp fails, and so do a long, a forward
-and a garbled one and each alarm. The runs of CI run 14 and long run 5 pass under the same rule.
+and a garbled one and each alarm. The rule took in en's whole ramp after CI run 14; its logs and those of long
+run 5, read again under it, pass with the same counts.
 
 **Second finding.** With clk16's 1 ns edges the logic saw each crossing only at the first time point after it, so
 gclk followed clk16 by 0.07 to 0.55 ns, a different amount each cycle (build/work/pg/lag, 4.2 us at tt), and the
