@@ -40,8 +40,9 @@ xmo1 ap x1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=
 xmo2 an x2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xml1 ap vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml2 an vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller compensation with a nulling resistor. The zero 1/(Cc (Rz - 1/gm2)) sits near the output pole gm2/CL (about
-* 60 MHz at tt: gm2 about 0.85 mS, 2 pF and the output's own capacitance). Low poly R and MIM C raise the zero by a
+* Miller compensation with a nulling resistor. The zero 1/(Cc (Rz - 1/gm2)) was placed near the output pole gm2/CL
+* (about 60 MHz at tt with the 50 uA stage: gm2 about 0.85 mS, 2 pF and the output's own capacitance). The 100 uA
+* stage raises gm2 and that pole, and left more phase margin at every corner (106 deg at tt, stab bench). Low poly R and MIM C raise the zero by a
 * quarter and the crossover with 1/Cc: with 2 kOhm and 0.8 pF the differential loop kept only 46 to 50 deg at
 * ss_cold_rclow (doc/notes/tia-crossed-compensation.md).
 * Rz: high_po w=1.41 l=18.75, about 4.6 kOhm (3.9 to 5.2 over the poly corners)
