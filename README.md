@@ -38,7 +38,10 @@ named below:
 - **CI run 14**: the whole `.ci/run` on a clean clone of commit 13b8334 with an empty HOME and a copy of shared/
   beside it, 2026-12-22 03:20 to 04:01 (`signoff run -j 2 signoff/navpf.toml`; report in
   build/signoff/navpf/report.json of that clone): exit 0, SIGNOFF OPEN, 40.5 min wall and 150.9 CPU-minutes on 8 cores,
-  alone. The figures below come from it. Commits after it change comments and documents only.
+  alone. The figures below come from it. Commits after it change comments and documents, and one stricter
+  reading of the co-simulation's time reversals (commit a95bb5e: en's whole 1 ns ramp, not its two ends), under
+  which CI run 14's own logs and long run 5's pass again with the same counts; the tests pass on the last commit,
+  and the whole CI was not run again.
 - **CI run 13**: the same on commit ec0a584, 02:39 to 03:08, alone: exit 2, SIGNOFF FAIL because the phase
   generator's new rows lacked the reason that a deck without vdd needs, so their bench did not run; 28.5 min wall
   and 178.2 CPU-minutes with signoff on all 8 cores. Every other figure equal to CI run 14's.
@@ -145,12 +148,13 @@ window, with the change from the window before printed beside each.
 
 ### CPU time (design review R9, S5, T1)
 
-A whole-circuit run costs about 33 CPU-s a simulated microsecond on one thread, alone on its core, with the
-sequencer co-simulated and the lean phase generator (production bench; 42.4 against 57.7 with the kit-cell
-generator, on the same deck and at the same time), and about 60 with the sequencer as kit cells (gain bench). Ideal
-phase lines alone would cost 13; the plan's target of 20 is missed (signoff/pending, sim_cost; doc/notes/sim-cost-levers.md).
-A simulation that shares its core costs more CPU, so `make test` gives signoff a quarter of the cores and the
-production bench runs at most one simulation a core (doc/notes/ci-budget.md).
+A whole-circuit run costs about 33 CPU-s a simulated microsecond on one thread, alone on its core (build/work/pg/ab,
+the 6 MHz run at tt), with the sequencer co-simulated and the lean phase generator (production bench; 42.4 against
+57.7 with the kit-cell generator, on the same deck and at the same time), and about 68 with the sequencer as kit
+cells (gain bench, CI run 14). Ideal phase lines alone would cost 13; the plan's target of 20 is missed
+(signoff/pending, sim_cost; doc/notes/sim-cost-levers.md). A simulation that shares its core costs more CPU, so
+`make test` gives signoff a quarter of the cores and the production bench runs at most one simulation a core
+(doc/notes/ci-budget.md).
 
 | bench | simulated | CPU on one thread | run |
 |---|---|---|---|
