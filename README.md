@@ -40,8 +40,9 @@ named below:
   build/signoff/navpf/report.json of that clone): exit 0, SIGNOFF OPEN, 40.5 min wall and 150.9 CPU-minutes on 8 cores,
   alone. The figures below come from it. Commits after it change comments and documents, and one stricter
   reading of the co-simulation's time reversals (commit a95bb5e: en's whole 1 ns ramp, not its two ends), under
-  which CI run 14's own logs and long run 5's pass again with the same counts; the tests pass on the last commit,
-  and the whole CI was not run again.
+  which CI run 14's own logs and long run 5's pass again with the same counts; the tests pass on the last commit, and
+  the production bench at tt on it (`signoff sim`, build/work/final_tt, 04:34 to 04:47) gave the same figures and
+  reversal counts; the whole CI was not run again.
 - **CI run 13**: the same on commit ec0a584, 02:39 to 03:08, alone: exit 2, SIGNOFF FAIL because the phase
   generator's new rows lacked the reason that a deck without vdd needs, so their bench did not run; 28.5 min wall
   and 178.2 CPU-minutes with signoff on all 8 cores. Every other figure equal to CI run 14's.
