@@ -1,14 +1,22 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_PORTS := clk16 en gclk bias_en cmfb_en phase_en assist ready vddd vss
 export TMPDIR := /tmp
 
-.PHONY: all seq kit tt long test pytest signoff clean
+.PHONY: all seq kit layout tt long test pytest signoff clean
 
-all: seq kit cosim
+all: seq kit cosim layout
+
+# The drawn bank (klayout.db; generated, never committed).
+layout: build/layout/navpf_bank.gds
+
+build/layout/navpf_bank.gds: layout/navpf_bank.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
 
 # The kit cells that the project uses, with junction areas (generated, not committed; signoff/navpf.toml includes it
 # ahead of the kit's own copies, and ngspice keeps the first definition of a subcircuit).
@@ -68,6 +76,7 @@ pytest:
 # 5.8 CPU-minutes alone and 8.6 in CI run 13, with 13 runs on 8 cores; doc/notes/ci-budget.md).
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n / 4 > 0 ? n / 4 : 1 )))
 test: all pytest
+	signoff run signoff/bank.toml
 	signoff run -j $(SIGNOFF_JOBS) signoff/navpf.toml
 	@echo "--- signoff/pending ---"; cat signoff/pending
 

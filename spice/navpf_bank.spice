@@ -15,7 +15,9 @@
 *   which is the m3_2 bottom plate (c1). So the path node is met4 (m3_1 c0 and m3_2 c1), and vss is met3 (m3_1 c1,
 *   the plate nearest the substrate) and met5 (m3_2 c0). The path node is then shielded by vss on both sides;
 *   the substrate-facing bottom plate goes to vss as the plan asks.
-*   Footprint 4 x 46.6^2 um2 = 8700 um2 per path, 0.139 mm2 for the 16 capacitors (plus spacing and dummies).
+*   Drawn by layout/navpf_bank.py: the 64 stacked pairs in a common-centroid 8 x 8 array (each path one orbit of
+*   a quarter turn about the centre), a ring of dummy strips, a vss guard grid between units and vss shields
+*   between the met2 tracks; 0.257 mm2 with the switch area.
 *
 * Switch sizes (LVT NMOS, L = 0.15 um, gates at 0/vddd, channel near the 0.5 V common mode):
 *   input  W = 13 um: Ron about 93 ohm at tt, 108 ohm at ss_cold (block deck), <= 1 % of the 11.5 kOhm series R.
@@ -23,12 +25,9 @@
 *          3.4 / 2.2 kOhm at ss_cold; with 0.1 pF (17/12 of it for Gm0) of Gm gates Ron x Ct = 0.38 ns at ss_cold.
 *   reset  W = 1 um: differential tau = Ron x Ct/2 = 1.8 kOhm x 0.085 pF = 0.15 ns at ss_cold, in a gap of ~1.9 ns.
 *   equaliser W = 1 um: tau = Ron x C/2 = 1.8 kOhm x 17 pF = 31 ns at ss_cold; a power-down lasts microseconds.
-* Tap node: 8 read-switch drains + 1 reset switch + wire estimate: ct_bank_pf = 0.015 pF (0.0154 Gm0 tap, tt), so with
-* 0.1 pF of Gm gates a = 0.33 % at tt.
+* Tap node: 8 read-switch drains + 1 reset switch + its line in the read row.
 *
-* Simulated (schematic only, with the wire estimates below): benches/blocks/bank.sp at tt, ss_cold and ff_hot:
-* routing 24 of 24 at each, C per path 34.56 / 38.68 / 30.64 pF, Ron and Ct as quoted. Not simulated: charge
-* injection, the gap timing of navpf_phasegen, mismatch.
+* This netlist has no wire loads: every bench simulates the extraction of the drawn bank (signoff/bank.toml).
 
 .subckt navpf_bank bp bn p0 p1 p2 p3 p4 p5 p6 p7 gap eq gp0 gp1 gp2 gn0 gn1 gn2 vss
 
@@ -58,8 +57,6 @@ xr1n0 gn1 p2 cn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 ad=0.2465 as=0.24
 xr2p0 gp2 p3 cp0 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483  $ Gm- read (12 units)
 xr2n0 gn2 p3 cn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xe0 cp0 eq cn0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29  $ equaliser (R4)
-cwp0 cp0 vss 40f  $ estimate: path wire from the array to the switch row, ~400 um
-cwn0 cn0 vss 40f  $ estimate
 
 * ---- path 1: input on p1; read by Gm+ on p2, Gm0 on p3, Gm- on p4 ----
 xcp1_0 cp1 vss sky130_fd_pr__cap_mim_m3_1 w=46.28 l=46.28
@@ -87,8 +84,6 @@ xr1n1 gn1 p3 cn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 ad=0.2465 as=0.24
 xr2p1 gp2 p4 cp1 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xr2n1 gn2 p4 cn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xe1 cp1 eq cn1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-cwp1 cp1 vss 40f  $ estimate
-cwn1 cn1 vss 40f  $ estimate
 
 * ---- path 2: input on p2; read by Gm+ on p3, Gm0 on p4, Gm- on p5 ----
 xcp2_0 cp2 vss sky130_fd_pr__cap_mim_m3_1 w=46.28 l=46.28
@@ -116,8 +111,6 @@ xr1n2 gn1 p4 cn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 ad=0.2465 as=0.24
 xr2p2 gp2 p5 cp2 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xr2n2 gn2 p5 cn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xe2 cp2 eq cn2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-cwp2 cp2 vss 40f  $ estimate
-cwn2 cn2 vss 40f  $ estimate
 
 * ---- path 3: input on p3; read by Gm+ on p4, Gm0 on p5, Gm- on p6 ----
 xcp3_0 cp3 vss sky130_fd_pr__cap_mim_m3_1 w=46.28 l=46.28
@@ -145,8 +138,6 @@ xr1n3 gn1 p5 cn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 ad=0.2465 as=0.24
 xr2p3 gp2 p6 cp3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xr2n3 gn2 p6 cn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xe3 cp3 eq cn3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-cwp3 cp3 vss 40f  $ estimate
-cwn3 cn3 vss 40f  $ estimate
 
 * ---- path 4: input on p4; read by Gm+ on p5, Gm0 on p6, Gm- on p7 ----
 xcp4_0 cp4 vss sky130_fd_pr__cap_mim_m3_1 w=46.28 l=46.28
@@ -174,8 +165,6 @@ xr1n4 gn1 p6 cn4 vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 ad=0.2465 as=0.24
 xr2p4 gp2 p7 cp4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xr2n4 gn2 p7 cn4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xe4 cp4 eq cn4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-cwp4 cp4 vss 40f  $ estimate
-cwn4 cn4 vss 40f  $ estimate
 
 * ---- path 5: input on p5; read by Gm+ on p6, Gm0 on p7, Gm- on p0 ----
 xcp5_0 cp5 vss sky130_fd_pr__cap_mim_m3_1 w=46.28 l=46.28
@@ -203,8 +192,6 @@ xr1n5 gn1 p7 cn5 vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 ad=0.2465 as=0.24
 xr2p5 gp2 p0 cp5 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xr2n5 gn2 p0 cn5 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xe5 cp5 eq cn5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-cwp5 cp5 vss 40f  $ estimate
-cwn5 cn5 vss 40f  $ estimate
 
 * ---- path 6: input on p6; read by Gm+ on p7, Gm0 on p0, Gm- on p1 ----
 xcp6_0 cp6 vss sky130_fd_pr__cap_mim_m3_1 w=46.28 l=46.28
@@ -232,8 +219,6 @@ xr1n6 gn1 p0 cn6 vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 ad=0.2465 as=0.24
 xr2p6 gp2 p1 cp6 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xr2n6 gn2 p1 cn6 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xe6 cp6 eq cn6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-cwp6 cp6 vss 40f  $ estimate
-cwn6 cn6 vss 40f  $ estimate
 
 * ---- path 7: input on p7; read by Gm+ on p0, Gm0 on p1, Gm- on p2 ----
 xcp7_0 cp7 vss sky130_fd_pr__cap_mim_m3_1 w=46.28 l=46.28
@@ -261,34 +246,10 @@ xr1n7 gn1 p1 cn7 vss sky130_fd_pr__nfet_01v8_lvt w=0.85 l=0.15 ad=0.2465 as=0.24
 xr2p7 gp2 p2 cp7 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xr2n7 gn2 p2 cn7 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483
 xe7 cp7 eq cn7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-cwp7 cp7 vss 40f  $ estimate
-cwn7 cn7 vss 40f  $ estimate
 
 * ---- tap resets (R2): gap shorts each tap's P and N inputs ----
 xt0 gp0 gap gn0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29  $ tap reset
 xt1 gp1 gap gn1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xt2 gp2 gap gn2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* ---- estimated wire loads (not drawn yet) ----
-* tap nets: read switches of one tap side by side in the switch row, ~60 um of met2 at ~0.15 fF/um
-cwgp0 gp0 vss 10f  $ estimate
-cwgn0 gn0 vss 10f  $ estimate
-cwgp1 gp1 vss 10f  $ estimate
-cwgn1 gn1 vss 10f  $ estimate
-cwgp2 gp2 vss 10f  $ estimate
-cwgn2 gn2 vss 10f  $ estimate
-* bp/bn along the 8 input switches, ~150 um
-cwbp bp vss 25f  $ estimate
-cwbn bn vss 25f  $ estimate
-* phase lines, gap and eq across both switch rows, ~300 um each
-cwph0 p0 vss 40f  $ estimate
-cwph1 p1 vss 40f  $ estimate
-cwph2 p2 vss 40f  $ estimate
-cwph3 p3 vss 40f  $ estimate
-cwph4 p4 vss 40f  $ estimate
-cwph5 p5 vss 40f  $ estimate
-cwph6 p6 vss 40f  $ estimate
-cwph7 p7 vss 40f  $ estimate
-cwgap gap vss 40f  $ estimate
-cweq eq vss 40f  $ estimate
 .ends navpf_bank
