@@ -534,7 +534,7 @@ def picture(gds, png):
     view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 900, 900)
+    view.save_image(str(png), 640, 640)
 
 
 if __name__ == "__main__":
