@@ -233,3 +233,32 @@ doc/notes/run-history.md.
      - production bench gain_db at every corner
      - CI run 12: +0.041 (tt), -0.007 (ss_cold), -0.479 dB (ff_hot) at codes 30/29/13, 30/30/4, 29/29/27, against
        +0.084, -0.127 and -0.312 dB at mid codes (CI run 9): trim moved them by -0.04, +0.12 and -0.17 dB
+   * - L1
+     - A linear gradient of MIM capacitance across the 0.26 mm2 array (1 %/mm, say) changes each path by the
+       offset of its units' centroid from the array's centre: a path drawn in one block of the array is off by
+       about 0.2 % against its neighbours, which alone leaves hr3 and hr5 near 54 dB.
+     - blocks hr3, hr5 under process gradients
+     - Each path's four stacked pairs are one orbit of a quarter turn about the array's centre, so every path's
+       centroid is the centre in x and y; a ring of dummy strips and a vss guard grid give every unit the same
+       surroundings (layout/navpf_bank.py).
+     - row gradient of signoff/bank.toml (benches/bank_gradient.py: the units' nets traced on the drawing, their
+       areas checked against the extraction); planted fault bank_swapped_units
+     - CI run 15: 0 ppm at the limit of 10 (every path's centroid at the centre); the fault, two units of cp0
+       and cp2 traded, reads 123.7 ppm and is caught
+   * - L2
+     - The tap capacitance a sets the trim's (1-a)^j factors and the predicted bandwidth; drawn tap lines and
+       drains differ from the schematic's 10 fF estimate.
+     - weight codes and bandwidth code off by the difference
+     - Compact read rows (16 switches at 2.6 um, tap lines about 50 um between vss guards); the production
+       procedure reads Ct from the bank's block deck, which now runs on the extraction.
+     - bank block deck in the production bench's block stage (ct_bank_*_pf, a_pct)
+     - Extracted Ct 23.8 / 25.5 / 23.9 fF (Gm+, Gm0, Gm-) at tt, a = 0.345 % (0.311 ss_cold, 0.385 ff_hot), against
+       15.4 fF and 0.33 % on the schematic (signoff/bank.toml runs in CI run 15)
+   * - L3
+     - Path nets that run side by side couple: the first drawn array tied each path to its neighbours by 20 to
+       23 fF each, up to 100 fF a net, unevenly (edge units face dummies).
+     - hr3, hr5 through unequal paths
+     - A vss met2 shield between every two tracks and a met4 guard grid between units
+       (doc/notes/bank-track-coupling.md).
+     - row path_match of signoff/bank.toml (16 path capacitances from the extracted bank, at most 0.05 % apart)
+     - CI run 15: 0.0128 % (tt), 0.0115 % (ss_cold), 0.0143 % (ff_hot)

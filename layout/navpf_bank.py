@@ -212,8 +212,8 @@ def draw_collector(d, sheet, tracks, stubs, rail):
     # vss from the lowest shield down to the switch area's rail, clear of the pads
     pads = sorted(sx for sx, _ in stubs.values())
     for x in (rail.left + 0.5, rail.right - 2.5):
-        if all(abs(x + 1.0 - p) > 1.6 for p in pads):
-            d.box("met3", x, rail.top - 0.5, x + 2.0, min(shields) + LINE)
+        assert all(abs(x + 1.0 - p) > 1.6 for p in pads), "a vss strap would short a drop's pad"
+        d.box("met3", x, rail.top - 0.5, x + 2.0, min(shields) + LINE)
 
 
 # SWITCH AREA (below y = 0)
