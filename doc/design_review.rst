@@ -4,10 +4,11 @@ NAVPF design review
 The plan (NAVPF architecture plan) was reviewed before design work by readers who had no part in it and were
 given only the specification and the plan (NAVPF specification, section 10). Their findings R0 to R11 and the
 fixes are carried by the plan; a second review of the plan added cases C1 and C2, the review of the first
-circuit added S1 to S6, and the review of the production bench and the lean phase generator T1 to T5. This
+circuit added S1 to S6, the review of the production bench and the lean phase generator T1 to T5, and the drawn
+bank L1 to L3. This
 table keeps, for each finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
 its result so far. "Result so far" names the run that gave it; a finding whose run has not been made says so.
-CI runs 12 to 14 and long run 5 are named in the README; the earlier runs, long run 4 among them, in
+CI runs 14 to 16 and long run 5 are named in the README; the earlier runs, long run 4 among them, in
 doc/notes/run-history.md.
 
 .. list-table::
@@ -27,7 +28,7 @@ doc/notes/run-history.md.
      - Held taps: during phase k the transconductors read paths k-1, k-2, k-3 (navpf_bank read switches on
        phase lines j+1, j+2, j+3).
      - bank block deck (benches/blocks/bank.sp: tap I, phase K, path read); trim bench hr3, hr5
-     - bank block deck at tt, ss_cold, ff_hot (schematic): in phase k tap i reads path k-1-i, 24 of 24, no error; row tap_routing in CI; long run 1: hr3 75.4, 61.5, 69.9 dB and hr5 72.3, 68.3, 77.5 dB after trim (tt, ss_cold, ff_hot)
+     - bank block deck at tt, ss_cold, ff_hot (schematic): in phase k tap i reads path k-1-i, 24 of 24, no error; row tap_routing in CI (signoff/bank.toml, on the extracted bank since CI run 15: 0 errors at every corner); long run 1: hr3 75.4, 61.5, 69.9 dB and hr5 72.3, 68.3, 77.5 dB after trim (tt, ss_cold, ff_hot)
    * - R1
      - Rf from a single-ended gain formula: the differential gain is 2 G gm_u Rf, so +6 dB.
      - blocks gain_tt, gain
@@ -193,7 +194,8 @@ doc/notes/run-history.md.
      - .ci/run's CPU time and each bench's in the README
      - CI run 12 (commit 0e90792, 8 cores): 217.0 CPU-minutes with the kit-cell phase generator. CI run 14
        (commit 13b8334, lean phase generator, signoff on a quarter of the cores): 150.9 CPU-minutes, the
-       production bench 42.1, 41.5 and 37.2 a corner; within 180 with 16% to spare. The plan's 20 CPU-s a
+       production bench 42.1, 41.5 and 37.2 a corner; within 180 with 16% to spare. CI run 16 (commit eb39ab4, extracted bank): 176.6
+       CPU-minutes, within 180 with 2% to spare. The plan's 20 CPU-s a
        simulated microsecond is missed (42.4 on the cost trial's deck): signoff/pending, sim_cost
    * - T2
      - A short chain of fast gates cannot place the window: a fast stage is about 30 ps at ff_hot, so 2 ns of

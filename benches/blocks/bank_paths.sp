@@ -4,7 +4,8 @@ NAVPF navpf_bank path-capacitance deck: C of each of the 16 path capacitors as b
 * the imaginary part of the admittance. C of path k = C(port, phase k high) - C(port, all low): the subtraction
 * removes the eight input-switch drains and the port's wire, so what is left is the capacitor with the wire and
 * junctions on its own node, and the input switch's change from off to on. Only the ports are probed, so the deck
-* runs unchanged on the extracted bank.
+* runs unchanged on the extracted bank. bp and bn move together, so the coupling between a path's P and N
+* capacitors (about 40 fF a path in the extraction of the array alone) is not in these figures.
 
 .include ../../spice/navpf_bank.spice
 

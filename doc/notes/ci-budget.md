@@ -98,3 +98,25 @@ the production bench runs four simulations at once, and the bench runs no more s
 bench was shortened. CI run 14 (commit 13b8334, alone, 03:20 to 04:01) took 150.9 CPU-minutes and 40.5 minutes:
 the production bench 42.1, 41.5 and 37.2 a corner (wake runs 15.7 to 16.4, 11 us runs 6.3 to 8.3), the gain bench
 12.5, the phase generator's block deck 1.0 to 1.1 a corner. Within the budget with 16% to spare.
+
+## The extracted bank
+
+**What changed.** With the bank drawn, every whole-circuit run simulates its extraction (128 MIM units, 139
+transistor fingers and 574 capacitors of wiring in place of the schematic's 20 estimates), and signoff/bank.toml
+adds DRC, LVS, extraction and the bank's own block decks. CI run 15 (commit 286ac49, alone, 06:43 to 07:31) took
+174.6 CPU-minutes and 47.7 minutes, within 180 but with 3% to spare (the plan's budget allowed 16 for the
+extraction; it took about 24).
+
+| job (CI run 15, each ngspice run's CPU read from /proc) | CI run 14 | CI run 15 |
+|---|---|---|
+| production bench, tt / ss_cold / ff_hot | 42.1 / 41.5 / 37.2 | 43.5 / 43.0 / 45.8 |
+| of it, the wake run at ff_hot | 15.9 | 19.5 |
+| gain bench at tt | 12.5 | 14.3 |
+| the bank's block deck (extraction: 74 s at tt against 29 s on the schematic), three corners | about 1 | 3.6 in bank.toml, 4.0 in navpf.toml |
+| signoff/bank.toml otherwise (bank_paths, gradient, DRC, LVS, extraction, fault) | - | under 1 |
+
+**Fix.** The routing row ran the same deck on the same extraction at the same corners in both configurations; it
+is now judged once, in signoff/bank.toml (commit eb39ab4). CI run 16 (07:34 to 08:17, alone) still took 176.6
+CPU-minutes and 44.1 minutes: the 4 saved were lost to run-to-run spread on this machine, so CI is within 180 with
+about 2% to spare. Cutting the bank deck's transient to the one instance that needs it (the two static instances
+now ride along in it) is the next lever, about 5 CPU-minutes over its nine runs.

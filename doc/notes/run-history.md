@@ -65,3 +65,24 @@ These were the README's figures before the lean phase generator and the summing 
 | hd3, hd5 of the carrier | -54.7, -48.9, -58.3 dBc; -53.3, -50.1, -52.2 dBc | CI run 12, production bench |
 | noise (stretch) | 53.7, 47.8, 65.3 nV/rtHz | CI run 12, noise bench |
 | bw_methods_agree | -0.95, -0.98, -0.80 % (five tones 104.59, 102.61, 101.68 kHz) | long run 4 |
+
+## Figures of CI run 14 (schematic bank)
+
+CI run 14: the whole `.ci/run` on a clean clone of commit 13b8334 (lean phase generator, summing amplifier's output
+stage at 100 uA with 1 pF across each Rf, the bank still a schematic with estimated wire loads), 2026-12-22 03:20 to
+04:01, alone on 8 cores: exit 0, SIGNOFF OPEN, 40.5 min wall and 150.9 CPU-minutes. CI run 13 (ec0a584, signoff
+on all 8 cores) failed only because the phase generator's rows lacked the reason that a deck without vdd needs
+(178.2 CPU-minutes). Trim codes 30/29/13, 30/30/4, 29/29/27 at tt, ss_cold and ff_hot.
+
+| row | figure (schematic blocks and bank) | run |
+|---|---|---|
+| gain_tt, gain | -0.021 (tt), -0.051 (ss_cold), -0.538 dB (ff_hot) | CI run 14, production bench |
+| iact, ipd | 691.0 uA (tt); 0.298 uA (ff_hot) | CI run 14 |
+| wake | 7.19, 5.05, 9.47 us | CI run 14, production bench |
+| hr3, hr5 | 65.9, 66.2, 71.6 dB; 74.9, 70.9, 68.9 dB (lower bounds) | CI run 14, production bench |
+| bw | 103.0, 103.2, 100.4 kHz | CI run 14, production bench |
+| rej500 | 17.88, 17.89, 18.11 dB (schematic bank) | CI run 14, production bench |
+| ready_after_settle | 7.46, 9.60, 5.18 us | CI run 14, production bench |
+| hd3, hd5 of the carrier | -65.7, -61.9, -66.8 dBc; -73.6, -65.5, -76.3 dBc | CI run 14, production bench |
+| bw_methods_agree | -0.91, -1.02, -0.63 % (five tones 103.94, 104.22, 101.03 kHz) | long run 5 (commit 13b8334) |
+| production bench CPU | 42.1, 41.5, 37.2 min a corner; gain bench 12.5 min | CI run 14 |
