@@ -238,7 +238,7 @@ doc/notes/run-history.md.
    * - L1
      - A linear gradient of MIM capacitance across the 0.26 mm2 array (1 %/mm, say) changes each path by the
        offset of its units' centroid from the array's centre: a path drawn in one block of the array is off by
-       about 0.2 % against its neighbours, which alone leaves hr3 and hr5 near 54 dB.
+       about 0.2 % against its neighbours, an error of the order of -54 dB (20 log 0.002) against the 50 dB asked.
      - blocks hr3, hr5 under process gradients
      - Each path's four stacked pairs are one orbit of a quarter turn about the array's centre, so every path's
        centroid is the centre in x and y; a ring of dummy strips and a vss guard grid give every unit the same

@@ -15,3 +15,7 @@ every row gap and down every channel, and the top collector line shielded by the
 spacing as the others. Coupling to other paths fell to 5 to 9 fF per net and the spread to 3.8 fF (0.011 %),
 same extraction. The whole bank's path capacitances now spread by 0.0128 % at tt (signoff/bank.toml, row
 path_match).
+
+The first guard grid was 0.3 um wide, which left the via3 at its crossings 0.05 um of met4 enclosure against the
+kit's 0.065 (KLayout m4.3, Magic met4.3); the guard is 0.4 um wide and the row gap 3.2 um, so it stays 1.34 um from
+capm2 on both sides.
