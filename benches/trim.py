@@ -1,134 +1,29 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "meas"))
+sys.path.insert(0, str(ROOT / "benches"))
+import model_run  # noqa: E402
 import navpf_meas as m  # noqa: E402
+import production  # noqa: E402
 
-CELLS = ["navpf_rin", "navpf_bank", "navpf_gm_unit", "navpf_gm_trim", "navpf_tia", "navpf_bias", "navpf_phasegen"]
-PERIOD = 500e-9          # carrier period, 2 MHz
+PERIOD = production.PERIOD
 BAND_OFFSET = 62.5e3     # the tones near the 3 dB points (+-50 kHz for 100 kHz)
-TARGET_BW = 100e3
-SOURCE_OHM = 100.0
-TAP_WIRE = 15e-15     # the top level's estimated wire load on each tap net (spice/navpf.spice)
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open", re.M)
 # d_cosim's Icarus shim prints this, and goes on, where the analog solver backs up behind a time the logic has
 # already reached (ngspice cannot roll the logic back).
 REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!\s*$", re.M)
 COSIM_ALARM = re.compile(r"^.*(simulated event is in the past|output scheduled with impossible delay|Event queue overflow).*$", re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
-
-
-class TrimError(Exception):
-    pass
-
-
-def inline(path, seen=()):
-    """The deck's text with the project's .include files read in, less the listed cells (they come from
-    $SIGNOFF_NETLIST), less any model library, and less the title line of the top file."""
-    path = Path(path).resolve()
-    lines = path.read_text().splitlines()
-    if not seen:
-        lines = lines[1:]
-    out = []
-    for line in lines:
-        match = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
-        if not match:
-            if not re.match(r"\s*\.end\s*$", line, re.I):
-                out.append(line)
-            continue
-        other = (path.parent / os.path.expandvars(match[1])).resolve()
-        if other.stem in CELLS and other.parent == ROOT / "spice" or other in seen:
-            continue
-        if not other.exists():
-            raise TrimError(f"{path}: the include {match[1]} is missing")
-        out += inline(other, (*seen, path))
-    return out
-
-
-def run_deck(name, body, folder, settings):
-    """Write and run one ngspice deck (one thread); return its log text. A failed run raises."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    text = [f"* NAVPF trim bench: {name}", Path(os.environ["SIGNOFF_HEADER"]).read_text(), *settings,
-            f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body, ".end", ""]
-    deck.write_text("\n".join(text))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    # a reversal is judged by cosim_reversals() once the run has ended; any other error line fails here
-    bad = ERROR.search(REVERSAL.sub("", log))
-    if done.returncode != 0 or bad:
-        raise TrimError(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(done.returncode)}); see {folder / name}.log")
-    return log
-
-
-def values(log, name):
-    found = {key.lower(): float(value) for key, value in VALUE.findall(log)}
-    failed = re.findall(r"(?im)^\s*(\S+).*\bfailed!?\s*$", log)
-    if failed:
-        raise TrimError(f"{name}: measure failed: {failed[:3]}")
-    return found
-
-
-def need(table, key, name):
-    if key not in table or not math.isfinite(table[key]):
-        raise TrimError(f"{name} printed no {key}")
-    return table[key]
-
-
-def blocks(folder, jobs=None):
-    """Step 1: the block decks at 27 C and 1.8 V with this corner's process, `jobs` at a time (all by default)."""
-    nominal = [".temp 27", ".param vdd=1.8", ".param vddd=1.8"]
-    decks = {name: ROOT / "benches" / "blocks" / f"{name}.sp" for name in ("rin", "bank", "gm", "phasegen")}
-    with concurrent.futures.ThreadPoolExecutor(jobs or len(decks)) as pool:
-        logs = dict(zip(decks, pool.map(lambda item: run_deck("block_" + item[0], inline(item[1]), folder / "blocks", nominal),
-                                        decks.items())))
-    return {name: values(log, name) for name, log in logs.items()}
-
-
-def tap_shares(bank, gm):
-    """The tap reset's factors: a_i = Ct_i / (C + Ct_i), with Ct_i the bank's tap capacitance, the transconductor's
-    input and the top level's wire; returns (a, [(1-a0), (1-a0)(1-a1), (1-a0)(1-a1)(1-a2)])."""
-    c = need(bank, "c_path_pf", "bank") * 1e-12
-    ct_bank = [need(bank, f"ct_bank_{tap}_pf", "bank") * 1e-12 for tap in ("gmp", "gm0", "gmm")]
-    cin = [need(gm, f"cin_tap{k}_ff", "gm") * 1e-15 for k in range(3)]
-    a = [(cb + cg + TAP_WIRE) / (c + cb + cg + TAP_WIRE) for cb, cg in zip(ct_bank, cin)]
-    return a, [1 - a[0], (1 - a[0]) * (1 - a[1]), (1 - a[0]) * (1 - a[1]) * (1 - a[2])]
-
-
-def choose(block):
-    """Step 2: the codes, from the block figures. The effective taps are gm+ (1-a0), gm0 (1-a0)(1-a1) and
-    gm- (1-a0)(1-a1)(1-a2), a_i = Ct_i / (C + Ct_i); wto and wtc make them 1 : sqrt2 : 1, and bwt brings the
-    predicted bandwidth nearest 100 kHz."""
-    rin, bank, gm, pg = block["rin"], block["bank"], block["gm"], block["phasegen"]
-    a, share = tap_shares(bank, gm)
-    c = need(bank, "c_path_pf", "bank") * 1e-12
-    gm_minus = need(gm, "gm_minus_us", "gm")
-    target_minus = gm_minus * share[2]
-    wto = min(range(64), key=lambda k: abs(need(gm, f"gm_plus_code{k}_us", "gm") * share[0] - target_minus))
-    wtc = min(range(64), key=lambda k: abs(need(gm, f"gm_zero_code{k}_us", "gm") * share[1] - math.sqrt(2) * target_minus))
-    width = need(pg, "pw_min_ns", "phasegen") * 1e-9
-    ron = need(bank, "ron_in_ohm", "bank")
-
-    # BW = (1/pi) [(w/T) / (R C) + (a0 + a1 + a2) / T]: the N-path pole, and the charge that the three reads take
-    # each period (R = Rin + the 100 ohm source + the input switch, w the phase width, T the carrier period)
-    def predicted(code):
-        r = need(rin, f"r_code{code}_ohm", "rin") + SOURCE_OHM + ron
-        return ((width / PERIOD) / (r * c) + sum(a) / PERIOD) / math.pi
-
-    bwt = min(range(32), key=lambda k: abs(predicted(k) - TARGET_BW))
-    ratio_plus = need(gm, f"gm_plus_code{wto}_us", "gm") * share[0] / target_minus
-    ratio_zero = need(gm, f"gm_zero_code{wtc}_us", "gm") * share[1] / target_minus
-    return {"wtc": wtc, "wto": wto, "bwt": bwt, "a": a, "bw_pred": predicted(bwt),
-            "ratio_plus": ratio_plus, "ratio_zero": ratio_zero}
+TrimError = production.TrimError
+inline = production.inline
+choose = production.choose
 
 
 # One run a set of tones: (frequency, differential peak amplitude, start time); the last window and the window of equal
@@ -145,6 +40,7 @@ TONES = {
 STOP = {"wake": 28e-6, "f6": 11e-6, "f10": 11e-6, "band": 11e-6, "band5": 44e-6}
 WINDOW = {"f6": (10e-6, 11e-6), "f10": (10e-6, 11e-6), "band5": (36e-6, 44e-6)}
 WAKE_EN = 2e-6           # en rises after 2 us of power-down (benches/wake.sp)
+FIXTURE_EN = 0.2e-6      # en in the other runs (benches/include/fixture.sp)
 FINAL = 2e-6             # the wake run's final amplitude: its last 2 us
 BAND_FIT = (6e-6, 11e-6)          # the step's fit, from one carrier period after the step
 BAND_FIT_LATE = (7.5e-6, 11e-6)   # the same fit started 1.5 us later: a second, faster component would move it
@@ -245,7 +141,8 @@ def whole_circuit(folder, codes, names):
     """Step 3: one deck a run, at the corner's supply and temperature, in parallel up to one a core."""
     # one run a core at the most: runs that share a core cost more CPU each
     with concurrent.futures.ThreadPoolExecutor(max(1, min(len(names), len(os.sched_getaffinity(0))))) as pool:
-        list(pool.map(lambda name: run_deck(name, deck_body(name, codes), folder / name, []), names))
+        list(pool.map(lambda name: production.run_deck(name, deck_body(name, codes), folder / name, [], ignore=REVERSAL),
+                       names))
 
 
 def gains(folder, name, window):
@@ -315,7 +212,7 @@ def band_figures(folder, fit=BAND_FIT, late=BAND_FIT_LATE):
     return {"bw_khz": bw, "bw_drift_khz": bw_late - bw, "gains": now, "gains_late": later}
 
 
-def report(folder, names):
+def figures_of(folder, names):
     """Step 4: every figure of the runs made, with its drift."""
     figures = {}
     if "wake" in names:
@@ -347,8 +244,31 @@ def report(folder, names):
         figures["bw_steady_khz"], figures["bw_steady_drift_khz"] = steady, steady - steady_before
         if "band" in names:
             figures["bw_agree_pct"] = (figures["bw_khz"] / steady - 1) * 100
+    return figures
+
+
+def report(folder, names, prefix=""):
+    figures = figures_of(folder, names)
     for key, value in figures.items():
-        print(f"{key} = {value:.4f}")
+        print(f"{prefix}{key} = {value:.4f}")
+    return figures
+
+
+def model_figures(folder, block, codes, names=CI_RUNS):
+    """The real-number model at the chosen codes, with its parameters from the block figures `block`: the same runs
+    as the whole circuit's (stimulus, timing, records), read by the same code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    params = folder / "params.txt"
+    model_run.write_params(params, block)
+    model_run.compile(folder)
+    for name in names:
+        t_en = WAKE_EN if name == "wake" else FIXTURE_EN
+        record = model_run.run(folder, params, codes, TONES.get(name, [(2e6, 0.1, 0.0)]), t_en, STOP[name], name)
+        time, (vin, vout, ready) = m.read_table(record, 3)
+        (folder / name).mkdir(exist_ok=True)
+        columns = [vin, vout, ready] if name == "wake" else [vin, vout]
+        np.savetxt(folder / name / f"{name}.txt", np.column_stack([time, *columns]), fmt="%.12e")
+    return figures_of(folder, names)
 
 
 def main(argv=None):
@@ -360,19 +280,24 @@ def main(argv=None):
     names = LONG_RUNS if args.long else CI_RUNS
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        codes = choose(blocks(folder, args.jobs))
+        block = production.blocks(folder / "blocks", jobs=args.jobs)
+        codes = choose(block)
         print(f"wtc_code = {codes['wtc']}")
         print(f"wto_code = {codes['wto']}")
         print(f"bwt_code = {codes['bwt']}")
-        print(f"a_tap0_pct = {codes['a'][0] * 100:.4f}")
-        print(f"a_tap1_pct = {codes['a'][1] * 100:.4f}")
-        print(f"a_tap2_pct = {codes['a'][2] * 100:.4f}")
+        for k in range(3):
+            print(f"a_tap{k}_pct = {codes['a'][k] * 100:.4f}")
         print(f"bw_pred_khz = {codes['bw_pred'] / 1e3:.3f}")
         print(f"tap_plus_ratio = {codes['ratio_plus']:.5f}")
         print(f"tap_zero_ratio = {codes['ratio_zero']:.5f}")
         sys.stdout.flush()
         if args.blocks_only:
             return 0
+
+        # the model's parameters: the block decks at the corner's own supply and temperature (the first stage's
+        # conditions at tt)
+        corner = block if production.nominal_corner() else production.blocks(folder / "blocks_corner", jobs=args.jobs,
+                                                                             settings=[])
         whole_circuit(folder, codes, names)
         for name in names:
             deck = (folder / name / f"{name}.sp").read_text()
@@ -382,8 +307,18 @@ def main(argv=None):
         for name, count in counts.items():
             print(f"phase_errors_{name} = {count}")
         print(f"phase_errors = {sum(counts.values())}")
-        report(folder, names)
-    except (TrimError, m.MeasureError, OSError, KeyError) as error:
+        found = report(folder, names)
+        if args.long:
+            return 0
+
+        # AGREEMENT
+        # dgain_db is a magnitude (the row bounds it from above); the signed difference is printed beside it
+        model = model_figures(folder / "model", corner, codes)
+        for key in ("gain_db", "t_wake_us", "bw_khz", "hr3_db", "hr5_db", "rej500_db", "gain_drift_db"):
+            print(f"model_{key} = {model[key]:.4f}")
+        print(f"gain_model_minus_tr_db = {model['gain_db'] - found['gain_db']:.4f}")
+        print(f"dgain_db = {abs(model['gain_db'] - found['gain_db']):.4f}")
+    except (TrimError, m.MeasureError, model_run.ModelError, OSError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     return 0

@@ -332,7 +332,7 @@ def test_cosim_reversal_too_long_forward_or_garbled_fails():
 
 def test_run_errors_other_than_a_reversal_still_fail():
     only = "x\n" + reversal(5.333442e-06, 5.333425631e-06) + "\n"
-    assert trim.ERROR.search(trim.REVERSAL.sub("", only)) is None
-    assert trim.ERROR.search(trim.REVERSAL.sub("", only + "Error: no such vector v(x)\n"))
+    assert trim.production.ERROR.search(trim.REVERSAL.sub("", only)) is None
+    assert trim.production.ERROR.search(trim.REVERSAL.sub("", only + "Error: no such vector v(x)\n"))
     # a reversal message that does not read as one is not removed, so the run fails on it
-    assert trim.ERROR.search(trim.REVERSAL.sub("", "Error: time reversal (5.3e-06->) in Icarus Shim VPI!\n"))
+    assert trim.production.ERROR.search(trim.REVERSAL.sub("", "Error: time reversal (5.3e-06->) in Icarus Shim VPI!\n"))

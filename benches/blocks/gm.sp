@@ -160,52 +160,13 @@ echo "cin_tap1_ff = $&cin_tap1_ff"
 let ratio_zero_minus = $gmz/$gmm
 echo "ratio_zero_minus = $&ratio_zero_minus"
 
-* Gm0 over every wtc code (tap 1 driven); loop arithmetic in the const plot
+* Gm0 over every wtc code and Gm+ over every wto code in one AC run a code: tap 1 is driven in quadrature
+* and tap 0 in phase, so the current into vop carries Gm0 in its imaginary part and Gm+ in its real part (at
+* 1 kHz both gm are real to about 1e-5); wtc and wto take the same code; loop arithmetic in the const plot
 alter vp1 ac = 0.5
 alter vn1 ac = -0.5
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  setplot const
-  let b = $c
-  let lvl = (b - 2*floor(b/2))*$vd
-  let b = floor(b/2)
-  set l = $&lvl
-  alter vtc0 dc = $l
-  let lvl = (b - 2*floor(b/2))*$vd
-  let b = floor(b/2)
-  set l = $&lvl
-  alter vtc1 dc = $l
-  let lvl = (b - 2*floor(b/2))*$vd
-  let b = floor(b/2)
-  set l = $&lvl
-  alter vtc2 dc = $l
-  let lvl = (b - 2*floor(b/2))*$vd
-  let b = floor(b/2)
-  set l = $&lvl
-  alter vtc3 dc = $l
-  let lvl = (b - 2*floor(b/2))*$vd
-  let b = floor(b/2)
-  set l = $&lvl
-  alter vtc4 dc = $l
-  let lvl = (b - 2*floor(b/2))*$vd
-  let b = floor(b/2)
-  set l = $&lvl
-  alter vtc5 dc = $l
-  ac lin 1 1k 1k
-  let g = real(i(vop))*1e6
-  set gv = $&g
-  setplot const
-  let gz[$c] = $gv
-  destroy all
-end
-* restore wtc mid code, then Gm+ over every wto code (tap 0 driven)
-alter vtc0 dc = 0
-alter vtc1 dc = 0
-alter vtc2 dc = 0
-alter vtc3 dc = 0
-alter vtc4 dc = 0
-alter vtc5 dc = $vd
-alter vp1 ac = 0
-alter vn1 ac = 0
+alter vp1 acphase = 90
+alter vn1 acphase = 90
 alter vp0 ac = 0.5
 alter vn0 ac = -0.5
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
@@ -214,34 +175,54 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let lvl = (b - 2*floor(b/2))*$vd
   let b = floor(b/2)
   set l = $&lvl
+  alter vtc0 dc = $l
   alter vto0 dc = $l
   let lvl = (b - 2*floor(b/2))*$vd
   let b = floor(b/2)
   set l = $&lvl
+  alter vtc1 dc = $l
   alter vto1 dc = $l
   let lvl = (b - 2*floor(b/2))*$vd
   let b = floor(b/2)
   set l = $&lvl
+  alter vtc2 dc = $l
   alter vto2 dc = $l
   let lvl = (b - 2*floor(b/2))*$vd
   let b = floor(b/2)
   set l = $&lvl
+  alter vtc3 dc = $l
   alter vto3 dc = $l
   let lvl = (b - 2*floor(b/2))*$vd
   let b = floor(b/2)
   set l = $&lvl
+  alter vtc4 dc = $l
   alter vto4 dc = $l
   let lvl = (b - 2*floor(b/2))*$vd
   let b = floor(b/2)
   set l = $&lvl
+  alter vtc5 dc = $l
   alter vto5 dc = $l
   ac lin 1 1k 1k
-  let g = real(i(vop))*1e6
+  let g = imag(i(vop))*1e6
+  let h = real(i(vop))*1e6
   set gv = $&g
+  set hv = $&h
   setplot const
-  let gp[$c] = $gv
+  let gz[$c] = $gv
+  let gp[$c] = $hv
   destroy all
 end
+* tap 1 off and back in phase, wtc at mid code
+alter vp1 ac = 0
+alter vn1 ac = 0
+alter vp1 acphase = 0
+alter vn1 acphase = 0
+alter vtc0 dc = 0
+alter vtc1 dc = 0
+alter vtc2 dc = 0
+alter vtc3 dc = 0
+alter vtc4 dc = 0
+alter vtc5 dc = $vd
 setplot const
 let gm_zero_code0_us = gz[0]
 let gm_zero_code32_us = gz[32]

@@ -1,4 +1,4 @@
-NAVPF navpf_bank mismatch deck: C of each path side, tap-node C, Ron of every input and read switch
+NAVPF navpf_bank taps deck: C of each path side, tap-node C, Ron of every input and read switch
 
 .include ../../spice/navpf_bank.spice
 
