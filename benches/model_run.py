@@ -42,6 +42,10 @@ def params(block):
             found[f"c_{side}{k}"] = (figure(bank, key, "bank") if key in bank else mean) * 1e-12
 
     # the whole tap-node capacitance, from the production procedure's shares: Ct = a C / (1 - a)
+    for tap in ("gmp", "gm0", "gmm"):
+        figure(bank, f"ct_bank_{tap}_pf", "bank")
+    for k in range(3):
+        figure(gm, f"cin_tap{k}_ff", "gm")
     shares, _ = tap_shares(bank, gm)
     found.update((f"ct_{j}", a * mean * 1e-12 / (1 - a)) for j, a in enumerate(shares))
 

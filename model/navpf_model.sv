@@ -57,7 +57,7 @@ module navpf_model #(
         real value;
         integer count;
         count = $fscanf(fd, "%s %f", found, value);
-        if (count == -1) fail($sformatf("the parameter file ends before %s", name));
+        if (count <= 0) fail($sformatf("the parameter file ends before %s", name));
         if (found != name) fail($sformatf("expected %s in the parameter file, found %s", name, found));
         if (count != 2) fail($sformatf("%s has no number", name));
         if (value != value || value > 1e300 || value < -1e300) fail($sformatf("%s is not finite", name));
