@@ -1,24 +1,86 @@
 # Model against transistors
 
-The real-number model (model/navpf_model.sv) was run with parameters from the block decks at the corner's own
-supply and temperature, at the codes that CI run 16 chose, and read by the production bench's own measures. The
-transistor figures are CI run 16's.
+The real-number model (model/navpf_model.sv) was run with parameters from the block decks at each corner's own
+supply and temperature, at the codes that CI run 16 chose (wtc/wto/bwt = 30/29/12 at tt, 30/29/3 at ss_cold,
+29/28/24 at ff_hot), and read with the production bench's own measures. The transistor figures are CI run 16's.
+The model reads between 0.03 and 0.20 dB above the transistors in 2 MHz gain. The row agree allows 0.5 dB, and we
+aimed at 0.15 dB, which ff_hot misses. Half of that miss comes from the transconductors' block deck, as shown below.
 
 ## Runs
 
-- Block decks: `signoff sim signoff/navpf.toml blk_rin --corner C --out build/work/mdl/rin_C`, and likewise
-  blk_gm, blk_tia and blk_phasegen; `signoff sim signoff/bank.toml blk_bank --corner C --out build/work/mdl/bank_C`
-  (the bank on its extraction).
+- Block decks, one corner at a time, at most two at once:
+  `signoff sim signoff/navpf.toml blk_rin --corner C --out build/work/mdl/rin_C`, and likewise blk_gm, blk_tia and
+  blk_phasegen; `signoff sim signoff/bank.toml blk_bank --corner C --out build/work/mdl/bank_C` (the bank on its
+  extraction). Each log is build/work/mdl/B_C/spec/blk_B/C/run.log.
 - Model: benches/model_run.py wrote build/work/mdl/model_C/params.txt from those logs and ran the wake, 6 MHz,
-  10 MHz and band runs there (build/work/mdl/model_C/NAME/NAME.txt).
+  10 MHz and band runs of the production bench there (build/work/mdl/model_C/NAME/NAME.txt). The wake run was read
+  by wake_figures() of benches/trim.py, the others by the same calls as gains() and band_figures() on the record's
+  three columns.
 
-## Figures at tt
+## Figures
 
-| figure | model | transistors |
-|---|---|---|
-| gain (dB) | -0.077 | -0.130 |
-| wake (us) | 7.11 | 7.69 |
-| bw (kHz) | 99.2 | 101.4 |
-| rej500 (dB) | 18.28 | 18.01 |
+| figure | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
+|---|---|---|---|---|---|---|
+| 2 MHz gain (dB) | -0.077 | -0.130 | -0.121 | -0.152 | -0.439 | -0.636 |
+| model minus transistors (dB) | +0.053 | | +0.031 | | +0.197 | |
+| wake (us) | 7.11 | 7.69 | 5.20 | 5.18 | 9.30 | 9.92 |
+| hr3 (dB) | 68.5 | 65.3 | 69.4 | 63.7 | 72.9 | 68.9 |
+| hr5 (dB) | 87.3 | 71.9 | 84.1 | 69.5 | 75.5 | 69.6 |
+| bw (kHz) | 99.2 | 101.4 | 100.7 | 102.2 | 98.5 | 101.3 |
+| rej500 (dB) | 18.28 | 18.01 | 18.15 | 17.97 | 18.33 | 18.01 |
 
-The model reads 0.053 dB above the transistors at tt.
+The gain's drift over the last two 2 us windows is below 0.001 dB at every corner. Both columns of hr3 and hr5 are
+lower bounds: at 11 us the model's 6 and 10 MHz gains still fall by 0.7 to 2.3 dB and 1.3 to 6.1 dB over the last
+microsecond, as the transistors' do (doc/notes/hr-residue.md).
+
+One 28 us wake run takes 2.7 CPU-seconds (vvp alone, build/work/mdl/model_tt), and an 11 us run 1.0 to 1.9.
+
+## Placing the tap reset
+
+The phase generator's deck prints the phase width at the 50% level but the gap's margins at the 10% levels, so
+the time in which the taps are reset and carry no current (from the gap's start to the next line) is not printed.
+The model's gain moves by 0.13 dB for each nanosecond of it. We place the gap's width in the rest of the
+non-overlap in the ratio of its two margins. A copy of the deck that signoff ran, with measures at the 50% levels
+added (ngspice -b, build/work/mdl/diag_pg50_C), gave the dead time as 2.427, 3.384 and 1.982 ns at tt, ss_cold and
+ff_hot, and the rule gives 2.421, 3.380 and 1.992 ns.
+
+Taking the gap's start at its margin to the falling line (t_gap = gap_margin_before_ns), as the equations of the NAVPF
+design review (fourth round, V1) appear to, makes the dead time 0.3 to 0.5 ns too long and moves the model by -0.048, -0.074 and -0.040 dB
+(build/work/mdl/model_C/gap_at_margin). That reproduces the review's 0.00, -0.05 and +0.16 dB, so its figure at tt
+came out closer than ours partly through that offset.
+
+## The miss at ff_hot
+
+We checked the candidate equations and parameters at ff_hot:
+
+- The summing amplifier's Zt at 2 MHz from its low-frequency value and its pole (4694 ohm) is within 0.03% of the
+  deck's own figure at 2 MHz (4693 ohm), and likewise at tt and ss_cold. The one-pole form is sound.
+- The phase width and dead time agree with the 50% measures above, and the read shares come from tap_shares().
+- blk_gm holds the summing nodes at 0.6 V, while the summing amplifier holds them at 0.628 V at ff_hot (blk_tia
+  vsum_v). At ff_hot the trim cells run out of saturation (NAVPF design review, fourth round, U1), so gm depends on that voltage. A copy
+  of the blk_gm deck that signoff ran, with the summing nodes at vsum_v (ngspice -b,
+  build/work/mdl/diag_gm_vsum_C), gave every tap's gm 1.18% lower at ff_hot, 0.20% higher at ss_cold and 0.01%
+  higher at tt. With gm scaled by those ratios (build/work/mdl/model_C/gm_at_vsum) the model reads -0.076, -0.103
+  and -0.542 dB, so it lies +0.054, +0.049 and +0.094 dB above the transistors.
+
+The cure is to hold blk_gm's summing nodes at the summing amplifier's own operating point, which we have not done
+here, because that deck also sets the trim codes and the weight-step rows. The remaining 0.05 to 0.09 dB is not
+explained by any block figure. The summing nodes' steps at each tap reset acting on the triode devices (U1) would
+have the right sign, but we did not test that.
+
+## The bandwidth
+
+The model's bandwidth is 1.5 to 2.8% below the transistors'. The bank's input node (c_bp_off_pf, 0.10 pF) is not
+in the model. It charges to the input through Rin during the non-overlap (about 1 ns time constant), and every path
+takes its share when its line rises, which acts like a window longer by R times that capacitance (0.95 to 1.21 ns).
+With t_rise shortened by that amount the model gave 100.95, 102.37 and 100.41 kHz, within 0.9% of the transistors
+(build/work/mdl/model_C/band_input_node), and the same 2 MHz gain at tt (build/work/mdl/model_tt/wake_input_node).
+The node is left out of the model, because the parameter list of the NAVPF architecture plan (section 11)
+does not carry it.
+
+## Record step
+
+The record is written at the model's step (64 points a phase). With the summing amplifier's pole removed, the
+output jumps at every tap reset, and linear interpolation between the points read the gain 0.065 dB high. With
+the pole in place the output is continuous, and 64 points a phase read within 0.001 dB of 512 points at tt (a
+copy of the model and testbench with 512 steps a phase, built under /tmp).
