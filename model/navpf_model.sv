@@ -220,8 +220,9 @@ module navpf_model #(
     end
 
     // RING
-    // At each rising gclk edge the high line falls at once, the tap reset follows at t_gap and the next line rises
-    // at t_rise. A later edge or phase_en low cancels a rise still due.
+    // At each rising gclk edge the high line falls at once, the tap reset starts at t_gap and the next line rises
+    // at t_rise. Nothing moves a tap during its reset, so gap_w enters only the timing check. A later edge or
+    // phase_en low cancels a rise still due.
     always @(negedge gclk) released = (phase_en === 1'b1);
 
     always @(posedge gclk) if (ready_to_run) begin
@@ -230,12 +231,12 @@ module navpf_model #(
         edge_id++;
         pending = released ? (last_line < 0 ? 0 : (last_line + 1) % 8) : -1;
         fork
-            tap_reset_after(edge_id);
+            tap_reset_after();
             rise_after(edge_id);
         join_none
     end
 
-    task automatic tap_reset_after(input int id);
+    task automatic tap_reset_after();
         #(t_gap * 1e9);
         advance();
         reset_taps();
