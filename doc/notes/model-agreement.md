@@ -33,7 +33,8 @@ The gain's drift over the last two 2 us windows is below 0.001 dB at every corne
 lower bounds: at 11 us the model's 6 and 10 MHz gains still fall by 0.7 to 2.3 dB and 1.3 to 6.1 dB over the last
 microsecond, as the transistors' do (doc/notes/hr-residue.md).
 
-One 28 us wake run takes 2.7 CPU-seconds (vvp alone, build/work/mdl/model_tt), and an 11 us run 1.0 to 1.9.
+One 28 us wake run takes 2.6 to 3.0 CPU-seconds and an 11 us run 1.0 to 1.3 (vvp alone, build/work/mdl/model_C,
+the last run of each).
 
 ## Placing the tap reset
 
