@@ -52,22 +52,41 @@ came out closer than ours partly through that offset.
 
 ## The miss at ff_hot
 
-We checked the candidate equations and parameters at ff_hot:
+We checked the candidate equations and parameters at ff_hot, each with a copy of the deck that signoff ran for
+that block (its models, corner and cells), changed as said and run with `ngspice -b` in the folder named:
 
-- The summing amplifier's Zt at 2 MHz from its low-frequency value and its pole (4694 ohm) is within 0.03% of the
-  deck's own figure at 2 MHz (4693 ohm), and likewise at tt and ss_cold. The one-pole form is sound.
-- The phase width and dead time agree with the 50% measures above, and the read shares come from tap_shares().
+- Zt at 2 MHz from its low-frequency value and its pole (4694 ohm) is within 0.03% of the deck's own figure at
+  2 MHz (4693 ohm), and likewise at tt and ss_cold. The transconductors' gm at 2 and 16 MHz equals their 1 kHz
+  figure within 0.02% (build/work/mdl/diag_gm_2mhz_C). The one-pole form and the static gm are sound.
+- The phase width and dead time agree with the 50% measures above. The extracted bank loads each phase line with
+  90 to 110 fF and the gap line with 6 to 8 fF, to which the top level adds 30 fF, so the phase generator's deck
+  (150 and 50 fF) loads them slightly more than the circuit does (build/work/mdl/diag/bank_leak_C, lines.sp).
+- The path capacitors leak a few pA (the same folders, dc.sp), far too little to matter.
 - blk_gm holds the summing nodes at 0.6 V, while the summing amplifier holds them at 0.628 V at ff_hot (blk_tia
-  vsum_v). At ff_hot the trim cells run out of saturation (NAVPF design review, fourth round, U1), so gm depends on that voltage. A copy
-  of the blk_gm deck that signoff ran, with the summing nodes at vsum_v (ngspice -b,
-  build/work/mdl/diag_gm_vsum_C), gave every tap's gm 1.18% lower at ff_hot, 0.20% higher at ss_cold and 0.01%
-  higher at tt. With gm scaled by those ratios (build/work/mdl/model_C/gm_at_vsum) the model reads -0.076, -0.103
-  and -0.542 dB, so it lies +0.054, +0.049 and +0.094 dB above the transistors.
+  vsum_v). At ff_hot the trim cells run out of saturation (NAVPF design review, fourth round, U1), so gm depends
+  on that voltage. With the summing nodes at vsum_v (build/work/mdl/diag_gm_vsum_C) every tap's gm came out 1.18%
+  lower at ff_hot, 0.20% higher at ss_cold and 0.01% higher at tt. With gm scaled by those ratios
+  (build/work/mdl/model_C/gm_at_vsum) the model reads -0.076, -0.103 and -0.542 dB, which is +0.054, +0.049 and
+  +0.094 dB above the transistors.
+- The transconductors and summing amplifier (blk_tia's deck) driven with the held-tap staircases of the model's
+  equations at ff_hot gave an output within 0.010 dB of Zt(f0) times the sum of gm times each tap's fundamental at
+  100 mV in, and within 0.002 dB at 10 mV (build/work/mdl/diag/ff_hot_100mv and ff_hot_10mv). The summing side
+  therefore follows the equations once gm is right.
+- The extracted bank with navpf_rin in front of it and ideal phase lines at the model's timing, its paths started at
+  the model's steady state (build/work/mdl/diag/bank_steps_ff_hot, 3 us), drifted away from it by -0.47% and
+  -1.8 degrees in the taps' phasor over five periods, on the way to about -0.9% with the 3.1 us envelope time
+  constant. With plain resistors of the rin deck's value in place of navpf_rin the drift was -0.09% and -0.3
+  degrees (bank_steps_ff_hot_ideal_r). At tt the drift with navpf_rin was -0.24% and -0.9 degrees
+  (bank_steps_tt).
 
-The cure is to hold blk_gm's summing nodes at the summing amplifier's own operating point, which we have not done
-here, because that deck also sets the trim codes and the weight-step rows. The remaining 0.05 to 0.09 dB is not
-explained by any block figure. The summing nodes' steps at each tap reset acting on the triode devices (U1) would
-have the right sign, but we did not test that.
+So the rest of the miss sits in the input resistors. The kit's res_high_po model puts half of each unit's
+capacitance to the substrate at either end, so navpf_rin is an RC ladder, and the bank draws charge from it at
+every phase edge. The rin deck prints only its DC resistance, and the model takes Rin as a plain resistor.
+
+Two changes would close the gap, and neither is made here: blk_gm holding the summing nodes at the summing
+amplifier's own operating point (that deck also sets the trim codes and the weight-step rows), and a figure of
+navpf_rin's own capacitance with a node for it in the model, which the parameter list of the NAVPF architecture
+plan (section 11) does not carry.
 
 ## The bandwidth
 
