@@ -73,10 +73,10 @@ that block (its models, corner and cells), changed as said and run with `ngspice
   100 mV in, and within 0.002 dB at 10 mV (build/work/mdl/diag/ff_hot_100mv and ff_hot_10mv). The summing side
   therefore follows the equations once gm is right.
 - The extracted bank with navpf_rin in front of it and ideal phase lines at the model's timing, its paths started at
-  the model's steady state (build/work/mdl/diag/bank_steps_ff_hot, 3 us), drifted away from it by -0.47% and
-  -1.8 degrees in the taps' phasor over five periods, on the way to about -0.9% with the 3.1 us envelope time
-  constant. With plain resistors of the rin deck's value in place of navpf_rin the drift was -0.09% and -0.3
-  degrees (bank_steps_ff_hot_ideal_r). At tt the drift with navpf_rin was -0.24% and -0.9 degrees
+  the model's steady state (build/work/mdl/diag/bank_steps_ff_hot, 3 us), drifted away from it by -0.48% and
+  -1.4 degrees in the taps' phasor from the first period to the sixth, on the way to about -0.9% with the 3.1 us
+  envelope time constant. With plain resistors of the rin deck's value in place of navpf_rin the drift was -0.13%
+  and -0.24 degrees (bank_steps_ff_hot_ideal_r). At tt the drift with navpf_rin was -0.24% and -0.9 degrees
   (bank_steps_tt).
 
 So the rest of the miss sits in the input resistors. The kit's res_high_po model puts half of each unit's
