@@ -81,7 +81,10 @@ that block (its models, corner and cells), changed as said and run with `ngspice
 
 So the rest of the miss sits in the input resistors. The kit's res_high_po model puts half of each unit's
 capacitance to the substrate at either end, so navpf_rin is an RC ladder, and the bank draws charge from it at
-every phase edge. The rin deck prints only its DC resistance, and the model takes Rin as a plain resistor.
+every phase edge. Seen from the bank with the pin held, it shows 83 fF at code 12 at tt and 160 fF at code 24 at
+ff_hot, where its resistance at 16 MHz is 1.5% and 5% below its DC value (blk_rin's deck with an AC source on bp,
+build/work/mdl/diag/rin_ac_C). The rin deck prints only its DC resistance, and the model takes Rin as a plain
+resistor.
 
 Two changes would close the gap, and neither is made here: blk_gm holding the summing nodes at the summing
 amplifier's own operating point (that deck also sets the trim codes and the weight-step rows), and a figure of
