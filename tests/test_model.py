@@ -2,6 +2,7 @@ import cmath
 import math
 import os
 
+import numpy as np
 import pytest
 
 from test_post import load
@@ -125,6 +126,20 @@ def test_swapped_taps_move_the_phase(folder):
     assert db(after / before) == pytest.approx(db(expected), abs=0.01)
 
 
+def test_record_and_tones(folder):
+    # two tones, one from a delay: zero before it, then a sin(2 pi f (t - d)) as ngspice's SIN source
+    params = model_run.write_file(folder / "record.params", ideal())
+    record = model_run.run(folder, params, MID, [(2e6, 0.1, 0.0), (3e6, 0.04, 0.5e-6)], T_EN, 1e-6, "record")
+    time, (vin, vout, ready) = meas.read_table(record, 3)
+    assert time.size == 1025 and time[-1] == pytest.approx(1e-6, abs=1e-15)
+    assert np.allclose(np.diff(time), model_run.STEP, rtol=1e-9)
+    expected = 0.1 * np.sin(2 * np.pi * 2e6 * time) + np.where(
+        time >= 0.5e-6, 0.04 * np.sin(2 * np.pi * 3e6 * (time - 0.5e-6)), 0.0)
+    assert np.max(np.abs(vin - expected)) < 1e-8
+    # the summing amplifier is off until the sequencer raises bias_en and cmfb_en, about 26 clocks after en
+    assert np.all(vout[time < T_EN + 1.5e-6] == 0.0) and np.all(ready == 0)
+
+
 # BANDWIDTH
 
 def bandwidth(folder, values, name):
@@ -172,6 +187,16 @@ def test_misnamed_value_fails(folder):
 def test_value_that_is_not_a_number_fails(folder):
     assert "zt has no number" in broken(folder, "garbled", lambda lines: [
         "zt abc" if line.startswith("zt ") else line for line in lines])
+
+
+def test_value_out_of_range_fails(folder):
+    assert "zt is not finite" in broken(folder, "infinite", lambda lines: [
+        "zt 1e999" if line.startswith("zt ") else line for line in lines])
+
+
+def test_reset_past_the_rise_fails(folder):
+    assert "must end before the next line rises" in broken(folder, "late_gap", lambda lines: [
+        "t_gap 3e-9" if line.startswith("t_gap ") else line for line in lines])
 
 
 def test_extra_line_fails(folder):
