@@ -106,4 +106,6 @@ does not carry it.
 The record is written at the model's step (64 points a phase). With the summing amplifier's pole removed, the
 output jumps at every tap reset, and linear interpolation between the points read the gain 0.065 dB high. With
 the pole in place the output is continuous, and 64 points a phase read within 0.001 dB of 512 points at tt (a
-copy of the model and testbench with 512 steps a phase, built under /tmp).
+copy of the model and testbench with 512 steps a phase, built under /tmp). The same copy moved the 6 and 10 MHz
+gains of the runs at tt by 0.0015 and 0.0018 dB, so the input's refresh (four times a step, just ahead of each step)
+and the step itself hold the tone gains well within 0.01 dB.
