@@ -98,13 +98,14 @@ in the model. It charges to the input through Rin during the non-overlap (about 
 takes its share when its line rises, which acts like a window longer by R times that capacitance (0.95 to 1.21 ns).
 With t_rise shortened by that amount the model gave 100.95, 102.37 and 100.41 kHz, within 0.9% of the transistors
 (build/work/mdl/model_C/band_input_node), and the same 2 MHz gain at tt (build/work/mdl/model_tt/wake_input_node).
-The node is left out of the model, because the parameter list of the NAVPF architecture plan (section 11)
-does not carry it.
+navpf_rin's own capacitance (above) adds to the same effect. The node is left out of the model, because the
+parameter list of the NAVPF architecture plan (section 11) does not carry it.
 
 ## Record step
 
 The record is written at the model's step (64 points a phase). With the summing amplifier's pole removed, the
-output jumps at every tap reset, and linear interpolation between the points read the gain 0.065 dB high. With
+output jumps at every tap reset, and linear interpolation between the points read the gain 0.065 dB high
+(+0.020 dB in build/work/mdl/model_tt/no_pole against the -0.045 dB that the pole's 0.032 dB implies). With
 the pole in place the output is continuous, and 64 points a phase read within 0.001 dB of 512 points at tt (a
 copy of the model and testbench with 512 steps a phase, built under /tmp). The same copy moved the 6 and 10 MHz
 gains of the runs at tt by 0.0015 and 0.0018 dB, so the input's refresh (four times a step, just ahead of each step)
