@@ -4,7 +4,8 @@ The real-number model (model/navpf_model.sv) was run with parameters from the bl
 supply and temperature, at the codes that CI run 16 chose (wtc/wto/bwt = 30/29/12 at tt, 30/29/3 at ss_cold,
 29/28/24 at ff_hot), and read with the production bench's own measures. The transistor figures are CI run 16's.
 The model reads between 0.03 and 0.20 dB above the transistors in 2 MHz gain. The row agree allows 0.5 dB, and we
-aimed at 0.15 dB, which ff_hot misses. Half of that miss comes from the transconductors' block deck, as shown below.
+aimed at 0.15 dB, which ff_hot misses. Half of that miss comes from the conditions of the transconductors' block
+deck and the rest from the input resistors' own capacitance, as shown below.
 
 ## Runs
 
@@ -31,7 +32,7 @@ aimed at 0.15 dB, which ff_hot misses. Half of that miss comes from the transcon
 
 The gain's drift over the last two 2 us windows is below 0.001 dB at every corner. Both columns of hr3 and hr5 are
 lower bounds: at 11 us the model's 6 and 10 MHz gains still fall by 0.7 to 2.3 dB and 1.3 to 6.1 dB over the last
-microsecond, as the transistors' do (doc/notes/hr-residue.md).
+microsecond, as the transistors' do (note "Harmonic rejection: what sets the residue at 11 us").
 
 One 28 us wake run takes 2.6 to 3.0 CPU-seconds and an 11 us run 1.0 to 1.3 (vvp alone, build/work/mdl/model_C,
 the last run of each).
@@ -45,10 +46,10 @@ non-overlap in the ratio of its two margins. A copy of the deck that signoff ran
 added (ngspice -b, build/work/mdl/diag_pg50_C), gave the dead time as 2.427, 3.384 and 1.982 ns at tt, ss_cold and
 ff_hot, and the rule gives 2.421, 3.380 and 1.992 ns.
 
-Taking the gap's start at its margin to the falling line (t_gap = gap_margin_before_ns), as the equations of the NAVPF
-design review (fourth round, V1) appear to, makes the dead time 0.3 to 0.5 ns too long and moves the model by -0.048, -0.074 and -0.040 dB
-(build/work/mdl/model_C/gap_at_margin). That reproduces the review's 0.00, -0.05 and +0.16 dB, so its figure at tt
-came out closer than ours partly through that offset.
+Taking the gap's start at its margin to the falling line (t_gap = gap_margin_before_ns), as the equations of the
+NAVPF design review (fourth round, V1) appear to, makes the dead time 0.3 to 0.5 ns too long and moves the model by
+-0.048, -0.074 and -0.040 dB (build/work/mdl/model_C/gap_at_margin). That reproduces the review's 0.00, -0.05 and
++0.16 dB, so its figure at tt came out closer than ours partly through that offset.
 
 ## The miss at ff_hot
 
