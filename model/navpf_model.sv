@@ -43,7 +43,7 @@ module navpf_model #(
     int  pending;                     // the line due to rise after this edge, -1 for none
     int  edge_id;
     bit  released;                    // phase_en as sampled at gclk's falling edge
-    bit  ready_to_run;
+    bit  loaded;
 
     // PARAMETER FILE
     integer fd;
@@ -204,13 +204,13 @@ module navpf_model #(
         pending = -1;
         edge_id = 0;
         released = 0;
-        ready_to_run = 1;
+        loaded = 1;
     end
 
     // INTEGRATION STEPS
     initial begin : steps
         longint count;
-        wait (ready_to_run);
+        wait (loaded);
         count = 0;
         forever begin
             count++;
@@ -225,7 +225,7 @@ module navpf_model #(
     // phase_en low cancels a rise still due.
     always @(negedge gclk) released = (phase_en === 1'b1);
 
-    always @(posedge gclk) if (ready_to_run) begin
+    always @(posedge gclk) if (loaded) begin
         advance();
         line = -1;
         edge_id++;
@@ -254,7 +254,7 @@ module navpf_model #(
     endtask
 
     // phase_en low clears the ring and equalises every path at once
-    always @(negedge phase_en) if (ready_to_run) begin
+    always @(negedge phase_en) if (loaded) begin
         advance();
         line = -1;
         last_line = -1;
@@ -265,5 +265,5 @@ module navpf_model #(
 
     // CONTROLS
     // The state is brought up to each change, so a new resistance, code or enable applies from its own time.
-    always @(assist or bias_en or cmfb_en or wtc or wto or bwt or posedge phase_en) if (ready_to_run) advance();
+    always @(assist or bias_en or cmfb_en or wtc or wto or bwt or posedge phase_en) if (loaded) advance();
 endmodule
