@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from trim import SOURCE_OHM, tap_shares  # noqa: E402
+from production import SOURCE_OHM, tap_shares  # noqa: E402
 
 PHASE = 62.5e-9          # one gclk period
 STEP = PHASE / 64        # the model's step, and its record's
