@@ -264,3 +264,46 @@ doc/notes/run-history.md.
        (doc/notes/bank-track-coupling.md).
      - row path_match of signoff/bank.toml (16 path capacitances from the extracted bank, at most 0.05 % apart)
      - CI run 15: 0.0128 % (tt), 0.0115 % (ss_cold), 0.0143 % (ff_hot)
+   * - V1
+     - The plan took the tap capacitance from the bank's deck alone (23.8 / 25.5 / 23.9 fF at tt); the production
+       procedure also counts the transconductor's input and 15 fF of wire, so the model would read a as 0.07 %
+       instead of 0.20 %, +0.25 / +0.17 / +0.46 dB against the transistors, and a false 0.3 % residue between Gm+
+       and Gm- across mismatch.
+     - agree nearly missed; mismatch figures untrue
+     - The model's Ct_j comes from the procedure's own tap_shares() (benches/production.py, shared by the
+       production bench and the mismatch bench); blk_tia runs in both block stages.
+     - production bench: a_tap*_pct beside the model's figures, dgain_db at every corner
+     - runs below; the model's agreement in doc/notes/model-agreement.md
+   * - V2
+     - dgain_db as model minus transistors is negative at ss_cold, and a row with a lone max fails a figure that
+       meets it only by being negative; excusing the sign would let a model 3 dB low pass.
+     - agree fails on a good model
+     - The production bench prints the magnitude as dgain_db and the signed value as gain_model_minus_tr_db,
+       which no row reads.
+     - row agree at every corner
+     - build/work/lead/trim_ss (ss_cold): dgain_db 0.0316, signed +0.0316 dB
+   * - V3
+     - A model with no control inputs cannot judge ready: from empty without the assist it reaches 1 % after the
+       right sequencer's ready (a false failure), and running free from time zero it is always settled.
+     - seq_bench untrue either way
+     - The model takes gclk, phase_en (equalise while low), assist (r_assist in place of Rin), bias_en and cmfb_en
+       (output zero until both are high); its testbench drives them from the sequencer's RTL.
+     - the model's wake time beside the transistors' in the production bench; the sequencer's bench (not built
+       yet)
+     - model wake 5.20 us against 5.18 us on transistors at ss_cold (build/work/lead/trim_ss)
+   * - V4
+     - The phase generator's mismatch deck needs tight tolerances (84 CPU-s a sample) and buys nothing: with the
+       worst recorded pattern hr3 and hr5 at the tone stay above 118 dB.
+     - CI over its budget
+     - The mismatch bench takes the phase generator's nominal timing at tt (benches/mc.py); its mismatch deck
+       stays in make long.
+     - .ci/run's CPU time and each bench's in the README
+     - see the README's CPU table
+   * - V5
+     - In the RTL with en low from power-up the edge-triggered reset never fires; with en high at power-up the
+       state is whatever the flops woke in, and the hold once ready can freeze bias or phase enables off.
+     - seq_reset fails on good logic; a part that says ready while off
+     - Reset state reached from en low by level; the hold once ready forces the final enables (the sequencer's
+       sign-off).
+     - seqreset; seqbench's power-on case; the logic fault
+     - not built yet (signoff/pending: seq_bench, seq_reset, logic_bench, reset_test)
