@@ -27,7 +27,8 @@ def sample(folder):
     """One mismatch sample: the block decks at 27 C and 1.8 V with each tap's units separate, the codes by the
     production procedure, the weight trim's margin, and the model at 2, 6 and 10 MHz after trim and at the raw
     codes."""
-    block = production.blocks(folder / "blocks", names=("rin", "bank", "gm", "tia"), offsets=SEED_OFFSETS,
+    # one deck at a time: signoff runs samples side by side, and a simulation that shares its core costs more CPU
+    block = production.blocks(folder / "blocks", names=("rin", "bank", "gm", "tia"), jobs=1, offsets=SEED_OFFSETS,
                                separate={"gm"})
     block["phasegen"] = dict(PHASE_NOMINAL)
     codes = production.choose(block)
