@@ -42,11 +42,29 @@ XMCE ctop pd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * NMOS mirror: contract devices; the diode is the sink line vbn_gm itself, so sinks and tails carry one current
 XMCN vbn_gm vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCM cg vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail line: a contract PMOS diode fed by copies of the sink device
+* TAIL LINE
+* a contract PMOS diode fed by copies of the sink device
 * m=2 on both, so the line keeps its voltage at twice the current: with one copy the line slewed down through its
 * 130 tail gates from bias_en for 1.75 us at ss_cold (bias block deck), with two it settles in 1.07 us
 XMCT vbp_gm vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 XMCP vbp_gm vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+
+* TAIL SERVO
+* XMCT works at vds = vbp_gm (0.25 to 0.63 V) and the diode at 1.37 V, while the sinks sit at the summing nodes and
+* the tails at vdda - sa, so the tails drew up to 12% less than the sinks. A half unit (tail, pair device, sink) with
+* its tap at vcm and its drain node rx held at vcm by XMVA/XMVB compares the two currents at the real voltages; the
+* amplifier's output current trims the diode's, and its gain (about 20 with rx) leaves a few tenths of a percent.
+XMRP rs vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRL rx vcm rs vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRN rx vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* rx pole: with about 4 MOhm at rx, 1 pF puts it near 40 kHz, well under the line's own pole (about 2 MHz)
+XCX rx vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* amplifier: LVT pair from one contract PMOS (2.5 uA), contract NMOS mirror; output current into vbp_gm rises with rx
+XMVT vt vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVA va rx vt vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVB vbp_gm vcm vt vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVD va va vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVM vbp_gm va vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CORE START-UP
 * The core also rests at zero current. While its current is below that of the L=8 pull-up (about 0.6 uA from vbp),

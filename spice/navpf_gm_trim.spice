@@ -6,19 +6,19 @@
 * TAILS
 * six strings of four contract PMOS a side from the core's line, one string of four positions with m=6: 1.36 of a
 * unit's current (5.8 uA at tt), twice the first trim cell's, which puts the long shares in moderate inversion
-xmta0 ta1 vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmta1 ta2 vbp_gm ta1 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmta2 ta3 vbp_gm ta2 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmta3 sa vbp_gm ta3 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtb0 tb1 vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtb1 tb2 vbp_gm tb1 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtb2 tb3 vbp_gm tb2 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtb3 sb vbp_gm tb3 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmta0 ta1 vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmta1 ta2 vbp_gm ta1 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmta2 ta3 vbp_gm ta2 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmta3 sa vbp_gm ta3 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtb0 tb1 vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtb1 tb2 vbp_gm tb1 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtb2 tb3 vbp_gm tb2 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtb3 sb vbp_gm tb3 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PAIR
 * LVT W=3 L=0.35, 0.75 of the unit's W=4
-xm1 da vip sa vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2 db vin sb vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1 da vip sa vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm2 db vin sb vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * degeneration: 3 x w=0.35 l=ldeg high_po; l=39 gives 0.80 gm_u at tt, +-4.6% of the centre tap and at least
 * +-4.17% at ff_hot; navpf_gm passes l=61 to the outer tap: 0.56 gm_u, the same +-4.6% of its 12 units and so the
 * same 0.15% step, which leaves room for mismatch under the 0.25%
@@ -28,52 +28,56 @@ xrs3 rs2 sb vss sky130_fd_pr__res_high_po w=0.35 l={ldeg}
 
 * SINKS
 * as the tails: six strings of four contract NMOS a summing node from the core's own mirror
-xmsp0 kp1 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsp1 kp2 vbn_gm kp1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsp2 kp3 vbn_gm kp2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsp3 iop vbn_gm kp3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsn0 kn1 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsn1 kn2 vbn_gm kn1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsn2 kn3 vbn_gm kn2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsn3 ion vbn_gm kn3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsp0 kp1 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsp1 kp2 vbn_gm kp1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsp2 kp3 vbn_gm kp2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsp3 iop vbn_gm kp3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsn0 kn1 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsn1 kn2 vbn_gm kn1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsn2 kn3 vbn_gm kn2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsn3 ion vbn_gm kn3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LOW LEVEL
+xmgl vgl vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrgl vgl vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * CODE DRIVERS
 * static CMOS from vdda (logic is 0/vddd, and vddd = vdda at every corner); a share conducts with its gate low.
 * gsN = NOT cN drives the straight shares of bit N, gxN = NOT gsN the crossed ones (bits 0 to 3)
 xigs0p gs0 c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigs0n gs0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigs0n gs0 c0 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigx0p gx0 gs0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigx0n gx0 gs0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigx0n gx0 gs0 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigs1p gs1 c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigs1n gs1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigs1n gs1 c1 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigx1p gx1 gs1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigx1n gx1 gs1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigx1n gx1 gs1 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigs2p gs2 c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigs2n gs2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigs2n gs2 c2 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigx2p gx2 gs2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigx2n gx2 gs2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigx2n gx2 gs2 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigs3p gs3 c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigs3n gs3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigs3n gs3 c3 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigx3p gx3 gs3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigx3n gx3 gs3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigx3n gx3 gs3 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * segments: c5 c4 count 0 to 3 segments of 16 shares, segment k straight once the count reaches k;
 * gt1 = NOR(c5, c4), gt2 = NOT c5, gt3 = NAND(c5, c4) drive the straight shares, guK = NOT gtK the crossed ones
 xnr1p nr1 c5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnr2p gt1 c4 nr1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnr1n gt1 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnr2n gt1 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr1n gt1 c5 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr2n gt1 c4 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigu1p gu1 gt1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigu1n gu1 gt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigu1n gu1 gt1 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigt2p gt2 c5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigt2n gt2 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigt2n gt2 c5 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigu2p gu2 gt2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigu2n gu2 gt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigu2n gu2 gt2 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xna1p gt3 c5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xna2p gt3 c4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xna1n gt3 c5 na1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xna2n na1 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna2n na1 c4 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigu3p gu3 gt3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xigu3n gu3 gt3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xigu3n gu3 gt3 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SPLITTER
 * Each pair drain feeds 64 shares: bit b (0 to 3) steers 2^b shares and each segment 16, straight or crossed, and
@@ -86,37 +90,37 @@ xigu3n gu3 gt3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * less sigma of Vth; W stays 0.42 because every share's drain loads a summing node, and L stops at 4 because a
 * longer share lifts da into the pair's headroom at ff_hot. Groups are unit devices with m, never one wide device.
 * vin-side drain db: straight to iop, crossed to ion
-xsbs0 iop gs0 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbx0 ion gx0 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbs1 iop gs1 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbx1 ion gx1 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbs2 iop gs2 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbx2 ion gx2 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbs3 iop gs3 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbx3 ion gx3 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbst1 iop gt1 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbxt1 ion gu1 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbst2 iop gt2 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbxt2 ion gu2 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbst3 iop gt3 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsbxt3 ion gu3 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbs0 iop gs0 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbx0 ion gx0 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbs1 iop gs1 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbx1 ion gx1 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbs2 iop gs2 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbx2 ion gx2 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbs3 iop gs3 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=8 mult=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbx3 ion gx3 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=8 mult=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbst1 iop gt1 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbxt1 ion gu1 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbst2 iop gt2 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbxt2 ion gu2 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbst3 iop gt3 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsbxt3 ion gu3 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * the 64th share, always crossed
-xsbf ion vss db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbf ion vgl db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * vip-side drain da: straight to ion, crossed to iop
-xsas0 ion gs0 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsax0 iop gx0 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsas1 ion gs1 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsax1 iop gx1 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsas2 ion gs2 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsax2 iop gx2 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsas3 ion gs3 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsax3 iop gx3 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsast1 ion gt1 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsaxt1 iop gu1 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsast2 ion gt2 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsaxt2 iop gu2 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsast3 ion gt3 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsaxt3 iop gu3 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsas0 ion gs0 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsax0 iop gx0 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsas1 ion gs1 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsax1 iop gx1 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsas2 ion gs2 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsax2 iop gx2 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=4 mult=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsas3 ion gs3 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=8 mult=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsax3 iop gx3 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=8 mult=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsast1 ion gt1 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsaxt1 iop gu1 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsast2 ion gt2 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsaxt2 iop gu2 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsast3 ion gt3 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsaxt3 iop gu3 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * the 64th share, always crossed
-xsaf iop vss da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaf iop vgl da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends navpf_gm_trim

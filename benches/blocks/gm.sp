@@ -72,7 +72,7 @@ xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion wtc0 wtc1 wtc2 wtc3 wtc4 wtc5 wto0 wto1 wto2
 * result vectors live in the const plot (made before any analysis), scalars in shell variables
 let gz = vector(64)
 let gp = vector(64)
-save i(vop) i(von) i(vdda) i(vp0) i(vp1) i(vp2) i(vcore) i(vddb) v(wc5) v(vdda) v(vbp_gm) v(vbn_gm) v(xgm.xum.sa) v(xgm.xtz.sa) v(xgm.xtz.da) v(xgm.xtz.db) v(xgm.xtz.kp3) v(xgm.xtz.ta3)
+save v(vcm) i(vop) i(von) i(vdda) i(vp0) i(vp1) i(vp2) i(vcore) i(vddb) v(wc5) v(vdda) v(vbp_gm) v(vbn_gm) v(xgm.xum.sa) v(xgm.xtz.sa) v(xgm.xtz.da) v(xgm.xtz.db) v(xgm.xtz.kp3) v(xgm.xtz.ta3)
 + @m.xgm.xum.xmta.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xum.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xgm.xum.xmsa.msky130_fd_pr__nfet_01v8[vdsat] @m.xgm.xtz.xmta3.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xgm.xtz.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xgm.xtz.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -124,9 +124,24 @@ echo "trim_sink_margin_v = $&trim_sink_margin_v"
 echo "outer_tail_margin_v = $&outer_tail_margin_v"
 echo "outer_pair_margin_v = $&outer_pair_margin_v"
 echo "outer_share_margin_v = $&outer_share_margin_v"
+let trim_pair_margin_min_v = min(trim_pair_margin_v, outer_pair_margin_v)
+let share_margin_min_v = min(share_margin_v, outer_share_margin_v)
+echo "trim_pair_margin_min_v = $&trim_pair_margin_min_v"
+echo "share_margin_min_v = $&share_margin_min_v"
 * DC current that the Gm block leaves in the summing nodes (tails minus sinks), the TIA absorbs it
 let idc_sum_ua = (i(vop)+i(von))*1e6
 echo "idc_sum_ua = $&idc_sum_ua"
+* the same with the summing nodes at vcm, where the summing amplifier holds them when no DC current flows in Rf
+let vcmx = v(vcm)
+set vcmv = $&vcmx
+echo "vcm_v = $vcmv"
+alter vop dc = $vcmv
+alter von dc = $vcmv
+op
+let idc_sum_vcm_ua = (i(vop)+i(von))*1e6
+echo "idc_sum_vcm_ua = $&idc_sum_vcm_ua"
+alter vop dc = 0.6
+alter von dc = 0.6
 let vdx = v(wc5)
 set vd = $&vdx
 * gm of each tap at mid codes (1 kHz); the current pushed into iop flows on into vop, so gm = i(vop)
