@@ -47,24 +47,35 @@ XMCM cg vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 * m=2 on both, so the line keeps its voltage at twice the current: with one copy the line slewed down through its
 * 130 tail gates from bias_en for 1.75 us at ss_cold (bias block deck), with two it settles in 1.07 us
 XMCT vbp_gm vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-XMCP vbp_gm vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+XMCP cp vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+* pair copies with the gate at vcm put the diode's drain near the tails' (vdda - sa) rather than at its own gate
+XMCL vbp_gm vcm cp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 
 * TAIL SERVO
-* XMCT works at vds = vbp_gm (0.25 to 0.63 V) and the diode at 1.37 V, while the sinks sit at the summing nodes and
-* the tails at vdda - sa, so the tails drew up to 12% less than the sinks. A half unit (tail, pair device, sink) with
-* its tap at vcm and its drain node rx held at vcm by XMVA/XMVB compares the two currents at the real voltages; the
-* amplifier's output current trims the diode's, and its gain (about 20 with rx) leaves a few tenths of a percent.
+* XMCT works at vds = vbp_gm (0.20 to 0.63 V over the corners) while the sinks sit at the summing nodes, so without
+* the servo the tails carried up to 7% less than the sinks. A half unit (tail, pair copy with its tap at vcm, sink)
+* compares the two currents at rx, and the amplifier adds its output current to the diode's until rx is near vcm.
 XMRP rs vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRL rx vcm rs vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRN rx vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* rx pole: with about 4 MOhm at rx, 1 pF puts it near 40 kHz, well under the line's own pole (about 2 MHz)
-XCX rx vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* amplifier: LVT pair from one contract PMOS (2.5 uA), contract NMOS mirror; output current into vbp_gm rises with rx
-XMVT vt vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rx pole and a zero: 0.3 pF and 100 kOhm give a loop of 18 to 28 dB crossing at 1.8 to 2.9 MHz with 68 to 76 deg
+* against the line's own pole (XMCP on 4.2 pF of tail gates). A larger capacitor alone (0.45 pF, no resistor) gave
+* 54 deg, and rx, pulled to vss while the line slews, then took 1.63 us to return at ss_cold.
+XRZ rx rz vss sky130_fd_pr__res_high_po w=0.35 l=98
+XCX rz vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* amplifier tail: two contract PMOS in series on the tail line, about a fifth of the line's current, which bounds
+* the correction and the overshoot while the line starts
+XMVT vt1 vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVU vt vbp_gm vt1 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* LVT pair; the output current into vbp_gm rises with rx
 XMVA va rx vt vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVB vbp_gm vcm vt vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVD va va vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVM vbp_gm va vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVB vo vcm vt vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror W=4 L=1: its output sits at vbp_gm, 0.20 V at ss_cold_rclow, where a contract device is in triode
+XMVD va va vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVM vo va vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Output switch, open in power-down. Without it, vcm clamped low let XMVB conduct backwards from the clamped line
+* into the amplifier, which held vbp_gm at 1.35 V with 7.5 uA from vdda (scratch bias deck, ss_cold).
+XMVS vbp_gm bias_en vo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CORE START-UP
 * The core also rests at zero current. While its current is below that of the L=8 pull-up (about 0.6 uA from vbp),

@@ -140,6 +140,10 @@ alter von dc = $vcmv
 op
 let idc_sum_vcm_ua = (i(vop)+i(von))*1e6
 echo "idc_sum_vcm_ua = $&idc_sum_vcm_ua"
+let share_vcm_centre = min(v(xgm.xtz.da), v(xgm.xtz.db)) - $vcmv - abs(@m.xgm.xtz.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let share_vcm_outer = min(v(xgm.xtp.da), v(xgm.xtp.db)) - $vcmv - abs(@m.xgm.xtp.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let share_margin_vcm_min_v = min(share_vcm_centre, share_vcm_outer)
+echo "share_margin_vcm_min_v = $&share_margin_vcm_min_v"
 alter vop dc = 0.6
 alter von dc = 0.6
 let vdx = v(wc5)
