@@ -4,8 +4,9 @@
 * shift of Vth with the instance's whole width (doc/notes/sim-cost-fingers.md).
 
 * TAILS
-* six strings of four contract PMOS a side from the core's line, one string of four positions with m=6: 1.36 of a
-* unit's current (5.8 uA at tt), twice the first trim cell's, which puts the long shares in moderate inversion
+* three strings of four contract PMOS a side from the core's line, one string of four positions with m=3: 0.68 of
+* a unit's current (3.0 uA at tt). At 1.36 of a unit the pair's and the shares' vdsat did not fit between the tap
+* and the summing nodes at ff_hot.
 xmta0 ta1 vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmta1 ta2 vbp_gm ta1 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmta2 ta3 vbp_gm ta2 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -16,18 +17,20 @@ xmtb2 tb3 vbp_gm tb2 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=
 xmtb3 sb vbp_gm tb3 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PAIR
-* LVT W=3 L=0.35, 0.75 of the unit's W=4
+* LVT W=6 L=0.75: the longer channel raises |Vth|, so sa stands about 0.13 V higher than at L=0.35 (ff_hot_lv), the
+* room that the shares' raised gate level takes; W=6 keeps vdsat near 0.16 V at ff. L=1 left the tail 25 mV over
+* vdsat at ss_cold_rclow. The gate adds about 6 fF to each tap that carries a trim cell.
 xm1 da vip sa vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2 db vin sb vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* degeneration: 3 x w=0.35 l=ldeg high_po; l=39 gives 0.80 gm_u at tt, +-4.6% of the centre tap and at least
-* +-4.17% at ff_hot; navpf_gm passes l=61 to the outer tap: 0.56 gm_u, the same +-4.6% of its 12 units and so the
+* degeneration: 3 x w=0.35 l=ldeg high_po; l=39 gives 0.79 gm_u at tt, +-4.6% of the centre tap and at least
+* +-4.5% at ff_hot; navpf_gm passes l=61 to the outer tap: 0.56 gm_u, the same +-4.6% of its 12 units and so the
 * same 0.15% step, which leaves room for mismatch under the 0.25%
 xrs1 sa rs1 vss sky130_fd_pr__res_high_po w=0.35 l={ldeg}
 xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l={ldeg}
 xrs3 rs2 sb vss sky130_fd_pr__res_high_po w=0.35 l={ldeg}
 
 * SINKS
-* as the tails: six strings of four contract NMOS a summing node from the core's own mirror
+* as the tails: three strings of four contract NMOS a summing node from the core's own mirror
 xmsp0 kp1 vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsp1 kp2 vbn_gm kp1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsp2 kp3 vbn_gm kp2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,11 +41,16 @@ xmsn2 kn3 vbn_gm kn2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0
 xmsn3 ion vbn_gm kn3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOW LEVEL
+* vgl, the level of a conducting share's gate: a contract PMOS on the tail line into 51 kOhm of high_po, 0.16 V at
+* ss_cold, 0.22 V at tt, 0.29 V at ff_hot. With its gate at vss and its drain at a summing node a share saturates
+* only while |Vth| exceeds about 0.6 V plus its vdsat, which the LVT share lacks at ff and 85 C; vgl lifts da by its
+* own value, most at the fast corners, where I R rises as the threshold falls. It is 0 V in power-down.
 xmgl vgl vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrgl vgl vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * CODE DRIVERS
-* static CMOS from vdda (logic is 0/vddd, and vddd = vdda at every corner); a share conducts with its gate low.
+* static CMOS from vdda to vgl (logic is 0/vddd, and vddd = vdda at every corner); a share conducts with its gate
+* at vgl.
 * gsN = NOT cN drives the straight shares of bit N, gxN = NOT gsN the crossed ones (bits 0 to 3)
 xigs0p gs0 c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xigs0n gs0 c0 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -86,9 +94,11 @@ xigu3n gu3 gt3 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * which the TIA holds equal, so the split follows the share count. A share's threshold mismatch moves its current
 * by gm/I times dVth, and the top two bits are three equal segments, so a major carry swaps 16 shares against 15
 * rather than 32 against 31 (doc/notes/gm-trim-mismatch.md).
-* each share is LVT W=0.42 L=4: gm/I about 10 /V at tt against 17 for the first W=0.42 L=0.2 share, with 2.4 times
-* less sigma of Vth; W stays 0.42 because every share's drain loads a summing node, and L stops at 4 because a
-* longer share lifts da into the pair's headroom at ff_hot. Groups are unit devices with m, never one wide device.
+* Each share is LVT W=0.84 L=4 at 47 nA (tt): gm/I 15 /V and a threshold sigma of 3.2 mV, so a share spreads by about
+* 5%, as the W=0.42 share at twice the current did (10 /V, 4.5 mV). Twice the length lifts da by 60 mV, which the
+* pair loses at ff_hot (margin 0.048 to -0.011 V) while the shares gain 16 mV; half the length spreads a share 1.6
+* times as far. Every drain loads a summing node, 256 shares a node. Groups are unit devices with m, never one wide
+* device.
 * vin-side drain db: straight to iop, crossed to ion
 xsbs0 iop gs0 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsbx0 ion gx0 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -105,7 +115,7 @@ xsbxt2 ion gu2 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.
 xsbst3 iop gt3 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsbxt3 ion gu3 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * the 64th share, always crossed
-xsbf ion vgl db vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbf ion vgl db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * vip-side drain da: straight to ion, crossed to iop
 xsas0 ion gs0 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsax0 iop gx0 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -122,5 +132,5 @@ xsaxt2 iop gu2 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.
 xsast3 ion gt3 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsaxt3 iop gu3 da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * the 64th share, always crossed
-xsaf iop vgl da vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaf iop vgl da vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends navpf_gm_trim
