@@ -77,14 +77,14 @@ def reseed(header, offset):
     return SEED.sub(f".option seed={int(found[0]) + offset}", header)
 
 
-def run_deck(name, body, folder, settings, header=None, ignore=None):
+def run_deck(name, body, folder, settings, header=None, ignore=None, tail=()):
     """Write and run one ngspice deck (one thread); return its log text. A failed run raises. Lines that `ignore`
-    matches are judged by the caller."""
+    matches are judged by the caller; `tail` follows the deck's own lines (a .param there wins over the deck's)."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if header is None else header
     text = [f"* NAVPF {name}", header, *settings,
-            f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body, ".end", ""]
+            f'.include "{os.environ["SIGNOFF_NETLIST"]}"', *body, *tail, ".end", ""]
     deck.write_text("\n".join(text))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -112,19 +112,26 @@ def need(table, key, name):
 def blocks(folder, names=tuple(DECKS), settings=NOMINAL, jobs=None, header=None, offsets=None, separate=()):
     """The block decks `names`, `jobs` at a time (all by default), under `settings` (27 C and 1.8 V by default; none
     for the corner's own supply and temperature). `offsets` moves a deck's mismatch seed; the decks in `separate`
-    build each tap from separate units. Returns each deck's printed figures."""
+    build each tap from separate units. Returns each deck's printed figures. The transconductors are read with
+    their outputs at the summing amplifier's own operating point (vsum_v of its deck), so that deck runs first."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if header is None else header
     offsets = offsets or {}
 
-    def run(name):
+    def run(name, tail=()):
         body = inline(ROOT / "benches" / "blocks" / DECKS[name])
         if name in separate:
             body = separate_units(body)
         deck_header = reseed(header, offsets[name]) if name in offsets else header
-        return values(run_deck("block_" + name, body, folder, settings, deck_header), name)
+        return values(run_deck("block_" + name, body, folder, settings, deck_header, tail=tail), name)
 
     with concurrent.futures.ThreadPoolExecutor(jobs or len(names)) as pool:
-        return dict(zip(names, pool.map(run, names)))
+        first = [name for name in names if name != "gm"] if "tia" in names else list(names)
+        running = {name: pool.submit(run, name) for name in first}
+        if "gm" in names and "tia" in names:
+            vsum = need(running["tia"].result(), "vsum_v", "tia")
+            running["gm"] = pool.submit(run, "gm", [f".param vsum={vsum:.6g}"])
+        found = {name: running[name].result() for name in names}
+    return found
 
 
 def nominal_corner():

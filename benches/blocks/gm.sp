@@ -34,9 +34,10 @@ rn1 sn1 gn1 100
 rp2 sp2 gp2 100
 rn2 sn2 gn2 100
 
-* summing nodes held at 0.6 V
-vop iop 0 0.6
-von ion 0 0.6
+* summing nodes held at vsum: 0.6 V here, the summing amplifier's own operating point in the production procedure
+.param vsum=0.6
+vop iop 0 {vsum}
+von ion 0 {vsum}
 
 * trim code pins, 0/vddd through 100 Ohm; mid code 32 (bit 5 high) to start
 vtc0 wc0 0 0
@@ -67,12 +68,12 @@ rto5 wo5 wto5 100
 xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion wtc0 wtc1 wtc2 wtc3 wtc4 wtc5 wto0 wto1 wto2 wto3 wto4 wto5 vbp_gm vbn_gm vdda 0 navpf_gm
 
 * gm at 1 kHz: current into iop per volt of V(gpN)-V(gnN), taps at 0.5 V from 100 ohm, summing nodes held at
-* 0.6 V by bench sources (the summing amplifier's virtual grounds)
+* vsum by bench sources (the summing amplifier's virtual grounds)
 .control
 * result vectors live in the const plot (made before any analysis), scalars in shell variables
 let gz = vector(64)
 let gp = vector(64)
-save v(vcm) i(vop) i(von) i(vdda) i(vp0) i(vp1) i(vp2) i(vcore) i(vddb) v(wc5) v(vdda) v(vbp_gm) v(vbn_gm) v(xgm.xum.sa) v(xgm.xtz.sa) v(xgm.xtz.da) v(xgm.xtz.db) v(xgm.xtz.kp3) v(xgm.xtz.ta3)
+save v(vcm) v(iop) i(vop) i(von) i(vdda) i(vp0) i(vp1) i(vp2) i(vcore) i(vddb) v(wc5) v(vdda) v(vbp_gm) v(vbn_gm) v(xgm.xum.sa) v(xgm.xtz.sa) v(xgm.xtz.da) v(xgm.xtz.db) v(xgm.xtz.kp3) v(xgm.xtz.ta3)
 + @m.xgm.xum.xmta.msky130_fd_pr__pfet_01v8[vdsat] @m.xgm.xum.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xgm.xum.xmsa.msky130_fd_pr__nfet_01v8[vdsat] @m.xgm.xtz.xmta3.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xgm.xtz.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xgm.xtz.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -88,18 +89,18 @@ let ibias_ua = -i(vddb)*1e6
 echo "i_core_ua = $&i_core_ua"
 echo "ibias_ua = $&ibias_ua"
 * HEADROOM
-* Voltage across each device and its margin over vdsat (Gm- unit, Gm0 trim cell; summing nodes at 0.6 V)
+* Voltage across each device and its margin over vdsat (Gm- unit, Gm0 trim cell; summing nodes at vsum)
 let vsd_tail_v = v(vdda) - v(xgm.xum.sa)
-let vsd_pair_v = v(xgm.xum.sa) - 0.6
-let vds_sink_v = 0.6
+let vsd_pair_v = v(xgm.xum.sa) - v(iop)
+let vds_sink_v = v(iop)
 let tail_margin_v = vsd_tail_v - abs(@m.xgm.xum.xmta.msky130_fd_pr__pfet_01v8[vdsat])
 let pair_margin_v = vsd_pair_v - abs(@m.xgm.xum.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sink_margin_v = vds_sink_v - abs(@m.xgm.xum.xmsa.msky130_fd_pr__nfet_01v8[vdsat])
 let vsd_trim_tail_v = v(xgm.xtz.ta3) - v(xgm.xtz.sa)
 let trim_tail_margin_v = vsd_trim_tail_v - abs(@m.xgm.xtz.xmta3.msky130_fd_pr__pfet_01v8[vdsat])
 let vsd_trim_pair_v = v(xgm.xtz.sa) - max(v(xgm.xtz.da), v(xgm.xtz.db))
-let vsd_share_v = min(v(xgm.xtz.da), v(xgm.xtz.db)) - 0.6
-let vds_trim_sink_v = 0.6 - v(xgm.xtz.kp3)
+let vsd_share_v = min(v(xgm.xtz.da), v(xgm.xtz.db)) - v(iop)
+let vds_trim_sink_v = v(iop) - v(xgm.xtz.kp3)
 echo "vsd_tail_v = $&vsd_tail_v"
 echo "tail_margin_v = $&tail_margin_v"
 echo "vsd_pair_v = $&vsd_pair_v"
@@ -114,10 +115,10 @@ echo "vds_trim_sink_v = $&vds_trim_sink_v"
 * vdsat, because their drains sit on the equal summing nodes
 let trim_pair_margin_v = vsd_trim_pair_v - abs(@m.xgm.xtz.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let share_margin_v = vsd_share_v - abs(@m.xgm.xtz.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let trim_sink_margin_v = 0.6 - v(xgm.xtz.kp3) - abs(@m.xgm.xtz.xmsp3.msky130_fd_pr__nfet_01v8[vdsat])
+let trim_sink_margin_v = v(iop) - v(xgm.xtz.kp3) - abs(@m.xgm.xtz.xmsp3.msky130_fd_pr__nfet_01v8[vdsat])
 let outer_tail_margin_v = v(xgm.xtp.ta3) - v(xgm.xtp.sa) - abs(@m.xgm.xtp.xmta3.msky130_fd_pr__pfet_01v8[vdsat])
 let outer_pair_margin_v = v(xgm.xtp.sa) - max(v(xgm.xtp.da), v(xgm.xtp.db)) - abs(@m.xgm.xtp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let outer_share_margin_v = min(v(xgm.xtp.da), v(xgm.xtp.db)) - 0.6 - abs(@m.xgm.xtp.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let outer_share_margin_v = min(v(xgm.xtp.da), v(xgm.xtp.db)) - v(iop) - abs(@m.xgm.xtp.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "trim_pair_margin_v = $&trim_pair_margin_v"
 echo "share_margin_v = $&share_margin_v"
 echo "trim_sink_margin_v = $&trim_sink_margin_v"
@@ -130,6 +131,8 @@ echo "trim_pair_margin_min_v = $&trim_pair_margin_min_v"
 echo "share_margin_min_v = $&share_margin_min_v"
 * DC current that the Gm block leaves in the summing nodes (tails minus sinks), the TIA absorbs it
 let idc_sum_ua = (i(vop)+i(von))*1e6
+let vsumx = v(iop)
+set vsumv = $&vsumx
 echo "idc_sum_ua = $&idc_sum_ua"
 * the same with the summing nodes at vcm, where the summing amplifier holds them when no DC current flows in Rf
 let vcmx = v(vcm)
@@ -144,8 +147,8 @@ let share_vcm_centre = min(v(xgm.xtz.da), v(xgm.xtz.db)) - $vcmv - abs(@m.xgm.xt
 let share_vcm_outer = min(v(xgm.xtp.da), v(xgm.xtp.db)) - $vcmv - abs(@m.xgm.xtp.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let share_margin_vcm_min_v = min(share_vcm_centre, share_vcm_outer)
 echo "share_margin_vcm_min_v = $&share_margin_vcm_min_v"
-alter vop dc = 0.6
-alter von dc = 0.6
+alter vop dc = $vsumv
+alter von dc = $vsumv
 let vdx = v(wc5)
 set vd = $&vdx
 * gm of each tap at mid codes (1 kHz); the current pushed into iop flows on into vop, so gm = i(vop)

@@ -166,15 +166,14 @@ run outside CI. While designing, one bench at one corner:
 
 | bench | what | runs per corner |
 |---|---|---|
-| trim (production bench) | block decks at 27 C and 1.8 V, the codes, then in parallel with the sequencer co-simulated: the wake run (carrier pattern in the bank, 2 us of power-down, en, 28 us: t_wake_us, ready_margin_us, gain_db and its drift, hd3_dbc, hd5_dbc), 6 and 10 MHz for 11 us (hr3_db, hr5_db against the wake run's gain), the band run for 11 us (bw_khz from the carrier step, rej500_db from 1.5 and 2.5 MHz), phase_errors over all four, and the co-simulation's time reversals of each run, judged (doc/notes/cosim-time-reversal.md) | 4 whole-circuit |
-| gain | whole circuit, mid codes, 100 mV at 2 MHz, 11 us, the sequencer as kit cells: iact_ua, phase_errors (tt only) | 1 |
+| trim (production bench) | block decks at 27 C and 1.8 V (benches/production.py), the codes, then in parallel with the sequencer co-simulated: the wake run (carrier pattern in the bank, 2 us of power-down, en, 28 us: t_wake_us, ready_margin_us, gain_db and its drift, hd3_dbc, hd5_dbc), 6 and 10 MHz for 11 us (hr3_db, hr5_db against the wake run's gain), the band run for 11 us (bw_khz from the carrier step, rej500_db from 1.5 and 2.5 MHz), phase_errors over all four, and the co-simulation's time reversals of each run, judged (doc/notes/cosim-time-reversal.md); then the block decks again at the corner's own supply and temperature (the first stage serves at tt) and the model at the chosen codes through the same four runs and measures: model_* figures and dgain_db, the magnitude of the model's 2 MHz gain minus the wake run's (gain_model_minus_tr_db signed) | 4 whole-circuit, 4 model |
+| gain | whole circuit, mid codes, 100 mV at 2 MHz, 7 us (the current over 6 to 7 us, after the assist), the sequencer as kit cells: iact_ua, phase_errors (tt only) | 1 |
 | pd | en low, clk16 running with 1 ns edges: ipd_ua (ff_hot), phase_errors | 1 short |
 | stab | AC loop gains of the summing amplifier (Middlebrook's double injection), biased by navpf_bias, real loads | AC |
 | noise | estimate from .noise (Rin term x 1.053, Gm and TIA referred by the passband gain): vn_nv | AC |
 | blk_* | block decks: what the design review's fixes rest on (R0, R1, R2, R5, R6, S4, T2, T3); signoff runs only those with a row (blk_rin, blk_gm, blk_bias_start, blk_phasegen; blk_bank in signoff/bank.toml), the others are design decks | small |
-| blk_bank, bank_paths, gradient (signoff/bank.toml) | the bank's block deck on its extraction (routing, C, Ct, Ron); the 16 path capacitances from bp and bn, one phase high at a time (AC); the units' nets traced on the drawing and checked against the extraction, their centroids (benches/bank_gradient.py) | small; gradient once |
-| trim_mc | 30 mismatch samples at tt: each sample's transconductors and bank at 27 C and 1.8 V, the weight codes by the trim procedure: weight_margin_codes | 30 short |
-| blk_gm_mc | 30 mismatch samples at tt: each tap from separate units, gm over every trim code: the largest trim steps | 30 short |
+| blk_bank, bank_paths, gradient (signoff/bank.toml) | the bank's routing deck on its extraction (which path each tap reads in each phase); the taps deck bank_taps.sp (C of each path side, Ct, Ron) runs in the production bench's block stages; the 16 path capacitances from bp and bn, one phase high at a time (AC); the units' nets traced on the drawing and checked against the extraction, their centroids (benches/bank_gradient.py) | small; gradient once |
+| mc (mismatch bench) | 30 mismatch samples at tt: each sample's block decks at 27 C and 1.8 V (every unit of the taps a separate instance, the bank's path and tap capacitances, Rin, the summing amplifier; the phase generator's nominal timing), the codes by the production procedure, and the model at 2, 6 and 10 MHz at those codes and at the raw codes 32/32: hr3_db, hr5_db, hr3_raw_db, hr5_raw_db, weight_margin_codes, the largest trim steps | 30 short, 6 model |
 | band5 (make long) | the production bench's block stage and band run beside the five tones in steady state (44 us): bw_steady_khz, bw_agree_pct | 2 whole-circuit |
 | blk_seq (make long) | the sequencer as kit cells: the enables' times | 1 |
 
@@ -219,9 +218,10 @@ from the CPU, not a run.
 
 ## Where things are
 
-- `spice/` blocks; `layout/navpf_bank.py` the bank's layout script; `rtl/` the sequencer; `benches/` decks, the
-  production bench (`trim.py`, whose wake run is `wake.sp`), the weight-trim coverage command (`mc_blocks.py`),
-  the bank's gradient figure (`bank_gradient.py`) and the post-processing; `benches/include/` the whole-circuit
+- `spice/` blocks; `layout/navpf_bank.py` the bank's layout script; `rtl/` the sequencer; `model/` the real-number
+  model (`navpf_model.sv`) and its testbench (`navpf_model_tb.sv`); `benches/` decks, the
+  production bench (`trim.py`, whose wake run is `wake.sp`), the production procedure (`production.py`), the
+  mismatch bench (`mc.py`), the model's runner (`model_run.py`), the bank's gradient figure (`bank_gradient.py`) and the post-processing; `benches/include/` the whole-circuit
   fixture and the sequencer's two forms (kit-cell transistors for the benches that measure supply current, the
   co-simulation for the production bench); `meas/` the measurement code with its tests in `tests/`;
   `tests/faults/` the planted faults; `tools/v2spice.py` the netlister from Yosys's Verilog to SPICE,

@@ -106,3 +106,24 @@ trim cell. CI run 9, on the trim cells with long shares and a segmented top (doc
 0.189 % and 0.192 % at most, met in all 30 samples, and weight_trim_range 27.5 codes at least. The spreads in the
 tables above were taken on the 2.5 uA stand-in and are still the ones to give the model until the decks are rerun
 for it.
+
+## The mismatch bench with the model
+
+The bench mc (benches/mc.py) takes over trim_mc and blk_gm_mc, so that no mismatch deck runs twice. Each of its 30
+samples at tt runs four block decks at 27 C and 1.8 V, one at a time: the transconductor deck gm.sp on navpf_gm
+with every unit of the three taps a separate instance (the production netlist with its units spread out, so a slip
+in navpf_gm's unit counts reaches the bench), the bank's taps deck (C of each path side, Ct, Ron), the input
+resistors and the summing amplifier. Each deck draws its own seed (the sample's seed moved by a named offset). The
+phase generator's timing is its nominal one at tt (NAVPF design review, fourth round, V4). The production procedure
+(benches/production.py) then chooses the codes, and the model runs the production bench's wake, 6 MHz and 10 MHz
+runs at those codes and at the raw codes 32/32.
+
+A trial of two samples (`signoff sim signoff/navpf.toml mc --corner tt --samples 2`, build/work/lead/mc2) gave
+codes 29 to 31 (wtc) and 28 to 29 (wto), weight margin 28.3 codes at least, steps 0.174 % (wtc) and 0.170 % (wto)
+at most, hr3 67.7 to 73.2 dB and hr5 79.2 to 83.1 dB after trim, and hr3 59.3 to 63.8 dB and hr5 69.6 to 72.4 dB at
+the raw codes. A sample costs about 13 CPU-s of block decks and 10 of model runs. The planted fault
+gm_minus_unit_missing (Gm- with 11 units) applied to the same two samples (build/work/lead/mc2_fault) read hr3
+40.0 dB at most after trim, and weight_trim_range -28.5 codes: the outer trim cannot reach the 8.3 % it needs.
+
+Like the transistors' figures, the model's hr3 and hr5 are read over 10 to 11 us and still rise there by about 1 to
+3 dB a microsecond, so they are lower bounds.
