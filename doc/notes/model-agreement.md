@@ -87,10 +87,22 @@ ff_hot, where its resistance at 16 MHz is 1.5% and 5% below its DC value (blk_ri
 build/work/mdl/diag/rin_ac_C). The rin deck prints only its DC resistance, and the model takes Rin as a plain
 resistor.
 
-Two changes would close the gap, and neither is made here: blk_gm holding the summing nodes at the summing
-amplifier's own operating point (that deck also sets the trim codes and the weight-step rows), and a figure of
-navpf_rin's own capacitance with a node for it in the model, which the parameter list of the NAVPF architecture
-plan (section 11) does not carry.
+Two changes would close the gap: the transconductors read with the summing nodes at the summing amplifier's own
+operating point, and a figure of navpf_rin's own capacitance with a node for it in the model, which the parameter
+list of the NAVPF architecture plan (section 11) does not carry. The first is made (below); the second is not.
+
+## Fix: gm at the summing amplifier's operating point
+
+The production procedure now runs the summing amplifier's deck first and passes its summing-node voltage (vsum_v)
+to the transconductors' deck, whose summing sources take it (`.param vsum`, 0.6 V when the deck runs alone as
+blk_gm). The codes are chosen from the same figures, so they come from gm at the voltage the circuit sees too.
+
+On the circuit with the trim cells resized and the tails servoed (NAVPF design review, fourth round, U1 and U2),
+the production bench at ff_hot (`signoff sim signoff/navpf.toml trim --corner ff_hot`, build/work/lead/trim_ff,
+codes 29/29/24) read the transistors' gain as -0.6505 dB and the model's, with gm at 0.6 V, as -0.4397 dB: 0.211 dB
+apart, the same gap as before the repairs. The second block stage and the model again at the same codes with gm
+at vsum (0.631 V; build/work/lead/agree_ff, a scratch command bench) gave -0.5606 dB: 0.090 dB from the
+transistors. At 27 C and 1.8 V the ff process gave the same codes with either voltage (build/work/lead/blkff).
 
 ## The bandwidth
 
