@@ -134,3 +134,21 @@ def test_units_of_the_product_netlist():
     text = (Path(HERE) / ".." / "spice" / "navpf_gm.spice").read_text().splitlines()
     names = [line.split()[0].rsplit("_", 1)[0] for line in production.separate_units(text) if line.endswith(" navpf_gm_unit")]
     assert {tap: names.count(tap) for tap in set(names)} == {"xup": 12, "xuz": 17, "xum": 12}
+
+
+def test_gm_deck_reads_at_the_summing_amplifiers_voltage(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    decks = tmp_path / "benches" / "blocks"
+    decks.mkdir(parents=True)
+    (decks / "tia.sp").write_text("tia stand-in\nr1 a 0 1k\nv1 a 0 0.631\n.control\nop\nlet x = v(a)\n"
+                                  "echo \"vsum_v = $&x\"\n.endc\n.end\n")
+    (decks / "gm.sp").write_text("gm stand-in\n.param vsum=0.6\nvop iop 0 {vsum}\nr1 iop 0 1k\n.control\nop\n"
+                                 "let x = v(iop)\necho \"vsum_seen_v = $&x\"\n.endc\n.end\n")
+    monkeypatch.setattr(production, "ROOT", tmp_path)
+    for jobs in (1, None):
+        found = production.blocks(tmp_path / f"run{jobs}", names=("gm", "tia"), header="* header", jobs=jobs)
+        assert found["gm"]["vsum_seen_v"] == pytest.approx(0.631, abs=1e-6)
+    alone = production.blocks(tmp_path / "alone", names=("gm",), header="* header")
+    assert alone["gm"]["vsum_seen_v"] == pytest.approx(0.6, abs=1e-6)
