@@ -131,6 +131,9 @@ echo "share_margin_min_v = $&share_margin_min_v"
 * DC current that the Gm block leaves in the summing nodes (tails minus sinks), the TIA absorbs it
 let idc_sum_ua = (i(vop)+i(von))*1e6
 echo "idc_sum_ua = $&idc_sum_ua"
+* magnitudes, for rows with a lone max
+let idc_sum_abs_ua = abs(idc_sum_ua)
+echo "idc_sum_abs_ua = $&idc_sum_abs_ua"
 * the same with the summing nodes at vcm, where the summing amplifier holds them when no DC current flows in Rf
 let vcmx = v(vcm)
 set vcmv = $&vcmx
@@ -140,6 +143,8 @@ alter von dc = $vcmv
 op
 let idc_sum_vcm_ua = (i(vop)+i(von))*1e6
 echo "idc_sum_vcm_ua = $&idc_sum_vcm_ua"
+let idc_sum_vcm_abs_ua = abs(idc_sum_vcm_ua)
+echo "idc_sum_vcm_abs_ua = $&idc_sum_vcm_abs_ua"
 let share_vcm_centre = min(v(xgm.xtz.da), v(xgm.xtz.db)) - $vcmv - abs(@m.xgm.xtz.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let share_vcm_outer = min(v(xgm.xtp.da), v(xgm.xtp.db)) - $vcmv - abs(@m.xgm.xtp.xsast1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let share_margin_vcm_min_v = min(share_vcm_centre, share_vcm_outer)
