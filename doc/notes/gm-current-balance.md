@@ -39,8 +39,8 @@ the tails had lost most.
 
 ## Figures
 
-Gm block deck before (commit 8e7b604, build/work/u12/base_gm_C) and after (commit d190969,
-build/work/u12/s_gm_C); tia block deck (build/work/u12/b_tia_C on an export of 8e7b604, build/work/u12/f_tia_C);
+Gm block deck before (commit 8e7b604, build/work/u12/base_gm_C) and after (commit 5d86884,
+build/work/u12/u_gm_C); tia block deck (build/work/u12/b_tia_C on an export of 8e7b604, build/work/u12/f_tia_C);
 `signoff sim signoff/navpf.toml BENCH --corner C --out ...`, benches/crossed.toml for the crossed corners.
 
 | corner | idc_sum_ua before | after, nodes at 0.6 V | vcm | after, nodes at vcm | summing node less output CM, before / after |
@@ -55,7 +55,8 @@ build/work/u12/s_gm_C); tia block deck (build/work/u12/b_tia_C on an export of 8
 
 With the nodes at 0.6 V the sinks sit 0.04 to 0.12 V away from the half unit's, and their output conductance
 shows: 3.0 to 4.4 uA at the corners where vcm is farthest from 0.6 V. The deck prints both (idc_sum_ua,
-idc_sum_vcm_ua). The whole circuit sees the second, and the tia block deck with the transconductors confirms it.
+idc_sum_vcm_ua) and their magnitudes for rows (idc_sum_abs_ua, idc_sum_vcm_abs_ua). The whole circuit sees the
+second, as the tia block deck with the transconductors shows.
 
 Bias block deck (build/work/u12/b_bias_C before, q_bias_C after) and the servo's loop gain at the bias deck's
 operating point, broken at the amplifier's input (scratch deck build/work/u12/bset/loop2_C.sp):

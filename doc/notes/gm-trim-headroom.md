@@ -46,7 +46,7 @@ smallest step of 0.072% and 0.076%, so every sample is monotonic.
 ## Figures
 
 Gm block deck before (commit 8e7b604: build/work/u12/base_gm_C, ff_hot_rchigh in an export of that commit) and
-after (commit d190969: build/work/u12/s_gm_C), `signoff sim signoff/navpf.toml blk_gm --corner C --out ...`
+after (commit 5d86884: build/work/u12/u_gm_C), `signoff sim signoff/navpf.toml blk_gm --corner C --out ...`
 (benches/crossed.toml for the crossed corners). Margins are the least of the two cells.
 
 | corner | pair / share before (V) | pair / share after (V) | share at vcm (V) | trim tail before / after (V) | steps wtc / wto (%) | range wtc / wto (%) |
