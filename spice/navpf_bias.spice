@@ -59,7 +59,7 @@ XMRP rs vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMRL rx vcm rs vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRN rx vbn_gm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * rx pole and a zero: 0.3 pF and 100 kOhm give a loop of 18 to 28 dB crossing at 1.8 to 2.9 MHz with 68 to 76 deg
-* against the line's own pole (XMCP on 4.2 pF of tail gates). A larger capacitor alone (0.45 pF, no resistor) gave
+* against the line's own pole (XMCP on the 132 tail gates). A larger capacitor alone (0.45 pF, no resistor) gave
 * 54 deg, and rx, pulled to vss while the line slews, then took 1.63 us to return at ss_cold.
 XRZ rx rz vss sky130_fd_pr__res_high_po w=0.35 l=98
 XCX rz vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12

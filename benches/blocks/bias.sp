@@ -20,12 +20,13 @@ Cpd pd 0 20f
 Cvcm vcm 0 50f
 
 * LINE LOADS
-* vbp: the summing amplifier's 69 PMOS W=2 L=2, vbn its 5 NMOS W=1 L=2; vbp_gm: the 82 Gm tails and the trim cells'
-* 48 series devices (130 PMOS W=2 L=2), vbn_gm as many NMOS, each line with the top level's 0.2 pF wire estimate;
+* vbp: the summing amplifier's 69 PMOS W=2 L=2, vbn its 5 NMOS W=1 L=2; vbp_gm: the 82 Gm tails, the trim cells'
+* 48 series devices and their two low-level devices (132 PMOS W=2 L=2), vbn_gm the 82 sinks and 48 series devices
+* (130 NMOS W=1 L=2), each line with the top level's 0.2 pF wire estimate;
 * drains at vdd/2 from their own source, so vdda carries the block alone (m= only on these bench loads)
 XLP vmid vbp vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=69
 XLN vmid vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
-XLPG vmid vbp_gm vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=130
+XLPG vmid vbp_gm vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=132
 XLNG vmid vbn_gm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=130
 CWPG vbp_gm 0 0.2p
 CWNG vbn_gm 0 0.2p

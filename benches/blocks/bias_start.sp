@@ -24,10 +24,11 @@ xsup iref1 bias_en1 pd1 vbp1 vbn1 vcm1 vbp_gm1 vbn_gm1 vdda 0 navpf_bias
 xen iref2 bias_en2 pd2 vbp2 vbn2 vcm2 vbp_gm2 vbn_gm2 vdda 0 navpf_bias
 
 * LOADS
-* summing amplifier on vbp, vbn; Gm units and trim cells on the gm lines, with the top level's wire estimate
+* summing amplifier on vbp, vbn; Gm units and trim cells on the gm lines (132 and 130 gates), with the top level's
+* wire estimate
 xlp1 vmid vbp1 vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=69
 xln1 vmid vbn1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
-xlpg1 vmid vbp_gm1 vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=130
+xlpg1 vmid vbp_gm1 vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=132
 xlng1 vmid vbn_gm1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=130
 cwpg1 vbp_gm1 0 0.2p
 cwng1 vbn_gm1 0 0.2p
@@ -35,7 +36,7 @@ cpd1 pd1 0 20f
 cvcm1 vcm1 0 50f
 xlp2 vmid vbp2 vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=69
 xln2 vmid vbn2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
-xlpg2 vmid vbp_gm2 vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=130
+xlpg2 vmid vbp_gm2 vld vld sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=132
 xlng2 vmid vbn_gm2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=130
 cwpg2 vbp_gm2 0 0.2p
 cwng2 vbn_gm2 0 0.2p

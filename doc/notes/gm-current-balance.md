@@ -47,7 +47,7 @@ build/work/u12/u_gm_C); tia block deck (build/work/u12/b_tia_C on an export of 8
 |---|---|---|---|---|---|
 | tt | -6.8 uA | 1.3 uA | 0.619 V | 0.8 uA | -8.9 / +1.4 mV |
 | ss_cold | -14.1 uA | 0.3 uA | 0.588 V | 0.6 uA | -19.4 / +1.1 mV |
-| ff_hot | 0.1 uA | 2.9 uA | 0.642 V | 1.4 uA | -1.2 / +2.1 mV |
+| ff_hot | 0.1 uA | 2.9 uA | 0.642 V | 1.4 uA | -1.2 / +2.0 mV |
 | ss_cold_hv | -1.9 uA | 2.5 uA | 0.676 V | 1.0 uA | -4.5 / +1.8 mV |
 | ff_hot_lv | -32.9 uA | -3.7 uA | 0.558 V | -2.1 uA | -34.2 / -1.6 mV |
 | ss_cold_rclow | -29.0 uA | -3.0 uA | 0.525 V | -1.0 uA | -28.4 / -0.8 mV |
@@ -58,20 +58,22 @@ shows: 3.0 to 4.4 uA at the corners where vcm is farthest from 0.6 V. The deck p
 idc_sum_vcm_ua) and their magnitudes for rows (idc_sum_abs_ua, idc_sum_vcm_abs_ua). The whole circuit sees the
 second, as the tia block deck with the transconductors shows.
 
-Bias block deck (build/work/u12/b_bias_C before, q_bias_C after) and the servo's loop gain at the bias deck's
-operating point, broken at the amplifier's input (scratch deck build/work/u12/bset/loop2_C.sp):
+Bias block deck (build/work/u12/b_bias_C before, v_bias_C after) and the servo's loop gain at the bias deck's
+operating point, broken at the amplifier's input (scratch deck build/work/u12/bset/loop2_C.sp, from q_bias_C with
+130 gates on the line). The deck's load on vbp_gm is now 132 gates: the trim cells' 48 series devices and their
+two low-level devices besides the 82 tails.
 
 | corner | settling after bias_en, before / after | loop at DC | crossover | phase margin |
 |---|---|---|---|---|
-| tt | 0.88 / 0.97 us | 25.6 dB | 2.3 MHz | 70 deg |
-| ss_cold | 1.07 / 1.32 us | 25.5 dB | 1.8 MHz | 74 deg |
+| tt | 0.88 / 0.98 us | 25.6 dB | 2.3 MHz | 70 deg |
+| ss_cold | 1.07 / 1.33 us | 25.5 dB | 1.8 MHz | 74 deg |
 | ff_hot | 0.74 / 0.74 us | 24.1 dB | 2.9 MHz | 68 deg |
-| ss_cold_hv | 0.98 / 1.17 us | 27.9 dB | 2.1 MHz | 73 deg |
+| ss_cold_hv | 0.98 / 1.18 us | 27.9 dB | 2.1 MHz | 73 deg |
 | ff_hot_lv | 0.75 / 0.82 us | 18.1 dB | 2.3 MHz | 76 deg |
 | ss_cold_rclow | 0.90 / 1.04 us | 22.5 dB | 2.4 MHz | 70 deg |
-| ff_hot_rchigh | 0.84 / 0.95 us | 26.4 dB | 2.1 MHz | 76 deg |
+| ff_hot_rchigh | 0.84 / 0.96 us | 26.4 dB | 2.1 MHz | 76 deg |
 
-Every line settles inside the sequencer's 1.5 us wait; the least margin is 0.18 us (ss_cold, 0.43 us before).
+Every line settles inside the sequencer's 1.5 us wait; the least margin is 0.17 us (ss_cold, 0.43 us before).
 The bias block draws 6.5 uA more at tt (39.5 against 33.0 uA), and its power-down current stays under 0.16 nA.
 
 ## Attempts on the servo's dynamics
@@ -89,6 +91,6 @@ zero gave 68 to 76 deg with 0.3 pF and 1.32 us.
 | bench | before | after | run |
 |---|---|---|---|
 | stab pm_dm / pm_cm, least over the seven corners | 94.7 / 82.5 deg | 95.7 / 83.8 deg | b_stab_C, f_stab_C |
-| bias_start core_to_ref (tt, ss_cold, ff_hot) | 1.76, 1.20, 2.52 | 1.76, 1.20, 2.52 | r_bst_C |
+| bias_start core_to_ref (tt, ss_cold, ff_hot) | 1.76, 1.20, 2.52 | 1.76, 1.20, 2.52 | v_bst_C |
 | noise at tt | 53.72 nV/rtHz | 53.10 nV/rtHz | b_noise_tt, f_noise_tt |
 | pd ipd at ff_hot | 0.298 uA (CI run 16) | 0.297 uA | f_pd_ff_hot |
