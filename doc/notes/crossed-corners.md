@@ -127,3 +127,53 @@ At the fast corners the trim pair sits at the edge of saturation and the splitte
 drains all sit on the summing nodes, which the summing amplifier holds at one voltage, so the current still divides
 by the share count (the steps above are uniform). The sinks still exceed the tails by about 30 uA at the two
 low-R crossings, as before; it breaks no row, and the common-mode loop absorbs it.
+
+## Rerun on the fourth-round repairs
+
+The trim cell's headroom (doc/notes/gm-trim-headroom.md) and the tail servo (doc/notes/gm-current-balance.md)
+were run at the three locked corners and the four crossings, one corner a command (build/work/u12/u_gm_C,
+f_stab_C, f_tia_C, v_bias_C, 2026-12-22). The trim margins are the least of the two cells; the current into the
+summing nodes is given with the deck's nodes at 0.6 V and at vcm.
+
+| corner | trim pair / share margin | steps wtc / wto | tails less sinks, 0.6 V / vcm | summing node less output CM | pm_dm, pm_cm | bias settles |
+|---|---|---|---|---|---|---|
+| tt | 0.147 / 0.209 V | 0.147 / 0.148 % | 1.3 / 0.8 uA | +1.4 mV | 105.7, 89.9 deg | 0.98 us |
+| ss_cold | 0.231 / 0.318 V | 0.147 / 0.148 % | 0.3 / 0.6 uA | +1.1 mV | 114.4, 97.4 deg | 1.33 us |
+| ff_hot | 0.049 / 0.127 V | 0.144 / 0.144 % | 2.9 / 1.4 uA | +2.0 mV | 97.4, 84.0 deg | 0.74 us |
+| ss_cold_hv | 0.215 / 0.394 V | 0.147 / 0.147 % | 2.5 / 1.0 uA | +1.8 mV | 114.4, 98.6 deg | 1.18 us |
+| ff_hot_lv | 0.076 / 0.043 V | 0.150 / 0.151 % | -3.7 / -2.1 uA | -1.6 mV | 95.7, 85.3 deg | 0.82 us |
+| ss_cold_rclow | 0.221 / 0.324 V | 0.148 / 0.151 % | -3.0 / -1.0 uA | -0.8 mV | 97.4, 83.8 deg | 1.04 us |
+| ff_hot_rchigh | 0.068 / 0.117 V | 0.147 / 0.147 % | 4.4 / 1.5 uA | +2.7 mV | 114.1, 94.9 deg | 0.96 us |
+
+Before the repairs the summing nodes sat 34.2 and 28.4 mV under the output common mode at ff_hot_lv and
+ss_cold_rclow (tia block deck on commit 8e7b604, build/work/u12/b_tia_C).
+
+## Production bench at ff_hot_lv
+
+The whole circuit had not run at a fast die at 1.62 V and 85 C. The production bench ran there once on commit
+8e7b604 (an export of that commit, build/work/u12/b_trim_ff_hot_lv) and once on the repaired blocks (commit
+d190969, build/work/u12/trim_ff_hot_lv), each with
+
+    signoff sim benches/crossed.toml trim --corner ff_hot_lv --out build/work/u12/RUN
+
+The codes come from the block decks at 27 C and 1.8 V of the corner's process and passives, as in production.
+
+| figure | 8e7b604 | repaired |
+|---|---|---|
+| codes wtc / wto / bwt | 29 / 28 / 24 | 29 / 29 / 24 |
+| tap shares a0 / a1 / a2 | 0.228 / 0.276 / 0.221 % | 0.246 / 0.295 / 0.221 % |
+| gain at 2 MHz (drift) | -0.860 dB (-0.001) | -0.854 dB (-0.001) |
+| hr3 (its drift between the last two windows) | 68.2 dB (1.78) | 65.5 dB (0.12) |
+| hr5 (drift) | 70.5 dB (2.11) | 70.3 dB (2.47) |
+| bw (drift) | 99.50 kHz (-0.15) | 99.65 kHz (+0.06) |
+| rej500 | 18.18 dB | 18.16 dB |
+| wake | 9.83 us | 9.98 us |
+| ready after the output settles | 4.82 us | 4.67 us |
+| hd3 / hd5 of the carrier | -57.3 / -61.5 dBc | -62.2 / -74.8 dBc |
+| phase errors, cosim reversals (wake, f6, f10, band) | 0, 7 / 6 / 6 / 6 | 0, 7 / 6 / 6 / 6 |
+
+Every row that the production bench judges is met at ff_hot_lv in both runs (gain_tt applies at tt only; agree
+printed no value in this bench). The carrier's own harmonics are 5 and 13 dB lower; we did not separate the parts
+of the two repairs. hr3 is 2.7 dB lower, but in the first run it was still moving by 1.8 dB between the last two
+windows of the 6 MHz run, and hr5 moves by 2.1 and 2.5 dB in the two runs, so the runs do not resolve a change of
+either.

@@ -94,3 +94,4 @@ zero gave 68 to 76 deg with 0.3 pF and 1.32 us.
 | bias_start core_to_ref (tt, ss_cold, ff_hot) | 1.76, 1.20, 2.52 | 1.76, 1.20, 2.52 | v_bst_C |
 | noise at tt | 53.72 nV/rtHz | 53.10 nV/rtHz | b_noise_tt, f_noise_tt |
 | pd ipd at ff_hot | 0.298 uA (CI run 16) | 0.297 uA | f_pd_ff_hot |
+| gain bench iact at tt | 690.8 uA (CI run 16) | 702.5 uA | f_gain_tt |
