@@ -130,10 +130,10 @@ low-R crossings, as before; it breaks no row, and the common-mode loop absorbs i
 
 ## Rerun on the fourth-round repairs
 
-The trim cell's headroom (doc/notes/gm-trim-headroom.md) and the tail servo (doc/notes/gm-current-balance.md)
-were run at the three locked corners and the four crossings, one corner a command (build/work/u12/u_gm_C,
-f_stab_C, f_tia_C, v_bias_C, 2026-12-22). The trim margins are the least of the two cells; the current into the
-summing nodes is given with the deck's nodes at 0.6 V and at vcm.
+The trim cell's headroom (note "Gm trim: pair and splitter out of saturation at the fast corners") and the tail
+servo (note "Gm: tails and sinks carry one current") were run at the three locked corners and the four crossings,
+one corner a command (build/work/u12/u_gm_C, f_stab_C, f_tia_C, v_bias_C, 2026-12-22). The trim margins are the
+least of the two cells. The current into the summing nodes is given with the deck's nodes at 0.6 V and at vcm.
 
 | corner | trim pair / share margin | steps wtc / wto | tails less sinks, 0.6 V / vcm | summing node less output CM | pm_dm, pm_cm | bias settles |
 |---|---|---|---|---|---|---|
