@@ -18,7 +18,7 @@ xmtb3 sb vbp_gm tb3 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0
 
 * PAIR
 * LVT W=6 L=0.75: the longer channel raises |Vth|, so sa stands about 0.13 V higher than at L=0.35 (ff_hot_lv), the
-* room that the shares' raised gate level takes; W=6 keeps vdsat near 0.16 V at ff. L=1 left the tail 25 mV over
+* room that the shares' raised gate level takes. W=6 keeps vdsat near 0.16 V at ff. L=1 left the tail 25 mV over
 * vdsat at ss_cold_rclow. The gate adds about 6 fF to each tap that carries a trim cell.
 xm1 da vip sa vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2 db vin sb vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -43,7 +43,7 @@ xmsn3 ion vbn_gm kn3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 mult=3 ad=0.29 as=0
 * LOW LEVEL
 * vgl, the level of a conducting share's gate: a contract PMOS on the tail line into 51 kOhm of high_po, 0.16 V at
 * ss_cold, 0.22 V at tt, 0.29 V at ff_hot. With its gate at vss and its drain at a summing node a share saturates
-* only while |Vth| exceeds about 0.6 V plus its vdsat, which the LVT share lacks at ff and 85 C; vgl lifts da by its
+* only while |Vth| exceeds about 0.6 V plus its vdsat, which the LVT share lacks at ff and 85 C. vgl lifts da by its
 * own value, most at the fast corners, where I R rises as the threshold falls. It is 0 V in power-down.
 xmgl vgl vbp_gm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrgl vgl vss vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -96,7 +96,7 @@ xigu3n gu3 gt3 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * rather than 32 against 31 (doc/notes/gm-trim-mismatch.md).
 * Each share is LVT W=0.84 L=4 at 47 nA (tt): gm/I 15 /V and a threshold sigma of 3.2 mV, so a share spreads by about
 * 5%, as the W=0.42 share at twice the current did (10 /V, 4.5 mV). Twice the length lifts da by 60 mV, which the
-* pair loses at ff_hot (margin 0.048 to -0.011 V) while the shares gain 16 mV; half the length spreads a share 1.6
+* pair loses at ff_hot (margin 0.048 to -0.011 V) while the shares gain 16 mV. Half the length spreads a share 1.6
 * times as far. Every drain loads a summing node, 256 shares a node. Groups are unit devices with m, never one wide
 * device.
 * vin-side drain db: straight to iop, crossed to ion

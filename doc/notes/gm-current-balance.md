@@ -40,8 +40,8 @@ the tails had lost most.
 ## Figures
 
 Gm block deck before (commit 8e7b604, build/work/u12/base_gm_C) and after (commit 5d86884,
-build/work/u12/u_gm_C); tia block deck (build/work/u12/b_tia_C on an export of 8e7b604, build/work/u12/f_tia_C);
-`signoff sim signoff/navpf.toml BENCH --corner C --out ...`, benches/crossed.toml for the crossed corners.
+build/work/u12/u_gm_C), and the tia block deck (build/work/u12/b_tia_C on an export of 8e7b604, build/work/u12/f_tia_C),
+with `signoff sim signoff/navpf.toml BENCH --corner C --out ...`, benches/crossed.toml for the crossed corners.
 
 | corner | idc_sum_ua before | after, nodes at 0.6 V | vcm | after, nodes at vcm | summing node less output CM, before / after |
 |---|---|---|---|---|---|
@@ -73,14 +73,14 @@ two low-level devices besides the 82 tails.
 | ss_cold_rclow | 0.90 / 1.04 us | 22.5 dB | 2.4 MHz | 70 deg |
 | ff_hot_rchigh | 0.84 / 0.96 us | 26.4 dB | 2.1 MHz | 76 deg |
 
-Every line settles inside the sequencer's 1.5 us wait; the least margin is 0.17 us (ss_cold, 0.43 us before).
+Every line settles inside the sequencer's 1.5 us wait. The least margin is 0.17 us (ss_cold, 0.43 us before).
 The bias block draws 6.5 uA more at tt (39.5 against 33.0 uA), and its power-down current stays under 0.16 nA.
 
 ## Attempts on the servo's dynamics
 
 The first servo took its amplifier's tail from the 10 uA reference line (2.5 uA) and had 1 pF at rx. In the bias
 block deck at ss_cold (scratch copies in build/work/u12/bset) the line overshot by 25% and settled in 1.65 us.
-While the line slews down from vdda, the half unit's sink is on and its tail is not, so rx falls to vss; the
+While the line slews down from vdda, the half unit's sink is on and its tail is not, so rx falls to vss. The
 amplifier then sinks its whole tail into the diode until rx has charged back. With the tail on the line (about a
 tenth or a fifth of its current) the overshoot fell to 4 to 7%, but the capacitor at rx traded the margin against
 the return of rx: 0.2 pF gave 40 to 52 deg and 1.37 us, 0.45 pF 54 to 66 deg and 1.63 us (ss_cold). The 100 kOhm

@@ -29,7 +29,7 @@ The window is widened from both ends and da is placed inside it.
   each share runs at a quarter of the former current density and both vdsat fall.
 
 L=4 is kept for a measured reason. On the final cell at ff_hot, L=8 lifts da by 60 mV, which takes the pair
-from 0.048 to -0.011 V while the shares gain 16 mV; L=2 spreads each share 1.6 times as far under mismatch.
+from 0.048 to -0.011 V while the shares gain 16 mV. L=2 spreads each share 1.6 times as far under mismatch.
 A pair of L=1 left the trim tail 25 mV over vdsat at ss_cold_rclow (0.046 V at L=0.75).
 
 The degeneration is unchanged (l=39 and 61): the trim is 0.79 and 0.56 gm_u at tt, as before.
