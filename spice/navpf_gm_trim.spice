@@ -97,7 +97,7 @@ xigu3n gu3 gt3 vgl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Each share is LVT W=0.84 L=4 at 47 nA (tt): gm/I 15 /V and a threshold sigma of 3.2 mV, so a share spreads by about
 * 5%, as the W=0.42 share at twice the current did (10 /V, 4.5 mV). Twice the length lifts da by 60 mV, which the
 * pair loses at ff_hot (margin 0.048 to -0.011 V) while the shares gain 16 mV. Half the length spreads a share 1.6
-* times as far. Every drain loads a summing node, 256 shares a node. Groups are unit devices with m, never one wide
+* times as far. Every drain loads a summing node, 254 shares a node. Groups are unit devices with m, never one wide
 * device.
 * vin-side drain db: straight to iop, crossed to ion
 xsbs0 iop gs0 db vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
