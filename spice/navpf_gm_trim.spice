@@ -17,9 +17,10 @@ xmtb2 tb3 vbp_gm tb2 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=
 xmtb3 sb vbp_gm tb3 vdda sky130_fd_pr__pfet_01v8 w=2 l=2 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PAIR
-* LVT W=6 L=0.75: the longer channel raises |Vth|, so sa stands about 0.13 V higher than at L=0.35 (ff_hot_lv), the
-* room that the shares' raised gate level takes. W=6 keeps vdsat near 0.16 V at ff. L=1 left the tail 25 mV over
-* vdsat at ss_cold_rclow. The gate adds about 6 fF to each tap that carries a trim cell.
+* LVT W=6 L=0.75: the longer channel raises |Vth|, so sa stands 0.15 V higher than at L=0.35 (ff_hot_lv, where the
+* pair would have -0.070 V), the room that the shares' raised gate level takes. W=6 keeps vdsat near 0.16 V at ff.
+* L=1 leaves the tail 11 mV over vdsat at ss_cold_rclow (33 mV at L=0.75). The gate adds about 6 fF to each tap
+* that carries a trim cell.
 xm1 da vip sa vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2 db vin sb vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * degeneration: 3 x w=0.35 l=ldeg high_po; l=39 gives 0.79 gm_u at tt, +-4.6% of the centre tap and at least

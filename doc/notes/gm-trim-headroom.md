@@ -23,14 +23,15 @@ The window is widened from both ends and da is placed inside it.
 - The conducting shares' gates sit at vgl instead of vss: a contract PMOS on the tail line into 51 kOhm of
   high_po, one per cell. vgl is 0.16 V at ss_cold, 0.22 V at tt and 0.29 V at ff_hot, so it lifts da most where
   the threshold is lowest. The code drivers pull down to vgl, and the always-crossed share's gate is vgl.
-- The pair is LVT W=6 L=0.75 (was W=3 L=0.35). The longer channel raises |Vth|, so sa stands about 0.13 V higher
+- The pair is LVT W=6 L=0.75 (was W=3 L=0.35). The longer channel raises |Vth|, so sa stands 0.15 V higher
   (ff_hot_lv), and the width keeps its vdsat near 0.16 V.
 - The tail is half (m=3 strings, 0.68 of a unit's current) and the shares are twice as wide (W=0.84 L=4), so
   each share runs at a quarter of the former current density and both vdsat fall.
 
-L=4 is kept for a measured reason. On the final cell at ff_hot, L=8 lifts da by 60 mV, which takes the pair
+L=4 is kept for a measured reason. On the final cell at ff_hot (scratch decks, build/work/u12/probe), L=8 lifts da by 60 mV, which takes the pair
 from 0.048 to -0.011 V while the shares gain 16 mV. L=2 spreads each share 1.6 times as far under mismatch.
-A pair of L=1 left the trim tail 25 mV over vdsat at ss_cold_rclow (0.046 V at L=0.75).
+On the final cell a pair of L=0.35 would have -0.070 V at ff_hot_lv, and one of L=1 leaves the trim tail 11 mV over
+vdsat at ss_cold_rclow (33 mV at L=0.75).
 
 The degeneration is unchanged (l=39 and 61): the trim is 0.79 and 0.56 gm_u at tt, as before.
 
