@@ -28,10 +28,10 @@ The window is widened from both ends and da is placed inside it.
 - The tail is half (m=3 strings, 0.68 of a unit's current) and the shares are twice as wide (W=0.84 L=4), so
   each share runs at a quarter of the former current density and both vdsat fall.
 
-L=4 is kept for a measured reason. On the final cell at ff_hot (scratch decks, build/work/u12/probe), L=8 lifts da by 60 mV, which takes the pair
-from 0.048 to -0.011 V while the shares gain 16 mV. L=2 spreads each share 1.6 times as far under mismatch.
-On the final cell a pair of L=0.35 would have -0.070 V at ff_hot_lv, and one of L=1 leaves the trim tail 11 mV over
-vdsat at ss_cold_rclow (33 mV at L=0.75).
+The lengths were checked on the final cell (scratch decks, build/work/u12/probe). At ff_hot a share of L=8 lifts
+da by 60 mV, which takes the pair from 0.048 to -0.011 V while the shares gain 16 mV, and one of L=2 spreads 1.6
+times as far under mismatch, so L=4 stays. A pair of L=0.35 would have -0.070 V at ff_hot_lv, and one of L=1 leaves
+the trim tail 11 mV over vdsat at ss_cold_rclow (33 mV at L=0.75).
 
 The degeneration is unchanged (l=39 and 61): the trim is 0.79 and 0.56 gm_u at tt, as before.
 
