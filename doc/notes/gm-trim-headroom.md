@@ -13,8 +13,8 @@ condition is roughly |Vth| above 0.6 V plus vdsat. The LVT share does not have t
 geometry cannot help, because a larger Vsg comes with a larger vdsat. Scratch decks on the deck's netlist
 (build/work/u12/probe, ff_hot, the old cell with W=0.84) read a share margin of -0.122, -0.107 and -0.098 V at
 L=2, 4 and 8. A standard-threshold share went the other way: at ff_hot_lv da rose to 1.09 V, the shares had
-+0.31 V and the pair -0.35 V. The pair itself left the window too: sa - 0.6 V was 0.27 V at ff_hot_lv, against
-0.44 V for the two vdsat.
++0.31 V and the pair -0.35 V. The pair itself left the window too: sa - 0.6 V was 0.33 V at ff_hot_lv, against
+0.52 V for the two vdsat.
 
 ## Fix
 
