@@ -4,8 +4,8 @@ NAVPF design review
 The plan (NAVPF architecture plan) was reviewed before design work by readers who had no part in it and were
 given only the specification and the plan (NAVPF specification, section 10). Their findings R0 to R11 and the
 fixes are carried by the plan; a second review of the plan added cases C1 and C2, the review of the first
-circuit added S1 to S6, the review of the production bench and the lean phase generator T1 to T5, and the drawn
-bank L1 to L3. This
+circuit added S1 to S6, the review of the production bench and the lean phase generator T1 to T5, the drawn
+bank L1 to L3, and the review of the circuit as landed and of the model's plan U1, U2 and V1 to V5. This
 table keeps, for each finding, the failing case, its severity, the fix (or the reason for none), the test or run that covers it, and
 its result so far. "Result so far" names the run that gave it; a finding whose run has not been made says so.
 CI runs 14 to 16 and long run 5 are named in the README; the earlier runs, long run 4 among them, in
@@ -264,6 +264,29 @@ doc/notes/run-history.md.
        (doc/notes/bank-track-coupling.md).
      - row path_match of signoff/bank.toml (16 path capacitances from the extracted bank, at most 0.05 % apart)
      - CI run 15: 0.0128 % (tt), 0.0115 % (ss_cold), 0.0143 % (ff_hot)
+   * - U1
+     - At ff_hot the weight-trim cells' input pair and splitter shares leave saturation (trim_pair_margin_v
+       -0.011 V, share_margin_v -0.112 V; -0.021 / -0.167 V at ff_hot_lv), while the codes are chosen at 27 C and
+       1.8 V where both are saturated; the cell's sizing comment did not hold.
+     - weight trim at the fast corners; a false sizing reason
+     - Conducting shares' gates at a raised low level vgl, the pair LVT W=6 L=0.75, half the tail and shares twice
+       as wide (doc/notes/gm-trim-headroom.md), with the reasons beside the devices.
+     - rows trim_pair_headroom and trim_share_headroom (summing nodes at vcm) at every corner; blk_gm at the
+       crossed corners
+     - blk_gm, build/work/u12/u_gm_C: pair 0.049 V and shares 0.086 V at vcm at least at the locked corners
+       (ff_hot), 0.043 V at least at the crossed ones (ff_hot_lv, shares at 0.6 V), 0.003 V at vcm at
+       ff_hot_rchigh; steps 0.150 % at most; under mismatch 0.213 / 0.196 % (build/work/u12/s_gmmc_tt)
+   * - U2
+     - The transconductors' tails and sinks do not carry one current (idc_sum_ua -14.1 uA at ss_cold, about
+       30 uA at ss_cold_rclow and ff_hot_lv), so the difference flows through Rf and moves the summing nodes by
+       some 40 mV; the whole circuit had never run at a fast die at 1.62 V and 85 C.
+     - gain and trim headroom at crossed corners
+     - A servo in navpf_bias trims the tail line: a replica half unit at vcm compared by a five-transistor
+       amplifier, switched off in power-down (doc/notes/gm-current-balance.md, bias-servo-powerdown.md).
+     - row gm_current_balance (at most 3 uA, summing nodes at vcm) at every corner; the production bench once at
+       ff_hot_lv
+     - 0.6 to 2.1 uA at the seven corners (build/work/u12/u_gm_C); production bench at ff_hot_lv gain -0.854 dB
+       against -0.860 before, hd3 -62.2 against -57.3 dBc (doc/notes/crossed-corners.md)
    * - V1
      - The plan took the tap capacitance from the bank's deck alone (23.8 / 25.5 / 23.9 fF at tt); the production
        procedure also counts the transconductor's input and 15 fF of wire, so the model would read a as 0.07 %
