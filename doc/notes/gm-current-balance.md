@@ -95,3 +95,22 @@ zero gave 68 to 76 deg with 0.3 pF and 1.32 us.
 | noise at tt | 53.72 nV/rtHz | 53.10 nV/rtHz | b_noise_tt, f_noise_tt |
 | pd ipd at ff_hot | 0.298 uA (CI run 16) | 0.297 uA | f_pd_ff_hot |
 | gain bench iact at tt | 690.8 uA (CI run 16) | 702.5 uA | f_gain_tt |
+
+## Production bench at tt
+
+`signoff sim signoff/navpf.toml trim --corner tt --out build/work/u12/trim_tt` on the repaired blocks (commit
+d190969's circuit), against CI run 16:
+
+| figure | CI run 16 | repaired |
+|---|---|---|
+| codes wtc / wto / bwt | 30 / 29 / 12 | 29 / 29 / 12 |
+| gain at 2 MHz | -0.130 dB | -0.123 dB |
+| hr3 / hr5 | 65.3 / 71.9 dB | 72.0 / 70.1 dB |
+| bw | 101.4 kHz | 101.7 kHz |
+| rej500 | 18.01 dB | 17.99 dB |
+| wake | 7.69 us | 7.88 us |
+| ready after the output settles | 6.95 us | 6.76 us |
+| hd3 / hd5 of the carrier | -63.7 / -73.0 dBc | -67.7 / -85.8 dBc |
+
+hr3 and hr5 still moved by 1.1 and 1.4 dB between the last two windows of the 6 and 10 MHz runs. Near -63 dBc and
+below, the carrier's harmonics rest on the bench's default tolerances, so their change is not resolved here.
