@@ -139,8 +139,9 @@ def cosim_reversals(log, edges, lag=50e-12, tick=0.5e-12, longest=1e-9):
 
 def whole_circuit(folder, codes, names):
     """Step 3: one deck a run, at the corner's supply and temperature, in parallel up to one a core."""
-    # one run a core at the most: runs that share a core cost more CPU each
-    with concurrent.futures.ThreadPoolExecutor(max(1, min(len(names), len(os.sched_getaffinity(0))))) as pool:
+    # one run a core at the most, and three at once: runs that share a core cost more CPU each, and CI runs two
+    # corners side by side on 8 cores; the wake run starts first and outlasts the other three in series
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(len(names), 3, len(os.sched_getaffinity(0))))) as pool:
         list(pool.map(lambda name: production.run_deck(name, deck_body(name, codes), folder / name, [], ignore=REVERSAL),
                        names))
 
@@ -275,7 +276,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="NAVPF production bench")
     parser.add_argument("--blocks-only", action="store_true", help="print the codes and stop before the whole circuit")
     parser.add_argument("--long", action="store_true", help="the step run beside the five-tone steady-state run")
-    parser.add_argument("--jobs", type=int, default=None, help="block decks at a time")
+    parser.add_argument("--jobs", type=int, default=2, help="block decks at a time")
     args = parser.parse_args(argv)
     names = LONG_RUNS if args.long else CI_RUNS
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
