@@ -120,3 +120,34 @@ is now judged once, in signoff/bank.toml (commit eb39ab4). CI run 16 (07:34 to 0
 CPU-minutes and 44.1 minutes: the 4 saved were lost to run-to-run spread on this machine, so CI is within 180 with
 about 2% to spare. Cutting the bank deck's transient to the one instance that needs it (the two static instances
 now ride along in it) is the next lever, about 5 CPU-minutes over its nine runs.
+
+## The model and the mismatch bench
+
+**What changed.** The model's agreement adds a second block stage to the production bench at ss_cold and ff_hot
+(the five block decks at the corner's own supply and temperature) and four model runs a corner, and the mismatch
+bench mc (30 samples, each with four block decks and six model runs) replaces trim_mc and blk_gm_mc. Its planted
+fault reruns all 30 samples. Three levers were measured first, on this machine with `signoff sim`:
+
+| lever | before | after | run |
+|---|---|---|---|
+| the production bench's bank deck: the taps deck (one static instance, AC) in place of the routing deck | 59 s at tt | 1 s | build/work/lead/bank_old, blk_tt |
+| the routing deck in signoff/bank.toml with its one instance | 59 s at tt | 15 s | build/work/lead/bank_new |
+| the gain bench to 7 us, iact over 6 to 7 us | 690.8 uA over 10 to 11 us (CI run 16) | 690.74 uA, 7.1 min of wall alone | build/work/lead/gain7 |
+| the gm deck reads Gm+ and Gm0 in one AC run a code (quadrature drive) | 5 s at tt | 3.7 s, all 160 figures within 1e-4 | build/work/lead/gm_new |
+
+**What failed.** CI run 17 (clean clone of 0a20fac, 17:26 to 18:34, alone but for one whole-circuit run of the
+U1/U2 work in its first ten minutes) passed with every row met but took 191.4 CPU-minutes (`/usr/bin/time` over
+`.ci/run`) and 67.6 minutes of wall time, over the 180.
+
+**Cause.** Two, read from that run's folders. The transconductors' deck under signoff needed dynamic gmin stepping
+at every one of its 72 operating points in half the mismatch samples and at tt, once the tail servo was in the
+bias: those samples took 27 to 50 s of the deck against 7 to 12 s for the others, in the bench and again in its
+fault. And the production bench ran four whole-circuit runs a corner beside the other corner's four, the block
+decks and the gain bench: more simulations than cores, so each cost more CPU (the wake runs at tt and ss_cold took
+1,138 and 1,089 s of wall against 838 s at ff_hot, which ran later on a quieter machine).
+
+**Fix.** The gm deck starts the bias core and the servo near their operating point (`.nodeset`, relative to vdd),
+which gives the same figures (within 1e-5 relative) with no gmin stepping at tt, ss_cold and ff_hot and in the
+samples that needed it (build/work/lead/gmns_C, mcns). The production bench runs at most three whole-circuit runs
+and two block decks at once; the wake run starts first and outlasts the other three run in series, so its wall
+time stays that of the wake run.
