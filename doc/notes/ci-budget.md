@@ -149,5 +149,5 @@ decks and the gain bench: more simulations than cores, so each cost more CPU (th
 **Fix.** The gm deck starts the bias core and the servo near their operating point (`.nodeset`, relative to vdd),
 which gives the same figures (within 1e-5 relative) with no gmin stepping at tt, ss_cold and ff_hot and in the
 samples that needed it (build/work/lead/gmns_C, mcns). The production bench runs at most three whole-circuit runs
-and two block decks at once; the wake run starts first and outlasts the other three run in series, so its wall
-time stays that of the wake run.
+and two block decks at once; the wake run starts first and lasts about as long as two of the others in series, so
+the bench's wall time stays near that of the wake run.
