@@ -98,12 +98,17 @@ def test_ideal_gain_and_phase(folder):
     assert degrees(found / expected) == pytest.approx(0.0, abs=0.2)
 
 
-def test_shares_and_unequal_taps(folder):
-    # Ct of 1, 2 and 3 pF against 36 pF and Gm+ twice Gm-: a read order, share or tap swapped moves the gain by
-    # tenths of a dB or the phase by degrees
+def unequal():
+    """Ct of 1, 2 and 3 pF against 36 pF and Gm+ twice Gm-."""
     values = ideal()
     values.update(ct_0=1e-12, ct_1=2e-12, ct_2=3e-12)
     values.update({f"gm_plus_{k}": 2 * values[f"gm_plus_{k}"] for k in range(64)})
+    return values
+
+
+def test_shares_and_unequal_taps(folder):
+    # a read order, share or tap swapped moves the gain by tenths of a dB or the phase by degrees
+    values = unequal()
     found, _ = response(folder, values, "shares")
     expected = closed_form(values, MID)
     assert abs(db(expected) - db(closed_form(ideal(), MID))) > 0.3
@@ -112,9 +117,7 @@ def test_shares_and_unequal_taps(folder):
 
 
 def test_swapped_taps_move_the_phase(folder):
-    values = ideal()
-    values.update(ct_0=1e-12, ct_1=2e-12, ct_2=3e-12)
-    values.update({f"gm_plus_{k}": 2 * values[f"gm_plus_{k}"] for k in range(64)})
+    values = unequal()
     swapped = dict(values)
     swapped.update({f"gm_plus_{k}": values["gm_minus"] for k in range(64)})
     swapped["gm_minus"] = values[f"gm_plus_{MID['wto']}"]
