@@ -40,9 +40,9 @@ temperature. The gain and pd benches simulate the sequencer as kit-cell transist
 named below:
 
 - **CI run 18**: the whole `.ci/run` on a clean clone of commit 3c681b4 with an empty HOME and a copy of shared/
-  beside it, 2026-12-22 18:56 to END18, alone on 8 cores (reports in build/signoff/bank and build/signoff/navpf of
-  that clone): exit 0, SIGNOFF PASS for signoff/bank.toml and SIGNOFF OPEN for signoff/navpf.toml, WALL18 min wall
-  and CPU18 CPU-minutes. The figures below come from it.
+  beside it, 2026-12-22 18:56 to 19:56, alone on 8 cores (reports in build/signoff/bank and build/signoff/navpf of
+  that clone): exit 0, SIGNOFF PASS for signoff/bank.toml and SIGNOFF OPEN for signoff/navpf.toml, 59.8 min wall
+  and 184.1 CPU-minutes (`/usr/bin/time` over `.ci/run`), over the budget of 180 by 2% (signoff/pending, ci_budget). The figures below come from it.
 - **CI run 17**: the same on commit 0a20fac, 17:26 to 18:34: exit 0, the same verdicts and figures, but 191.4
   CPU-minutes, over the budget (doc/notes/ci-budget.md).
 - **CI run 16**: the circuit before the review repairs U1 and U2 and without the model (commit eb39ab4), 176.6
@@ -68,8 +68,8 @@ named below:
 | hr5: 5th harmonic rejection after trim | >= 50 dB | 77.0 (tt), 71.5 (ss_cold), 69.3 dB (ff_hot), met as lower bounds (2.44, 0.22 and 1.85 dB) | transistors | all | CI run 18, production bench |
 | bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 101.7 (tt), 102.6 (ss_cold), 101.5 kHz (ff_hot), met; from the carrier step's time constant | transistors | all | CI run 18, production bench |
 | rej500: 500 kHz rejection | >= 15 dB | 17.99 (tt), 17.95 (ss_cold), 18.00 dB (ff_hot), met; the low side is the worse (high side 20.1 to 20.2 dB) | transistors, extracted bank | all | CI run 18, production bench |
-| agree: model against transistors, 2 MHz gain | <= 0.5 dB | 0.052 (tt), 0.042 (ss_cold), 0.090 dB (ff_hot), met; the model reads higher at every corner | model and transistors | all | CI run 18, production bench |
-| hr3_mc: 3rd harmonic rejection after trim, each mismatch sample | >= 50 dB | 66.3 dB at least over 30 samples (up to 88.6), met as lower bounds | model | tt | CI run 18, mc |
+| agree: model against transistors, 2 MHz gain | <= 0.5 dB | 0.052 (tt), 0.042 (ss_cold), 0.089 dB (ff_hot), met; the model reads higher at every corner | model and transistors | all | CI run 18, production bench |
+| hr3_mc: 3rd harmonic rejection after trim, each mismatch sample | >= 50 dB | 66.3 dB at least over 30 samples (up to 88.5), met as lower bounds | model | tt | CI run 18, mc |
 | hr5_mc: 5th harmonic rejection after trim, each mismatch sample | >= 50 dB | 73.7 dB at least over 30 samples (up to 86.2), met as lower bounds | model | tt | CI run 18, mc |
 | hr3_raw_mc (stretch): before trim | >= 40 dB | 55.1 dB at least over 30 samples, met | model | tt | CI run 18, mc |
 | hr5_raw_mc (stretch): before trim | >= 40 dB | 65.4 dB at least over 30 samples, met | model | tt | CI run 18, mc |
@@ -89,7 +89,7 @@ The project's own rows, in signoff/navpf.toml (transistors, or blocks alone wher
 | bw_methods_agree (make long): step fit against five tones in steady state | -2 .. +2 % | -0.91 (tt), -1.02 (ss_cold), -0.63 % (ff_hot) on the schematic bank, met; not repeated since | all | long run 5 |
 | phasegen_*: the phase generator's non-overlap, gap, gap margins, width spread, edges, hold margin, order, overlap, idle lines and recovery (T2) | >= 2 ns, >= 0.7 ns, >= 0.6 ns each, <= 0.1 ns, <= 1 ns, >= 0, 0, 0, 0, <= 8 edges | 2.70 ns, 0.94 ns, 0.71 / 0.75 ns, 0.015 ns, 0.77 ns, 0.038 ns, 0, 0, 0, 6 edges at the worst of the seven locked and crossed corners, met | all | CI run 18 (locked corners), block runs |
 | bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 18, blk_rin |
-| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.147 % / 0.148 % at most, met | all | CI run 18, blk_gm |
+| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.166 % / 0.163 % at most (ss_cold), met | all | CI run 18, blk_gm |
 | trim_pair_headroom / trim_share_headroom: the weight-trim cells saturated (U1; shares with the summing nodes at vcm) | >= 0 V | 0.049 / 0.086 V at least (ff_hot), met; 0.003 V for the shares at ff_hot_rchigh | all | CI run 18, blk_gm; block runs |
 | gm_current_balance: tails less sinks of the transconductors, summing nodes at vcm (U2) | <= 3 uA | 0.81 (tt), 0.58 (ss_cold), 1.35 uA (ff_hot), met; 2.1 uA at most at the crossed corners | all | CI run 18, blk_gm; block runs |
 | bias_start: constant-gm core starts (S3) | >= 0.5 | 1.20 (ss_cold) to 2.52 (ff_hot), met | all | CI run 18, blk_bias_start |
@@ -102,7 +102,7 @@ The bank's own rows, in signoff/bank.toml, on its extraction alone:
 |---|---|---|---|---|
 | DRC (kit's KLayout deck and Magic's full rules), LVS against spice/navpf_bank.spice | zero errors, match | no violation; 203 devices and 19 ports match (72 dummy MIM units and 10 dummy switches dropped as shorted) | | CI run 18 |
 | tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 18, blk_bank |
-| path_match: largest minus smallest of the 16 path capacitances, over their mean | <= 0.05 % | PM18, met | all | CI run 18, bank_paths |
+| path_match: largest minus smallest of the 16 path capacitances, over their mean | <= 0.05 % | 0.0128 (tt), 0.0115 (ss_cold), 0.0143 % (ff_hot), met | all | CI run 18, bank_paths |
 | gradient: path capacitance error from a 1 %/mm linear gradient, by the units' centroids | <= 10 ppm | 0 ppm (every path's centroid is the array's centre), met | geometry | CI run 18, gradient |
 
 Trim codes chosen by the production procedure (block stage at 27 C and 1.8 V, CI run 18): wtc/wto/bwt = 30/29/12
@@ -228,7 +228,7 @@ Planted faults, each a patch that signoff applies to a copy (tests/faults/): `ba
 cp0 and cp2 trade places in the placement script; LVS still matches, row gradient of signoff/bank.toml catches it at
 123.7 ppm) and `rin_bit3_extra_unit` (bit 3 of the bandwidth trim with five units a side in place of four; row
 bwt_step catches it, 9.0 % against 4 %) and `gm_minus_unit_missing` (Gm- with 11 units in place of 12, beyond the
-outer trim's reach; row hr3_mc of the model's mismatch run catches it, FAULT18 dB against 50). All three are caught
+outer trim's reach; row hr3_mc of the model's mismatch run catches it, 39.5 to 40.6 dB over the 30 samples against 50). All three are caught
 in CI run 18.
 
 ### CPU time (design review R9, S5, T1)
@@ -245,23 +245,24 @@ at once (doc/notes/ci-budget.md).
 
 | bench | simulated | CPU on one thread | run |
 |---|---|---|---|
-| trim, whole corner (production bench) | 61 us | 43.5 (tt), 43.0 (ss_cold), 45.8 min (ff_hot) | CI run 15 |
-| trim: wake run | 28 us | 16.2, 15.4, 19.5 min | CI run 15 |
-| trim: 6 MHz, 10 MHz and band runs | 11 us each | 8.1 to 8.8 min each | CI run 15 |
-| trim: block stage (the bank's deck on the extraction the longest) | - | 1.9 min a corner | CI run 15 |
-| gain (kit-cell sequencer, tt) | 11 us | 14.3 min | CI run 15 |
-| trim_mc, blk_gm_mc (30 samples each) | - | 5.6 and 5.4 min (short runs, read from /proc once a second, so at least these) | CI run 15 |
-| blk_phasegen (rows phasegen_*) | 4.7 us | 1.2 min a corner | CI run 15 |
-| signoff/bank.toml: DRC, LVS, extraction, blk_bank, bank_paths, gradient, fault | 1 us (blk_bank) | 3.6 min for blk_bank over the three corners, 0.2 for bank_paths; DRC, LVS and extraction 16 s wall | CI run 15 |
-| pd, stab, noise and the other block decks | - | 2.6 min over the three corners | CI run 15 |
-| whole CI (`.ci/run`) | | 44.1 min wall and 176.6 CPU-minutes on 8 cores (CI run 16); 47.7 min and 174.6 in CI run 15, which also ran blk_bank in signoff/navpf.toml (4.0 CPU-minutes); 40.5 min and 150.9 with the schematic bank (CI run 14) | CI runs 16, 15 and 14 |
+| trim: wake run | 28 us | 20.3 (tt), 19.9 (ss_cold), 17.6 min (ff_hot) | CI run 18 |
+| trim: 6 MHz, 10 MHz and band runs | 11 us each | 6.7 to 8.5 min each (ff_hot; 8.0 and 8.1 for the band runs at ss_cold and tt) | CI run 18 |
+| trim: first and second block stages | - | 1.0 and 1.1 min at ff_hot | CI run 18 |
+| trim: the model's four runs | 61 us | 3 to 5 s a corner | CI run 18 |
+| gain (kit-cell sequencer, tt) | 7 us | 9.2 min | CI run 18 |
+| mc (30 samples) and its planted fault (30 more) | - | at least 11.5 and 5.1 min (processes sampled from /proc once a second from 12 min into the run, so early samples of the first are missed) | CI run 18 |
+| blk_phasegen (rows phasegen_*) | 4.7 us | 2.2 min over the three corners | CI run 18 |
+| pd, stab, noise and the other block decks | - | about 2.3 min over the three corners | CI run 18 |
+| whole CI (`.ci/run`) | | 59.8 min wall and 184.1 CPU-minutes on 8 cores (CI run 18); 67.6 min and 191.4 in CI run 17 (doc/notes/ci-budget.md); 44.1 min and 176.6 before the model and the repairs (CI run 16) | CI runs 18, 17 and 16 |
 | band5 (make long): step run and five tones | 11 + 44 us | 27 min wall over the three corners at once (schematic bank) | long run 5 |
 
-The CPU of each ngspice run was read from /proc while CI ran. Each bench's `minutes` in signoff/navpf.toml covers its
-slowest corner with room for a loaded machine: trim 150, gain 40. CI is within its budget of 180 CPU-minutes
-with 2% to spare (176.6). On a 2-core machine `make test` runs one bench at a time and the
-production bench two simulations at once; at this CPU it needs about 90 minutes of CI's 120, an estimate
-from the CPU, not a run.
+The CPU of each ngspice and vvp run was read from /proc while CI run 18 ran; runs that ended in its first 12
+minutes (the gain bench's start, pd, the first block stages) were read only in part. Each bench's `minutes` in
+signoff/navpf.toml covers its slowest corner with room for a loaded machine: trim 150, gain 30, mc 20. CI is over its
+budget of 180 CPU-minutes by 4.1 (2%); the wake runs at tt and ss_cold cost about 4 CPU-minutes each more than in
+CI run 15 (20.3 and 19.9 against 16.2 and 15.4), which was not traced. On a 2-core machine `make test` runs one
+bench at a time and the production bench two simulations at once; at this CPU it needs about 95 minutes of CI's
+120, an estimate from the CPU, not a run.
 
 ## Where things are
 

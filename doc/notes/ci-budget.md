@@ -147,7 +147,18 @@ decks and the gain bench: more simulations than cores, so each cost more CPU (th
 1,138 and 1,089 s of wall against 838 s at ff_hot, which ran later on a quieter machine).
 
 **Fix.** The gm deck starts the bias core and the servo near their operating point (`.nodeset`, relative to vdd),
-which gives the same figures (within 1e-5 relative) with no gmin stepping at tt, ss_cold and ff_hot and in the
-samples that needed it (build/work/lead/gmns_C, mcns). The production bench runs at most three whole-circuit runs
+with no gmin stepping at tt, ss_cold and ff_hot and in the samples that needed it (build/work/lead/gmns_C, mcns).
+The figures agree within 1e-5 relative at tt and ff_hot. At ss_cold the largest trim steps read 0.166 and 0.163 %
+in CI run 18 against 0.147 and 0.148 % in CI run 17 (limit 0.25 %): one code's operating point landed elsewhere
+inside ngspice's default tolerance (reltol 1e-3), which is of the order of the 0.02 % that moved. The model's
+agreement at ff_hot read 0.0894 against 0.0899 dB, and the mismatch figures moved in their third decimal. The production bench runs at most three whole-circuit runs
 and two block decks at once; the wake run starts first and lasts about as long as two of the others in series, so
 the bench's wall time stays near that of the wake run.
+
+CI run 18 (clean clone of 3c681b4, 18:56 to 19:56, alone) passed with every row met and read 184.1 CPU-minutes and
+59.8 minutes of wall: still 4.1 over the 180. The mismatch bench's fault took 13 minutes of wall against 23 in CI
+run 17. From /proc, sampled from 12 minutes into the run: wake runs 20.3, 19.9 and 17.6 CPU-minutes (tt, ss_cold,
+ff_hot) against 16.2, 15.4 and 19.5 in CI run 15, the gain bench 9.2 against 14.3, the mismatch bench at least 11.5
+and its fault 5.1. The rise of the wake runs at tt and ss_cold is not traced (the repaired transconductors and bias
+add devices, and the run shared the machine with two other corners' runs for part of its time). The overrun stands
+in signoff/pending (ci_budget) with the levers that come next.
