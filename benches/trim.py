@@ -138,7 +138,7 @@ def cosim_reversals(log, edges, lag=50e-12, tick=0.5e-12, longest=1e-9):
 
 
 def whole_circuit(folder, codes, names):
-    """Step 3: one deck a run, at the corner's supply and temperature, in parallel up to one a core."""
+    """Step 3: one deck a run, at the corner's supply and temperature, up to three at once."""
     # one run a core at the most, and three at once: runs that share a core cost more CPU each, and CI runs two
     # corners side by side on 8 cores; the wake run starts first and lasts about as long as two of the others
     with concurrent.futures.ThreadPoolExecutor(max(1, min(len(names), 3, len(os.sched_getaffinity(0))))) as pool:

@@ -69,7 +69,8 @@ xgm gp0 gp1 gp2 gn0 gn1 gn2 iop ion wtc0 wtc1 wtc2 wtc3 wtc4 wtc5 wto0 wto1 wto2
 
 * START
 * From all zeros Newton found the bias core and the tail servo only by gmin stepping, at every operating point of
-* the code sweep and in half the mismatch samples (three times the CPU); the solution is the same from near it.
+* the code sweep and in half the mismatch samples (three times the CPU); from near it the solution agrees within the
+* solver's tolerance (doc/notes/ci-budget.md).
 .nodeset v(vbp_gm)={vdd-1.35} v(vbp)={vdd-1.3} v(xbias.cg)={vdd-0.5} v(xbias.ctop)={vdd-0.02} v(xbias.vt)={vdd-0.4}
 + v(vbn_gm)=0.85 v(vbn)=0.8 v(vcm)=0.6 v(xbias.rx)=0.58 v(xbias.va)=0.6 v(xbias.start)=0.02 v(xbias.cp)={vdd-0.55}
 + v(xbias.vo)={vdd-1.35} v(xbias.vt1)={vdd-0.08} v(xbias.rs)={vdd-0.5} v(xbias.cs)={vdd-0.18}
