@@ -330,3 +330,10 @@ doc/notes/run-history.md.
        sign-off).
      - seqreset; seqbench's power-on case; the logic fault
      - not built yet (signoff/pending: seq_bench, seq_reset, logic_bench, reset_test)
+   * - W1
+     - Wake and ready figures hold only with the co-simulated sequencer; hr at 11 us called bounds; source
+       resistance, power-up en unstated.
+     - integrator misled
+     - documents corrected
+     - documents review runs
+     - every limit holds; kit-cell tt settles only at ready

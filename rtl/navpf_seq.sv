@@ -3,7 +3,7 @@ module navpf_seq #(
     parameter int unsigned CMFB_AT    = 24,   // 1.5 us of bias settling: the lines settle in 1.07 us at ss_cold (bias block deck)
     parameter int unsigned PHASE_AT   = 32,   // 0.5 us more for the common-mode loop (unity gain near 19 MHz)
     parameter int unsigned ASSIST_LEN = 48,   // 3 us of assist through 3.5 units of Rin: ends near the settled amplitude at ss_cold
-    parameter int unsigned READY_AT   = 232   // 14.5 us: the output settles 4.9 to 7.7 us after en (wake bench), below 25 us
+    parameter int unsigned READY_AT   = 232   // about 14.6 us after en at every corner, inside the 25 us wake-up
 ) (
     input  logic clk16,     // bench clock, 16 MHz
     input  logic en,        // enable, asynchronous, active high

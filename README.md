@@ -20,6 +20,8 @@ settle assist. Requirements: NAVPF specification (the locked rows are in signoff
  clk16 --> navpf_seq (NAND2 on en, synchroniser, counts) --gclk--> navpf_phasegen (273 MOSFETs: one-hot ring, window, gap, drivers)
  en    --> navpf_seq --> bias_en, cmfb_en, phase_en, assist, ready
  iref (10 uA) --> navpf_bias --> vbp, vbn, vcm (0.6 V), pd
+
+ 100R: the source's resistance a side, outside the macro (the benches' and the production procedure's value)
 ```
 
 Blocks, one file each: `spice/navpf_rin.spice`, `navpf_bank.spice`, `navpf_gm_unit.spice`, `navpf_gm_trim.spice`,
@@ -52,6 +54,10 @@ named below:
   corners on the repairs (build/work/u12/u_gm_*, doc/notes/gm-trim-headroom.md, gm-current-balance.md).
 - **ff_hot_lv run**: the production bench at a fast die at 1.62 V and 85 C on the repaired blocks
   (build/work/u12/trim_ff_hot_lv, doc/notes/crossed-corners.md).
+- **documents review runs**: whole-circuit runs made outside the project's benches by the review of these documents
+  after CI run 18, and reported with its findings. Their decks and records are not in the project, and they were not
+  repeated for this text. The wake-up runs take the sequencer as kit-cell transistors (1.8 V, codes 30/29/12 at tt,
+  100 mV peak at 2 MHz through 100 ohm a side, 2 pF on each output, the bank extracted).
 - **long run 5**: `make long` on the circuit of CI run 14 (schematic bank), 2026-12-22 04:03 to 04:30: the two
   bandwidth methods side by side. Not repeated since.
 
@@ -63,24 +69,24 @@ named below:
 | ipd: power-down current, clk16 running | <= 1 uA | 0.297 uA, met | transistors | ff_hot | CI run 18, pd bench |
 | pm_dm: summing amplifier, differential loop | >= 60 deg | 105.7 (tt), 114.4 (ss_cold), 97.4 deg (ff_hot), met; 95.7 deg at least at the crossed corners (doc/notes/crossed-corners.md) | transistors | all | CI run 18, stab bench |
 | pm_cm: summing amplifier, common-mode loop | >= 45 deg | 89.9 (tt), 97.4 (ss_cold), 84.0 deg (ff_hot), met | transistors | all | CI run 18, stab bench |
-| wake: enable to 1% of final amplitude | <= 25 us | 7.88 (tt), 5.14 (ss_cold), 10.07 us (ff_hot), met | transistors | all | CI run 18, production bench |
-| hr3: 3rd harmonic rejection after trim | >= 50 dB | 65.7 (tt), 64.1 (ss_cold), 68.8 dB (ff_hot), met as lower bounds (still rising 1.37, 0.85 and 0.13 dB over the last microsecond, doc/notes/hr-residue.md) | transistors | all | CI run 18, production bench |
-| hr5: 5th harmonic rejection after trim | >= 50 dB | 77.0 (tt), 71.5 (ss_cold), 69.3 dB (ff_hot), met as lower bounds (2.44, 0.22 and 1.85 dB) | transistors | all | CI run 18, production bench |
+| wake: enable to 1% of final amplitude | <= 25 us | 7.88 (tt), 5.14 (ss_cold), 10.07 us (ff_hot), met, with the sequencer co-simulated; with the sequencer as kit-cell transistors the output at tt enters the 1% band only when ready rises (232 gclk cycles, about 14.6 us after en), at 14.9 us (below the tables) | transistors | all | CI run 18, production bench; documents review runs |
+| hr3: 3rd harmonic rejection after trim | >= 50 dB | 65.7 (tt), 64.1 (ss_cold), 68.8 dB (ff_hot), met; read before ready, not settled figures (below the tables) | transistors | all | CI run 18, production bench |
+| hr5: 5th harmonic rejection after trim | >= 50 dB | 77.0 (tt), 71.5 (ss_cold), 69.3 dB (ff_hot), met; read before ready, not settled figures | transistors | all | CI run 18, production bench |
 | bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 101.7 (tt), 102.6 (ss_cold), 101.5 kHz (ff_hot), met; from the carrier step's time constant | transistors | all | CI run 18, production bench |
 | rej500: 500 kHz rejection | >= 15 dB | 17.99 (tt), 17.95 (ss_cold), 18.00 dB (ff_hot), met; the low side is the worse (high side 20.1 to 20.2 dB) | transistors, extracted bank | all | CI run 18, production bench |
 | agree: model against transistors, 2 MHz gain | <= 0.5 dB | 0.052 (tt), 0.042 (ss_cold), 0.089 dB (ff_hot), met; the model reads higher at every corner | model and transistors | all | CI run 18, production bench |
-| hr3_mc: 3rd harmonic rejection after trim, each mismatch sample | >= 50 dB | 66.3 dB at least over 30 samples (up to 88.5), met as lower bounds | model | tt | CI run 18, mc |
-| hr5_mc: 5th harmonic rejection after trim, each mismatch sample | >= 50 dB | 73.7 dB at least over 30 samples (up to 86.2), met as lower bounds | model | tt | CI run 18, mc |
+| hr3_mc: 3rd harmonic rejection after trim, each mismatch sample | >= 50 dB | 66.3 dB at least over 30 samples (up to 88.5), met; read before ready, not settled figures | model | tt | CI run 18, mc |
+| hr5_mc: 5th harmonic rejection after trim, each mismatch sample | >= 50 dB | 73.7 dB at least over 30 samples (up to 86.2), met; read before ready, not settled figures | model | tt | CI run 18, mc |
 | hr3_raw_mc (stretch): before trim | >= 40 dB | 55.1 dB at least over 30 samples, met | model | tt | CI run 18, mc |
 | hr5_raw_mc (stretch): before trim | >= 40 dB | 65.4 dB at least over 30 samples, met | model | tt | CI run 18, mc |
 | noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 53.1 (tt), 47.3 (ss_cold), 60.7 nV/rtHz (ff_hot), missed; set by the current sinks on the summing nodes (doc/notes/noise-contributors.md) | transistors | all | CI run 18, noise bench |
-| seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet | | | |
+| seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet; the RTL as built fails the reset case of en low from power-up (its reset acts on en falling, so every output stays unknown until en falls), while the synthesised netlist resets by level; en must be low at power-up, or be taken low once, before the first wake-up | | | |
 
 The project's own rows, in signoff/navpf.toml (transistors, or blocks alone where the row says so):
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 6.76 (tt), 9.50 (ss_cold), 4.57 us (ff_hot), met | all | CI run 18, production bench |
+| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 6.76 (tt), 9.50 (ss_cold), 4.57 us (ff_hot), met, with the sequencer co-simulated; with the sequencer as kit-cell transistors at tt, ready and the 1% settling coincide (ready at 14.6 us, the output inside the band from 14.9 us after en; signoff/pending) | all | CI run 18, production bench; documents review runs |
 | phase_order_trim: phase-order errors over the four runs (S6) | 0 | 0 at every corner | all | CI run 18, production bench |
 | phase_order_gain, phase_order_pd | 0 | 0 (gain, tt); 0 (pd, every corner) | tt; all | CI run 18 |
 | gain_settled: gain change over the last two 2 us windows | -0.02 .. +0.02 dB | -0.0003 (tt), +0.0003 (ss_cold), -0.0008 dB (ff_hot), met | all | CI run 18, production bench |
@@ -111,6 +117,14 @@ are 0.19 to 0.29 % (the bank's share, the transconductor's input and 15 fF of wi
 above the schematic's capacitance (doc/notes/bank-extraction-plates.md), so the bandwidth codes sit one to three
 codes lower than on the schematic (13, 4, 27).
 
+The bandwidth figures, and the production procedure's bandwidth prediction from which bwt is chosen, take a source
+resistance of 100 ohm a side. The source (Rs) is in series with Rin (11.49 kOhm a side at the mid code 15 at tt,
+blk_rin run by `signoff sim` on commit f22ae84) and the input switch (Ron), so the bandwidth goes as
+1/(Rs + Rin + Ron). The
+procedure must therefore be given the sensor's own source resistance (SOURCE_OHM in benches/production.py). At ss,
+1.62 V and 85 C with R and C high, the trimmed bandwidth is 94.4 kHz with 100 ohm a side (documents review runs), so
+by that law a source of about 1.3 kOhm a side would take that corner below 85 kHz.
+
 The carrier's own harmonics at the output (wake run, last 2 us, 100 mV in, CI run 18): hd3 -67.8 (tt), -66.9
 (ss_cold) and -64.4 dBc (ff_hot), hd5 -85.4, -75.4 and -72.4 dBc; -62.2 and -74.8 dBc at ff_hot_lv. They came from
 the summing amplifier's output stage settling after each tap reset, cured by its 100 uA stage and 1 pF across each
@@ -124,6 +138,25 @@ the assist ends, with 1.5 and 2.5 MHz tones running from the start (BW = 1/(pi t
 The same run gives the 1.5 and 2.5 MHz gains, taken against the wake run's settled 2 MHz gain as hr3 and hr5 are.
 In long run 5 (schematic bank) the five-tone steady-state run (44 us, read over 36 to 44 us) gave bandwidths 0.6 to
 1.0% above the step fit at every corner, inside the 2% the plan asks.
+
+Rows hr3, hr5, hr3_mc and hr5_mc, and the model's hr3 and hr5 below, are read over 10 to 11 us into their runs (en
+rises at 0.2 us), before ready. The transistors' figures are taken with the production bench's 5 ns step, Gear
+integration and device bypass. They are not settled figures, nor bounds of them: a start-up residue can cancel part
+of the steady output, so a figure read then can lie above the settled one as well as below it. In the documents
+review runs the model at the codes above read 6.1 to 9.5 dB lower settled (36 to 40 us) than at 10 to 11 us in the
+three cases reported (hr5 at tt, 80.8 against 88.5 dB). On transistors at ss_cold with a 1 ns step, hr3 read 61.6 dB
+over 12 to 14 us and 60.9 dB in the worst 0.5 us window after ready. At ss, 1.62 V and 85 C with R and C high, a
+crossing that the project's benches do not run, hr3 read 54.2 dB and hr5 60.6 dB after ready. Every figure seen is
+above the limit of 50 dB.
+
+The wake and ready figures above are taken with the sequencer co-simulated, its 15 flops' clock pins being a fixed
+27 fF on gclk. With the sequencer as kit-cell transistors (documents review runs) the counter's flops share the gclk
+net with the phase generator. While the counter runs, their switching moves the phase and gap edges by 20 to 80 ps
+in a pattern that repeats every 8 clocks, and the output amplitude sits 1.0 to 1.2 % above its final value until
+ready stops the counter. At tt the output therefore enters the 1 % band only once ready has risen, 14.9 us after
+en with ready at 14.6 us. At ss_cold it settles at 7.2 us. No run at ff_hot on that view is recorded. The limit of
+25 us still holds on that view, because the disturbance ends when ready stops the counter, at the same count at
+every corner.
 
 Every row not met, every row not measured in CI and every part not built is in signoff/pending, which CI prints.
 
@@ -146,10 +179,10 @@ summing amplifier's own operating point (doc/notes/model-agreement.md). Model ag
 | figure | tt model / transistors | ss_cold | ff_hot |
 |---|---|---|---|
 | 2 MHz gain (dB) | -0.065 / -0.117 | -0.013 / -0.055 | -0.561 / -0.651 |
-| wake (us) | 7.38 / 7.88 | 5.16 / 5.14 | 9.49 / 10.07 |
+| wake (us; transistors with the sequencer co-simulated) | 7.38 / 7.88 | 5.16 / 5.14 | 9.49 / 10.07 |
 | bw (kHz) | 99.4 / 101.7 | 100.9 / 102.6 | 98.8 / 101.5 |
-| hr3 (dB, lower bounds) | 68.8 / 65.7 | 69.4 / 64.1 | 77.3 / 68.8 |
-| hr5 (dB, lower bounds) | 87.3 / 77.0 | 87.0 / 71.5 | 71.3 / 69.3 |
+| hr3 (dB, 10 to 11 us, not settled) | 68.8 / 65.7 | 69.4 / 64.1 | 77.3 / 68.8 |
+| hr5 (dB, 10 to 11 us, not settled) | 87.3 / 77.0 | 87.0 / 71.5 | 71.3 / 69.3 |
 | rej500 (dB) | 18.26 / 17.99 | 18.14 / 17.95 | 18.31 / 18.00 |
 
 The model's bandwidth is 1.6 to 2.7% below the transistors': it leaves out the bank's 0.1 pF input node, which

@@ -41,8 +41,8 @@ the crossing by about a time constant times 0.07.
 
 The trim bench at tt on the co-simulated sequencer (build/work/lead/trim_tt, against long run 1): the same codes
 (29/30/14), gain at 2 MHz -0.1742 dB (-0.173), bw 103.617 kHz (103.643), rej500 17.923 dB (17.924), hr3 75.0 dB
-(75.4) and hr5 72.8 dB (72.3). The rejections still rise by 1.5 to 1.9 dB a microsecond at 11 us, so they are lower
-bounds and move with any small change of the transient.
+(75.4) and hr5 72.8 dB (72.3). The rejections still rise by 1.5 to 1.9 dB a microsecond at 11 us, so they are not
+settled figures and move with any small change of the transient.
 
 ## The production bench in CI: over the budget
 

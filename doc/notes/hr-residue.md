@@ -24,10 +24,11 @@ residue is not a slow drift of the output leaking into the fit: the output at 6 
 
 **What it means.** At 11 us the rejection is set by a start-up transient that the bench does not wait out, not by
 the weight trim's steps (0.142% and 0.201% at most, row wtc_step and wto_step) or by the steady-state read-out.
-Because every residue falls monotonically from 7 us on, the printed figures are lower bounds of the settled
-rejection, and ss_cold is lowest because its transient is slowest (mid-code bandwidth about 21% low, time constant
-near 4.5 us, and the trim's bwt 3 there). A settled figure needs runs several time constants longer, which CI's
-budget does not hold (ci-budget.md); the rows hold with 11 dB or more to spare as lower bounds.
+The printed figures are therefore neither settled figures nor bounds of them. A start-up residue can cancel part
+of the steady output, so a figure read at 11 us can lie above the settled one as well as below it (the README gives
+the settled figures that were seen). ss_cold read lowest at 11 us, where its transient is slowest (mid-code
+bandwidth about 21% low, time constant near 4.5 us, and the trim's bwt 3 there). A settled figure needs runs
+several time constants longer, which CI's budget does not hold (ci-budget.md).
 
 Later change: the assist now ends about 0.9 us earlier and leaves the bank within 3% of its settled amplitude at
 every corner (doc/notes/gain-settling.md); long run 3 (README) measures the trim bench on that circuit.

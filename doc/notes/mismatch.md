@@ -126,4 +126,5 @@ gm_minus_unit_missing (Gm- with 11 units) applied to the same two samples (build
 40.0 dB at most after trim, and weight_trim_range -28.5 codes: the outer trim cannot reach the 8.3 % it needs.
 
 Like the transistors' figures, the model's hr3 and hr5 are read over 10 to 11 us and still rise there by about 1 to
-3 dB a microsecond, so they are lower bounds.
+3 dB a microsecond, so they are not settled figures, nor bounds of them (note "Harmonic rejection: what sets the
+residue at 11 us").

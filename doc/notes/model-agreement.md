@@ -30,9 +30,10 @@ deck and the rest from the input resistors' own capacitance, as shown below.
 | bw (kHz) | 99.2 | 101.4 | 100.7 | 102.2 | 98.5 | 101.3 |
 | rej500 (dB) | 18.28 | 18.01 | 18.15 | 17.97 | 18.33 | 18.01 |
 
-The gain's drift over the last two 2 us windows is below 0.001 dB at every corner. Both columns of hr3 and hr5 are
-lower bounds: at 11 us the model's 6 and 10 MHz gains still fall by 0.7 to 2.3 dB and 1.3 to 6.1 dB over the last
-microsecond, as the transistors' do (note "Harmonic rejection: what sets the residue at 11 us").
+The gain's drift over the last two 2 us windows is below 0.001 dB at every corner. Neither column of hr3 and hr5
+is a settled figure or a bound of one: at 11 us the model's 6 and 10 MHz gains still fall by 0.7 to 2.3 dB and 1.3
+to 6.1 dB over the last microsecond, as the transistors' do (note "Harmonic rejection: what sets the residue at
+11 us").
 
 One 28 us wake run takes 2.6 to 3.0 CPU-seconds and an 11 us run 1.0 to 1.3 (vvp alone, build/work/mdl/model_C,
 the last run of each).
