@@ -45,6 +45,11 @@ named below:
   beside it, 2026-12-22 18:56 to 19:56, alone on 8 cores (reports in build/signoff/bank and build/signoff/navpf of
   that clone): exit 0, SIGNOFF PASS for signoff/bank.toml and SIGNOFF OPEN for signoff/navpf.toml, 59.8 min wall
   and 184.1 CPU-minutes (`/usr/bin/time` over `.ci/run`), over the budget of 180 by 2% (signoff/pending, ci_budget). The figures below come from it.
+- **CI run 19**: the whole `.ci/run` on a clean clone of commit 6ce4f67 (documents only since CI run 18) with an empty
+  HOME and a copy of shared/ beside it, 2026-12-23 03:57 to 04:32, alone on 8 cores: exit 0, the same verdicts, and
+  every figure of the tables below as in CI run 18. It took 35.0 min wall and 94.3 CPU-minutes for the same work that
+  took 184.1 in CI run 18. Machines differ in speed between sessions, and the two runs were not made on one machine,
+  so the budget row ci_budget stands as CI run 18 left it.
 - **CI run 17**: the same on commit 0a20fac, 17:26 to 18:34: exit 0, the same verdicts and figures, but 191.4
   CPU-minutes, over the budget (doc/notes/ci-budget.md).
 - **CI run 16**: the circuit before the review repairs U1 and U2 and without the model (commit eb39ab4), 176.6
