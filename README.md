@@ -62,7 +62,9 @@ named below:
 - **documents review runs**: whole-circuit runs made outside the project's benches by the review of these documents
   after CI run 18, and reported with its findings. Their decks and records are not in the project, and they were not
   repeated for this text. The wake-up runs take the sequencer as kit-cell transistors (1.8 V, codes 30/29/12 at tt,
-  100 mV peak at 2 MHz through 100 ohm a side, 2 pF on each output, the bank extracted).
+  100 mV peak at 2 MHz through 100 ohm a side, 2 pF on each output, the bank extracted). The harmonic-rejection and
+  bandwidth runs are reported as transistors (the rejection runs with the kit-cell sequencer too), without saying
+  whether their bank was extracted; the model runs take their parameters from block decks at each corner.
 - **long run 5**: `make long` on the circuit of CI run 14 (schematic bank), 2026-12-22 04:03 to 04:30: the two
   bandwidth methods side by side. Not repeated since.
 
@@ -91,7 +93,7 @@ The project's own rows, in signoff/navpf.toml (transistors, or blocks alone wher
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 6.76 (tt), 9.50 (ss_cold), 4.57 us (ff_hot), met, with the sequencer co-simulated; with the sequencer as kit-cell transistors at tt, ready and the 1% settling coincide (ready at 14.6 us, the output inside the band from 14.9 us after en; signoff/pending) | all | CI run 18, production bench; documents review runs |
+| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 6.76 (tt), 9.50 (ss_cold), 4.57 us (ff_hot), met, with the sequencer co-simulated; with the sequencer as kit-cell transistors at tt, ready and the 1% settling coincide (below the tables; signoff/pending, ready_kitcell) | all | CI run 18, production bench; documents review runs |
 | phase_order_trim: phase-order errors over the four runs (S6) | 0 | 0 at every corner | all | CI run 18, production bench |
 | phase_order_gain, phase_order_pd | 0 | 0 (gain, tt); 0 (pd, every corner) | tt; all | CI run 18 |
 | gain_settled: gain change over the last two 2 us windows | -0.02 .. +0.02 dB | -0.0003 (tt), +0.0003 (ss_cold), -0.0008 dB (ff_hot), met | all | CI run 18, production bench |
@@ -123,12 +125,11 @@ above the schematic's capacitance (doc/notes/bank-extraction-plates.md), so the 
 codes lower than on the schematic (13, 4, 27).
 
 The bandwidth figures, and the production procedure's bandwidth prediction from which bwt is chosen, take a source
-resistance of 100 ohm a side. The source (Rs) is in series with Rin (11.49 kOhm a side at the mid code 15 at tt,
+resistance of 100 ohm a side. The source (Rs) is in series with Rin (11.49 kOhm a side at the mid code 15 at tt, schematic,
 blk_rin run by `signoff sim` on commit f22ae84) and the input switch (Ron), so the bandwidth goes as
-1/(Rs + Rin + Ron). The
-procedure must therefore be given the sensor's own source resistance (SOURCE_OHM in benches/production.py). At ss,
-1.62 V and 85 C with R and C high, the trimmed bandwidth is 94.4 kHz with 100 ohm a side (documents review runs), so
-by that law a source of about 1.3 kOhm a side would take that corner below 85 kHz.
+1/(Rs + Rin + Ron). The procedure must therefore be given the sensor's own source resistance (SOURCE_OHM in
+benches/production.py). At ss, 1.62 V and 85 C with R and C high, the trimmed bandwidth is 94.4 kHz with 100 ohm a
+side (documents review runs), so by that law a source of about 1.3 kOhm a side would take that corner below 85 kHz.
 
 The carrier's own harmonics at the output (wake run, last 2 us, 100 mV in, CI run 18): hd3 -67.8 (tt), -66.9
 (ss_cold) and -64.4 dBc (ff_hot), hd5 -85.4, -75.4 and -72.4 dBc; -62.2 and -74.8 dBc at ff_hot_lv. They came from
@@ -156,12 +157,11 @@ above the limit of 50 dB.
 
 The wake and ready figures above are taken with the sequencer co-simulated, its 15 flops' clock pins being a fixed
 27 fF on gclk. With the sequencer as kit-cell transistors (documents review runs) the counter's flops share the gclk
-net with the phase generator. While the counter runs, their switching moves the phase and gap edges by 20 to 80 ps
-in a pattern that repeats every 8 clocks, and the output amplitude sits 1.0 to 1.2 % above its final value until
-ready stops the counter. At tt the output therefore enters the 1 % band only once ready has risen, 14.9 us after
-en with ready at 14.6 us. At ss_cold it settles at 7.2 us. No run at ff_hot on that view is recorded. The limit of
-25 us still holds on that view, because the disturbance ends when ready stops the counter, at the same count at
-every corner.
+net with the phase generator, and their switching holds the output 1.0 to 1.2 % above its final value until ready
+stops the counter. At tt the output therefore enters the 1 % band only once ready has risen, 14.9 us after en with
+ready at 14.6 us. At ss_cold it settles at 7.2 us, and no run at ff_hot on that view is recorded. The limit of 25 us
+still holds, because ready comes at the same count at every corner. Cause and fix are in
+doc/notes/gclk-shared-net.md.
 
 Every row not met, every row not measured in CI and every part not built is in signoff/pending, which CI prints.
 
