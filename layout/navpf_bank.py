@@ -452,8 +452,9 @@ def draw_switches(cell):
     # SUBSTRATE RING SIDES
     bottom = y - 0.33
     for x in (ring_left, ring_right):
-        box("tap", x - 0.205, ties[-1], x + 0.205, ties[0])
-        box("psdm", x - 0.33, ties[-1], x + 0.33, ties[0])
+        # tap and psdm run out to the strips' outer edges, so psdm encloses the tap by 0.125 at the corners too
+        box("tap", x - 0.205, ties[-1] - 0.205, x + 0.205, ties[0] + 0.205)
+        box("psdm", x - 0.33, ties[-1] - 0.33, x + 0.33, ties[0] + 0.33)
         box("li", x - 0.165, ties[-1], x + 0.165, ties[0])
         box("met1", x - 0.2, ties[-1], x + 0.2, ties[0])
         for t1, t2 in zip(ties, ties[1:]):
