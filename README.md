@@ -41,13 +41,24 @@ netlist, and the model at the same codes with its parameters from the block deck
 temperature. The gain and pd benches simulate the sequencer as kit-cell transistors, for the supply currents. Runs
 named below:
 
+- **CI run 20**: the whole `.ci/run` on a clean clone of commit d1acbb6 (psdm round the tap corners of the bank's
+  substrate ring, and the implant-enclosure check with its tests) with an empty HOME and a copy of shared/ beside it,
+  2026-12-24 05:11 to 05:47, alone on 8 cores: exit 0, 95 tests passed, SIGNOFF PASS for signoff/bank.toml and
+  SIGNOFF OPEN for signoff/navpf.toml (only the sequencer's logic rows open), 35.8 min wall and 95.7 CPU-minutes.
+  The figures below come from it, and every row met in CI run 18 is met. The new drawing's extraction differs from
+  the old one's in one capacitance by 1e-20 F, and some figures of the whole-circuit runs moved against CI run 18:
+  hr3 64.1 to 64.0 dB at ss_cold and 68.8 to 69.1 dB at ff_hot, hr5 69.3 to 69.1 dB at ff_hot, hd5 by 0.6 and
+  0.4 dB at ss_cold and ff_hot, hd3 by 0.2 dB at ff_hot, wake 7.88 to 7.89 us at tt, agree 0.089 to 0.090 dB and
+  ready_after_settle 4.57 to 4.58 us at ff_hot, and the settled rows in their last digit. The production
+  bench at ff_hot on the old drawing (`signoff sim` on commit e4c777e, on this machine) read CI run 18's figures
+  again, so at ff_hot the move comes from the drawing and not from the machine; ss_cold was not run so.
 - **CI run 18**: the whole `.ci/run` on a clean clone of commit 3c681b4 with an empty HOME and a copy of shared/
   beside it, 2026-12-22 18:56 to 19:56, alone on 8 cores (reports in build/signoff/bank and build/signoff/navpf of
   that clone): exit 0, SIGNOFF PASS for signoff/bank.toml and SIGNOFF OPEN for signoff/navpf.toml, 59.8 min wall
-  and 184.1 CPU-minutes (`/usr/bin/time` over `.ci/run`), over the budget of 180 by 2% (signoff/pending, ci_budget). The figures below come from it.
+  and 184.1 CPU-minutes (`/usr/bin/time` over `.ci/run`), over the budget of 180 by 2% (signoff/pending, ci_budget).
 - **CI run 19**: the whole `.ci/run` on a clean clone of commit 6ce4f67 (documents only since CI run 18) with an empty
   HOME and a copy of shared/ beside it, 2026-12-23 03:57 to 04:32, alone on 8 cores: exit 0, the same verdicts, and
-  every figure of the tables below as in CI run 18. It took 35.0 min wall and 94.3 CPU-minutes for the same work that
+  every figure as in CI run 18. It took 35.0 min wall and 94.3 CPU-minutes for the same work that
   took 184.1 in CI run 18. Machines differ in speed between sessions, and the two runs were not made on one machine,
   so the budget row ci_budget stands as CI run 18 left it.
 - **CI run 17**: the same on commit 0a20fac, 17:26 to 18:34: exit 0, the same verdicts and figures, but 191.4
@@ -70,55 +81,56 @@ named below:
 
 | row (NAVPF specification) | limit | figure | view | corner | run |
 |---|---|---|---|---|---|
-| gain_tt: 2 MHz passband gain after trim | -0.5 .. +0.5 dB | -0.117 dB, met (drift -0.0003 dB over the last two 2 us windows) | transistors | tt | CI run 18, production bench |
-| gain: passband gain after trim, every corner | -1 .. +1 dB | -0.117 (tt), -0.055 (ss_cold), -0.651 dB (ff_hot), met; -0.854 dB at ff_hot_lv | transistors | all | CI run 18, production bench; ff_hot_lv run |
-| iact: active current | <= 800 uA | 702.5 uA, met with 12% to spare | transistors | tt | CI run 18, gain bench |
-| ipd: power-down current, clk16 running | <= 1 uA | 0.297 uA, met | transistors | ff_hot | CI run 18, pd bench |
-| pm_dm: summing amplifier, differential loop | >= 60 deg | 105.7 (tt), 114.4 (ss_cold), 97.4 deg (ff_hot), met; 95.7 deg at least at the crossed corners (doc/notes/crossed-corners.md) | transistors | all | CI run 18, stab bench |
-| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 89.9 (tt), 97.4 (ss_cold), 84.0 deg (ff_hot), met | transistors | all | CI run 18, stab bench |
-| wake: enable to 1% of final amplitude | <= 25 us | 7.88 (tt), 5.14 (ss_cold), 10.07 us (ff_hot), met, with the sequencer co-simulated; with the sequencer as kit-cell transistors the output at tt enters the 1% band only when ready rises (232 gclk cycles, about 14.6 us after en), at 14.9 us (below the tables) | transistors | all | CI run 18, production bench; documents review runs |
-| hr3: 3rd harmonic rejection after trim | >= 50 dB | 65.7 (tt), 64.1 (ss_cold), 68.8 dB (ff_hot), met; read before ready, not settled figures (below the tables) | transistors | all | CI run 18, production bench |
-| hr5: 5th harmonic rejection after trim | >= 50 dB | 77.0 (tt), 71.5 (ss_cold), 69.3 dB (ff_hot), met; read before ready, not settled figures | transistors | all | CI run 18, production bench |
-| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 101.7 (tt), 102.6 (ss_cold), 101.5 kHz (ff_hot), met; from the carrier step's time constant | transistors | all | CI run 18, production bench |
-| rej500: 500 kHz rejection | >= 15 dB | 17.99 (tt), 17.95 (ss_cold), 18.00 dB (ff_hot), met; the low side is the worse (high side 20.1 to 20.2 dB) | transistors, extracted bank | all | CI run 18, production bench |
-| agree: model against transistors, 2 MHz gain | <= 0.5 dB | 0.052 (tt), 0.042 (ss_cold), 0.089 dB (ff_hot), met; the model reads higher at every corner | model and transistors | all | CI run 18, production bench |
-| hr3_mc: 3rd harmonic rejection after trim, each mismatch sample | >= 50 dB | 66.3 dB at least over 30 samples (up to 88.5), met; read before ready, not settled figures | model | tt | CI run 18, mc |
-| hr5_mc: 5th harmonic rejection after trim, each mismatch sample | >= 50 dB | 73.7 dB at least over 30 samples (up to 86.2), met; read before ready, not settled figures | model | tt | CI run 18, mc |
-| hr3_raw_mc (stretch): before trim | >= 40 dB | 55.1 dB at least over 30 samples, met | model | tt | CI run 18, mc |
-| hr5_raw_mc (stretch): before trim | >= 40 dB | 65.4 dB at least over 30 samples, met | model | tt | CI run 18, mc |
-| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 53.1 (tt), 47.3 (ss_cold), 60.7 nV/rtHz (ff_hot), missed; set by the current sinks on the summing nodes (doc/notes/noise-contributors.md) | transistors | all | CI run 18, noise bench |
+| gain_tt: 2 MHz passband gain after trim | -0.5 .. +0.5 dB | -0.117 dB, met (drift -0.0003 dB over the last two 2 us windows) | transistors | tt | CI run 20, production bench |
+| gain: passband gain after trim, every corner | -1 .. +1 dB | -0.117 (tt), -0.055 (ss_cold), -0.651 dB (ff_hot), met; -0.854 dB at ff_hot_lv | transistors | all | CI run 20, production bench; ff_hot_lv run |
+| iact: active current | <= 800 uA | 702.5 uA, met with 12% to spare | transistors | tt | CI run 20, gain bench |
+| ipd: power-down current, clk16 running | <= 1 uA | 0.298 uA, met | transistors | ff_hot | CI run 20, pd bench |
+| pm_dm: summing amplifier, differential loop | >= 60 deg | 105.7 (tt), 114.4 (ss_cold), 97.4 deg (ff_hot), met; 95.7 deg at least at the crossed corners (doc/notes/crossed-corners.md) | transistors | all | CI run 20, stab bench |
+| pm_cm: summing amplifier, common-mode loop | >= 45 deg | 89.9 (tt), 97.4 (ss_cold), 84.0 deg (ff_hot), met | transistors | all | CI run 20, stab bench |
+| wake: enable to 1% of final amplitude | <= 25 us | 7.89 (tt), 5.14 (ss_cold), 10.07 us (ff_hot), met, with the sequencer co-simulated; with the sequencer as kit-cell transistors the output at tt enters the 1% band only when ready rises (232 gclk cycles, about 14.6 us after en), at 14.9 us (below the tables) | transistors | all | CI run 20, production bench; documents review runs |
+| hr3: 3rd harmonic rejection after trim | >= 50 dB | 65.7 (tt), 64.0 (ss_cold), 69.1 dB (ff_hot), met; read before ready, not settled figures (below the tables) | transistors | all | CI run 20, production bench |
+| hr5: 5th harmonic rejection after trim | >= 50 dB | 77.0 (tt), 71.5 (ss_cold), 69.1 dB (ff_hot), met; read before ready, not settled figures | transistors | all | CI run 20, production bench |
+| bw: full 3 dB bandwidth after trim | 85 .. 115 kHz | 101.7 (tt), 102.6 (ss_cold), 101.5 kHz (ff_hot), met; from the carrier step's time constant | transistors | all | CI run 20, production bench |
+| rej500: 500 kHz rejection | >= 15 dB | 17.99 (tt), 17.95 (ss_cold), 18.00 dB (ff_hot), met; the low side is the worse (high side 20.1 to 20.2 dB) | transistors, extracted bank | all | CI run 20, production bench |
+| agree: model against transistors, 2 MHz gain | <= 0.5 dB | 0.052 (tt), 0.042 (ss_cold), 0.090 dB (ff_hot), met; the model reads higher at every corner | model and transistors | all | CI run 20, production bench |
+| hr3_mc: 3rd harmonic rejection after trim, each mismatch sample | >= 50 dB | 66.3 dB at least over 30 samples (up to 88.5), met; read before ready, not settled figures | model | tt | CI run 20, mc |
+| hr5_mc: 5th harmonic rejection after trim, each mismatch sample | >= 50 dB | 73.7 dB at least over 30 samples (up to 86.2), met; read before ready, not settled figures | model | tt | CI run 20, mc |
+| hr3_raw_mc (stretch): before trim | >= 40 dB | 55.1 dB at least over 30 samples, met | model | tt | CI run 20, mc |
+| hr5_raw_mc (stretch): before trim | >= 40 dB | 65.4 dB at least over 30 samples, met | model | tt | CI run 20, mc |
+| noise (stretch): input noise, estimate from .noise | <= 30 nV/rtHz | 53.1 (tt), 47.3 (ss_cold), 60.7 nV/rtHz (ff_hot), missed; set by the current sinks on the summing nodes (doc/notes/noise-contributors.md) | transistors | all | CI run 20, noise bench |
 | seq_bench, seq_reset, flow_* | | the logic bench, reset test and flow are not built yet; the RTL as built fails the reset case of en low from power-up (its reset acts on en falling, so every output stays unknown until en falls), while the synthesised netlist resets by level; en must be low at power-up, or be taken low once, before the first wake-up | | | |
 
 The project's own rows, in signoff/navpf.toml (transistors, or blocks alone where the row says so):
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 6.76 (tt), 9.50 (ss_cold), 4.57 us (ff_hot), met, with the sequencer co-simulated; with the sequencer as kit-cell transistors at tt, ready and the 1% settling coincide (below the tables; signoff/pending, ready_kitcell) | all | CI run 18, production bench; documents review runs |
-| phase_order_trim: phase-order errors over the four runs (S6) | 0 | 0 at every corner | all | CI run 18, production bench |
-| phase_order_gain, phase_order_pd | 0 | 0 (gain, tt); 0 (pd, every corner) | tt; all | CI run 18 |
-| gain_settled: gain change over the last two 2 us windows | -0.02 .. +0.02 dB | -0.0003 (tt), +0.0003 (ss_cold), -0.0008 dB (ff_hot), met | all | CI run 18, production bench |
-| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | -0.003 (tt), +0.004 (ss_cold), -0.010 % (ff_hot), met | all | CI run 18, production bench |
-| bw_settled: step fit from 7.5 us against from 6 us | -2 .. +2 kHz | -0.07 (tt), +0.12 (ss_cold), +0.10 kHz (ff_hot), met | all | CI run 18, production bench |
+| ready_after_settle: ready after the output settles (second review, C1) | >= 0 us | 6.76 (tt), 9.50 (ss_cold), 4.58 us (ff_hot), met, with the sequencer co-simulated; with the sequencer as kit-cell transistors at tt, ready and the 1% settling coincide (below the tables; signoff/pending, ready_kitcell) | all | CI run 20, production bench; documents review runs |
+| phase_order_trim: phase-order errors over the four runs (S6) | 0 | 0 at every corner | all | CI run 20, production bench |
+| phase_order_gain, phase_order_pd | 0 | 0 (gain, tt); 0 (pd, every corner) | tt; all | CI run 20 |
+| gain_settled: gain change over the last two 2 us windows | -0.02 .. +0.02 dB | -0.0003 (tt), +0.0001 (ss_cold), -0.0010 dB (ff_hot), met | all | CI run 20, production bench |
+| wake_settled: final amplitude change over the last two 2 us windows | -0.1 .. +0.1 % | -0.004 (tt), +0.001 (ss_cold), -0.012 % (ff_hot), met | all | CI run 20, production bench |
+| bw_settled: step fit from 7.5 us against from 6 us | -2 .. +2 kHz | -0.06 (tt), +0.10 (ss_cold), +0.08 kHz (ff_hot), met | all | CI run 20, production bench |
 | bw_methods_agree (make long): step fit against five tones in steady state | -2 .. +2 % | -0.91 (tt), -1.02 (ss_cold), -0.63 % (ff_hot) on the schematic bank, met; not repeated since | all | long run 5 |
-| phasegen_*: the phase generator's non-overlap, gap, gap margins, width spread, edges, hold margin, order, overlap, idle lines and recovery (T2) | >= 2 ns, >= 0.7 ns, >= 0.6 ns each, <= 0.1 ns, <= 1 ns, >= 0, 0, 0, 0, <= 8 edges | 2.70 ns, 0.94 ns, 0.71 / 0.75 ns, 0.015 ns, 0.77 ns, 0.038 ns, 0, 0, 0, 6 edges at the worst of the seven locked and crossed corners, met | all | CI run 18 (locked corners), block runs |
-| bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 18, blk_rin |
-| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.166 % / 0.163 % at most (ss_cold), met | all | CI run 18, blk_gm |
-| trim_pair_headroom / trim_share_headroom: the weight-trim cells saturated (U1; shares with the summing nodes at vcm) | >= 0 V | 0.049 / 0.086 V at least (ff_hot), met; 0.003 V for the shares at ff_hot_rchigh | all | CI run 18, blk_gm; block runs |
-| gm_current_balance: tails less sinks of the transconductors, summing nodes at vcm (U2) | <= 3 uA | 0.81 (tt), 0.58 (ss_cold), 1.35 uA (ff_hot), met; 2.1 uA at most at the crossed corners | all | CI run 18, blk_gm; block runs |
-| bias_start: constant-gm core starts (S3) | >= 0.5 | 1.20 (ss_cold) to 2.52 (ff_hot), met | all | CI run 18, blk_bias_start |
-| weight_trim_range: trim range covers every mismatch sample (transconductors schematic, bank extracted) | >= 0 codes | 26.8 codes at least, 30 samples, met | tt | CI run 18, mc |
-| wtc_step_mc / wto_step_mc: weight trim steps under mismatch | <= 0.25 % | 0.205 % / 0.194 % at most over 30 samples, met | tt | CI run 18, mc |
+| phasegen_*: the phase generator's non-overlap, gap, gap margins, width spread, edges, hold margin, order, overlap, idle lines and recovery (T2) | >= 2 ns, >= 0.7 ns, >= 0.6 ns each, <= 0.1 ns, <= 1 ns, >= 0, 0, 0, 0, <= 8 edges | 2.70 ns, 0.94 ns, 0.71 / 0.75 ns, 0.015 ns, 0.77 ns, 0.038 ns, 0, 0, 0, 6 edges at the worst of the seven locked and crossed corners, met | all | CI run 20 (locked corners), block runs |
+| bwt_step: bandwidth trim step | <= 4 % | 3.72 % at most (tt), met with 7% to spare | all | CI run 20, blk_rin |
+| wtc_step / wto_step: weight trim steps | <= 0.25 % | 0.166 % / 0.163 % at most (ss_cold), met | all | CI run 20, blk_gm |
+| trim_pair_headroom / trim_share_headroom: the weight-trim cells saturated (U1; shares with the summing nodes at vcm) | >= 0 V | 0.049 / 0.085 V at least (ff_hot), met; 0.003 V for the shares at ff_hot_rchigh | all | CI run 20, blk_gm; block runs |
+| gm_current_balance: tails less sinks of the transconductors, summing nodes at vcm (U2) | <= 3 uA | 0.81 (tt), 0.58 (ss_cold), 1.35 uA (ff_hot), met; 2.1 uA at most at the crossed corners | all | CI run 20, blk_gm; block runs |
+| bias_start: constant-gm core starts (S3) | >= 0.5 | 1.20 (ss_cold) to 2.52 (ff_hot), met | all | CI run 20, blk_bias_start |
+| weight_trim_range: trim range covers every mismatch sample (transconductors schematic, bank extracted) | >= 0 codes | 26.8 codes at least, 30 samples, met | tt | CI run 20, mc |
+| wtc_step_mc / wto_step_mc: weight trim steps under mismatch | <= 0.25 % | 0.205 % / 0.194 % at most over 30 samples, met | tt | CI run 20, mc |
 
 The bank's own rows, in signoff/bank.toml, on its extraction alone:
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| DRC (kit's KLayout deck and Magic's full rules), LVS against spice/navpf_bank.spice | zero errors, match | no violation; 203 devices and 19 ports match (72 dummy MIM units and 10 dummy switches dropped as shorted) | | CI run 18 |
-| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 18, blk_bank |
-| path_match: largest minus smallest of the 16 path capacitances, over their mean | <= 0.05 % | 0.0128 (tt), 0.0115 (ss_cold), 0.0143 % (ff_hot), met | all | CI run 18, bank_paths |
-| gradient: path capacitance error from a 1 %/mm linear gradient, by the units' centroids | <= 10 ppm | 0 ppm (every path's centroid is the array's centre), met | geometry | CI run 18, gradient |
+| DRC (kit's KLayout deck and Magic's full rules), LVS against spice/navpf_bank.spice | zero errors, match | no violation; 203 devices and 19 ports match (72 dummy MIM units and 10 dummy switches dropped as shorted) | | CI run 20 |
+| implant enclosure of diffusion and tap, nsd.5a / psd.5a and nsd.5b / psd.5b, which neither of those decks holds (`layout/implant_enclosure.py`) | >= 0.125 um, except at butting edges | 0 shortfalls, met | geometry | CI run 20, tests/test_implant_enclosure.py |
+| tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 20, blk_bank |
+| path_match: largest minus smallest of the 16 path capacitances, over their mean | <= 0.05 % | 0.0128 (tt), 0.0115 (ss_cold), 0.0143 % (ff_hot), met | all | CI run 20, bank_paths |
+| gradient: path capacitance error from a 1 %/mm linear gradient, by the units' centroids | <= 10 ppm | 0 ppm (every path's centroid is the array's centre), met | geometry | CI run 20, gradient |
 
-Trim codes chosen by the production procedure (block stage at 27 C and 1.8 V, CI run 18): wtc/wto/bwt = 30/29/12
+Trim codes chosen by the production procedure (block stage at 27 C and 1.8 V, CI run 20): wtc/wto/bwt = 30/29/12
 (tt), 30/29/3 (ss_cold), 29/29/24 (ff_hot), each with a predicted bandwidth of 99.4 to 100.9 kHz. The tap shares a
 are 0.19 to 0.29 % (the bank's share, the transconductor's input and 15 fF of wire). The extracted bank is 4.8%
 above the schematic's capacitance (doc/notes/bank-extraction-plates.md), so the bandwidth codes sit one to three
@@ -131,8 +143,8 @@ blk_rin run by `signoff sim` on commit f22ae84) and the input switch (Ron), so t
 benches/production.py). At ss, 1.62 V and 85 C with R and C high, the trimmed bandwidth is 94.4 kHz with 100 ohm a
 side (documents review runs), so by that law a source of about 1.3 kOhm a side would take that corner below 85 kHz.
 
-The carrier's own harmonics at the output (wake run, last 2 us, 100 mV in, CI run 18): hd3 -67.8 (tt), -66.9
-(ss_cold) and -64.4 dBc (ff_hot), hd5 -85.4, -75.4 and -72.4 dBc; -62.2 and -74.8 dBc at ff_hot_lv. They came from
+The carrier's own harmonics at the output (wake run, last 2 us, 100 mV in, CI run 20): hd3 -67.8 (tt), -66.9
+(ss_cold) and -64.2 dBc (ff_hot), hd5 -85.4, -74.8 and -72.8 dBc; -62.2 and -74.8 dBc at ff_hot_lv. They came from
 the summing amplifier's output stage settling after each tap reset, cured by its 100 uA stage and 1 pF across each
 Rf (doc/notes/carrier-harmonics.md); the tail servo of U2 lowered them further at the corners where the summing
 nodes had sat off the output common mode. Near -63 dBc and below the figures rest on the production bench's
@@ -179,15 +191,15 @@ whole-circuit figure. A 28 us run takes about 3 CPU-seconds.
 
 The production bench runs it at the codes that production chose, with the block decks run again at the corner's
 own supply and temperature (at tt the first stage serves); the transconductors are read with their outputs at the
-summing amplifier's own operating point (doc/notes/model-agreement.md). Model against transistors, CI run 18:
+summing amplifier's own operating point (doc/notes/model-agreement.md). Model against transistors, CI run 20:
 
 | figure | tt model / transistors | ss_cold | ff_hot |
 |---|---|---|---|
 | 2 MHz gain (dB) | -0.065 / -0.117 | -0.013 / -0.055 | -0.561 / -0.651 |
-| wake (us; transistors with the sequencer co-simulated) | 7.38 / 7.88 | 5.16 / 5.14 | 9.49 / 10.07 |
+| wake (us; transistors with the sequencer co-simulated) | 7.38 / 7.89 | 5.16 / 5.14 | 9.49 / 10.07 |
 | bw (kHz) | 99.4 / 101.7 | 100.9 / 102.6 | 98.8 / 101.5 |
-| hr3 (dB, 10 to 11 us, not settled) | 68.8 / 65.7 | 69.4 / 64.1 | 77.3 / 68.8 |
-| hr5 (dB, 10 to 11 us, not settled) | 87.3 / 77.0 | 87.0 / 71.5 | 71.3 / 69.3 |
+| hr3 (dB, 10 to 11 us, not settled) | 68.8 / 65.7 | 69.4 / 64.0 | 77.3 / 69.1 |
+| hr5 (dB, 10 to 11 us, not settled) | 87.3 / 77.0 | 87.0 / 71.5 | 71.3 / 69.1 |
 | rej500 (dB) | 18.26 / 17.99 | 18.14 / 17.95 | 18.31 / 18.00 |
 
 The model's bandwidth is 1.6 to 2.7% below the transistors': it leaves out the bank's 0.1 pF input node, which
@@ -214,7 +226,8 @@ build/layout/navpf_bank.gds; `make png` renders the picture above from it.
   16 input switches (4 fingers of 3.25 um), the 8 equalisers, and one row for each read tap with its tap reset;
   the tap lines are about 50 um long between vss guards, and the eight phase lines take the same shape.
 
-Matching and loading, from the extraction (CI run 16, the bank unchanged since):
+Matching and loading, from the extraction (CI run 16; the drawing has changed since only in the substrate ring's
+tap and implant at its four corners, which moves one wire capacitance of the extraction by 1e-20 F):
 
 | figure | value | source |
 |---|---|---|
@@ -222,7 +235,7 @@ Matching and loading, from the extraction (CI run 16, the bank unchanged since):
 | spread of the 16 path capacitances | 0.0128 % (tt); P against N of one path 0.0089 % at most | bank_paths |
 | gradient error for 1 %/mm | 0 ppm | gradient |
 | mismatch of a path side, kit's MIM model | 0.0037 % sigma, 30 samples (schematic bank, doc/notes/mismatch.md) | blk_bank_mc (make long) |
-| the bank's share of the tap-node capacitance Ct (Gm+, Gm0, Gm-) | 23.8 / 25.5 / 23.9 fF at tt, against a schematic estimate of 15.4 fF; with the transconductors' inputs and the wire, a = 0.22 / 0.26 / 0.19 % (CI run 18) | bank taps deck in the production bench |
+| the bank's share of the tap-node capacitance Ct (Gm+, Gm0, Gm-) | 23.8 / 25.5 / 23.9 fF at tt, against a schematic estimate of 15.4 fF; with the transconductors' inputs and the wire, a = 0.22 / 0.26 / 0.19 % (CI run 20) | bank taps deck in the production bench |
 | coupling of a path net to other paths | 5 to 9 fF a net (array alone; doc/notes/bank-track-coupling.md) | trial extraction |
 
 ## Set-up and the two commands
@@ -267,7 +280,7 @@ cp0 and cp2 trade places in the placement script; LVS still matches, row gradien
 123.7 ppm) and `rin_bit3_extra_unit` (bit 3 of the bandwidth trim with five units a side in place of four; row
 bwt_step catches it, 9.0 % against 4 %) and `gm_minus_unit_missing` (Gm- with 11 units in place of 12, beyond the
 outer trim's reach; row hr3_mc of the model's mismatch run catches it, 39.5 to 40.6 dB over the 30 samples against 50). All three are caught
-in CI run 18.
+in CI run 20.
 
 ### CPU time (design review R9, S5, T1)
 
@@ -304,7 +317,8 @@ bench at a time and the production bench two simulations at once; at this CPU it
 
 ## Where things are
 
-- `spice/` blocks; `layout/navpf_bank.py` the bank's layout script; `rtl/` the sequencer; `model/` the real-number
+- `spice/` blocks; `layout/navpf_bank.py` the bank's layout script, `layout/implant_enclosure.py` the check of the
+  implant's enclosure of diffusion and tap that signoff's DRC does not hold; `rtl/` the sequencer; `model/` the real-number
   model (`navpf_model.sv`) and its testbench (`navpf_model_tb.sv`); `benches/` decks, the
   production bench (`trim.py`, whose wake run is `wake.sp`), the production procedure (`production.py`), the
   mismatch bench (`mc.py`), the model's runner (`model_run.py`), the bank's gradient figure (`bank_gradient.py`) and the post-processing; `benches/include/` the whole-circuit
