@@ -52,6 +52,8 @@ named below:
   ready_after_settle 4.57 to 4.58 us at ff_hot, and the settled rows in their last digit. The production
   bench at ff_hot on the old drawing (`signoff sim` on commit e4c777e, on this machine) read CI run 18's figures
   again, so at ff_hot the move comes from the drawing and not from the machine; ss_cold was not run so.
+- **CI run 21**: the same on commit 6022def (documents only since CI run 20), 2026-12-24 06:05 to 06:39: exit 0, 95
+  tests passed, the same verdicts and every figure as in CI run 20; 33.7 min wall and 85.4 CPU-minutes.
 - **CI run 18**: the whole `.ci/run` on a clean clone of commit 3c681b4 with an empty HOME and a copy of shared/
   beside it, 2026-12-22 18:56 to 19:56, alone on 8 cores (reports in build/signoff/bank and build/signoff/navpf of
   that clone): exit 0, SIGNOFF PASS for signoff/bank.toml and SIGNOFF OPEN for signoff/navpf.toml, 59.8 min wall
