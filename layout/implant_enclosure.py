@@ -3,11 +3,14 @@ import sys
 
 import klayout.db as db
 
+from navpf_bank import LAYERS  # the layout script's own layer table; this folder is on the path when run
+
 # nsd.5a / psd.5a and nsd.5b / psd.5b of SkyWater's periphery rules: an implant encloses the diffusion or tap under it
 # by 0.125 um, except along a butting edge, where diffusion meets tap and the implants change over. The kit's KLayout
 # manufacturing deck has no such rule and Magic reads the implant into its device types, so signoff's DRC does not
-# hold it; this script does. Usage: implant_enclosure.py GDS CELL. Prints each shortfall, then the count.
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+# hold it; this script does. Usage: implant_enclosure.py GDS CELL. Prints each shortfall, the number of diffusion
+# and tap regions read, then the count of shortfalls.
+CHECKED = ("diff", "tap", "nsdm", "psdm")
 ENCLOSURE_UM = 0.125
 RULES = {("nsdm", "diff"): "nsd.5a", ("psdm", "diff"): "psd.5a", ("nsdm", "tap"): "nsd.5b", ("psdm", "tap"): "psd.5b"}
 
@@ -26,8 +29,8 @@ def regions(path, name):
         fail(f"no cell {name} in {path}")
     cell = layout.cell(name)
     found = {}
-    for key, (layer, datatype) in LAYERS.items():
-        index = layout.find_layer(layer, datatype)
+    for key in CHECKED:
+        index = layout.find_layer(*LAYERS[key])
         found[key] = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
     return found, layout.dbu
 

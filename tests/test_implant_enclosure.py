@@ -7,7 +7,7 @@ import klayout.db as db
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "layout", "implant_enclosure.py")
 BANK = os.path.join(HERE, "..", "build", "layout", "navpf_bank.gds")  # drawn by `make layout`, which `make test` runs
-LAYER = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+LAYER = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}  # the kit's numbers, not the script's
 X0, Y0 = 100.0, 200.0  # away from 0, so a location read with a wrong sign or unit cannot pass
 
 
@@ -63,11 +63,11 @@ def test_enclosure_of_0_125_passes_and_0_124_fails_on_each_side(tmp_path):
 
 
 def test_tap_edge_along_the_implant_edge_fails(tmp_path):
-    # the ring corner as it was drawn: the side tap sticks out past the strip's end with its end on the psdm edge
+    # a side tap that sticks out past the strip's end with its end on the side psdm's edge
     strip = [("tap", 0, 0, 5.0, 0.41), ("psdm", -0.125, -0.125, 5.125, 0.535)]
     side = [("tap", -0.205, 0.205, 0.205, 5.0), ("psdm", -0.33, 0.205, 0.33, 5.125)]
     assert near(errors_of(tmp_path, strip + side), [("psd.5b", -0.1025, 0.205)])
-    # the same corner drawn as now: the side tap and its psdm run out to the strip's outer edges
+    # the same corner with the side tap and its psdm run out to the strip's outer edges, as the ring's corners are drawn
     side = [("tap", -0.205, 0, 0.205, 5.0), ("psdm", -0.33, -0.125, 0.33, 5.125)]
     assert errors_of(tmp_path, strip + side) == []
 

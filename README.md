@@ -127,7 +127,7 @@ The bank's own rows, in signoff/bank.toml, on its extraction alone:
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
 | DRC (kit's KLayout deck and Magic's full rules), LVS against spice/navpf_bank.spice | zero errors, match | no violation; 203 devices and 19 ports match (72 dummy MIM units and 10 dummy switches dropped as shorted) | | CI run 20 |
-| implant enclosure of diffusion and tap, nsd.5a / psd.5a and nsd.5b / psd.5b, which neither of those decks holds (`layout/implant_enclosure.py`) | >= 0.125 um, except at butting edges | 0 shortfalls, met | geometry | CI run 20, tests/test_implant_enclosure.py |
+| implant enclosure of diffusion and tap, nsd.5a / psd.5a and nsd.5b / psd.5b, which neither of those decks holds (`layout/implant_enclosure.py`) | >= 0.125 um, except at butting edges | 0 shortfalls on the drawing, met (doc/notes/bank-ring-implant-corners.md) | geometry | CI run 20, tests/test_implant_enclosure.py |
 | tap_routing: held taps (R0) | 0 errors | 0, met | all | CI run 20, blk_bank |
 | path_match: largest minus smallest of the 16 path capacitances, over their mean | <= 0.05 % | 0.0128 (tt), 0.0115 (ss_cold), 0.0143 % (ff_hot), met | all | CI run 20, bank_paths |
 | gradient: path capacitance error from a 1 %/mm linear gradient, by the units' centroids | <= 10 ppm | 0 ppm (every path's centroid is the array's centre), met | geometry | CI run 20, gradient |
@@ -306,7 +306,7 @@ at once (doc/notes/ci-budget.md).
 | mc (30 samples) and its planted fault (30 more) | - | at least 11.5 and 5.1 min (processes sampled from /proc once a second from 12 min into the run, so early samples of the first are missed) | CI run 18 |
 | blk_phasegen (rows phasegen_*) | 4.7 us | 2.2 min over the three corners | CI run 18 |
 | pd, stab, noise and the other block decks | - | about 2.3 min over the three corners | CI run 18 |
-| whole CI (`.ci/run`) | | 59.8 min wall and 184.1 CPU-minutes on 8 cores (CI run 18); 67.6 min and 191.4 in CI run 17 (doc/notes/ci-budget.md); 44.1 min and 176.6 before the model and the repairs (CI run 16) | CI runs 18, 17 and 16 |
+| whole CI (`.ci/run`) | | 59.8 min wall and 184.1 CPU-minutes on 8 cores (CI run 18); 35.8 min and 95.7 (CI run 20) and 33.7 min and 85.4 (CI run 21) on 8 cores of another session's machine, not compared with CI run 18's on one machine; 67.6 min and 191.4 in CI run 17 (doc/notes/ci-budget.md); 44.1 min and 176.6 before the model and the repairs (CI run 16) | CI runs 21, 20, 18, 17 and 16 |
 | band5 (make long): step run and five tones | 11 + 44 us | 27 min wall over the three corners at once (schematic bank) | long run 5 |
 
 The CPU of each ngspice and vvp run was read from /proc while CI run 18 ran; runs that ended in its first 12
