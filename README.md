@@ -54,6 +54,9 @@ named below:
   again, so at ff_hot the move comes from the drawing and not from the machine; ss_cold was not run so.
 - **CI run 21**: the same on commit 6022def (documents only since CI run 20), 2026-12-24 06:05 to 06:39: exit 0, 95
   tests passed, the same verdicts and every figure as in CI run 20; 33.7 min wall and 85.4 CPU-minutes.
+- **CI run 22**: the same on commit 9e4e8f5 (the implant check reads the layout script's layer table; a note,
+  README and pending), 2026-12-24 06:43 to 07:12: exit 0, 95 tests passed, the same verdicts and every figure as in
+  CI run 20; 29.4 min wall and 75.7 CPU-minutes.
 - **CI run 18**: the whole `.ci/run` on a clean clone of commit 3c681b4 with an empty HOME and a copy of shared/
   beside it, 2026-12-22 18:56 to 19:56, alone on 8 cores (reports in build/signoff/bank and build/signoff/navpf of
   that clone): exit 0, SIGNOFF PASS for signoff/bank.toml and SIGNOFF OPEN for signoff/navpf.toml, 59.8 min wall
@@ -306,7 +309,7 @@ at once (doc/notes/ci-budget.md).
 | mc (30 samples) and its planted fault (30 more) | - | at least 11.5 and 5.1 min (processes sampled from /proc once a second from 12 min into the run, so early samples of the first are missed) | CI run 18 |
 | blk_phasegen (rows phasegen_*) | 4.7 us | 2.2 min over the three corners | CI run 18 |
 | pd, stab, noise and the other block decks | - | about 2.3 min over the three corners | CI run 18 |
-| whole CI (`.ci/run`) | | 59.8 min wall and 184.1 CPU-minutes on 8 cores (CI run 18); 35.8 min and 95.7 (CI run 20) and 33.7 min and 85.4 (CI run 21) on 8 cores of another session's machine, not compared with CI run 18's on one machine; 67.6 min and 191.4 in CI run 17 (doc/notes/ci-budget.md); 44.1 min and 176.6 before the model and the repairs (CI run 16) | CI runs 21, 20, 18, 17 and 16 |
+| whole CI (`.ci/run`) | | 59.8 min wall and 184.1 CPU-minutes on 8 cores (CI run 18); 35.8 min and 95.7 (CI run 20), 33.7 min and 85.4 (CI run 21) and 29.4 min and 75.7 (CI run 22) on 8 cores of another session's machine, not compared with CI run 18's on one machine; 67.6 min and 191.4 in CI run 17 (doc/notes/ci-budget.md); 44.1 min and 176.6 before the model and the repairs (CI run 16) | CI runs 22, 21, 20, 18, 17 and 16 |
 | band5 (make long): step run and five tones | 11 + 44 us | 27 min wall over the three corners at once (schematic bank) | long run 5 |
 
 The CPU of each ngspice and vvp run was read from /proc while CI run 18 ran; runs that ended in its first 12
